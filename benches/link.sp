@@ -1,0 +1,45 @@
+* Ellsi link: PRBS7 through ellsi_tx, the 5 mm route and ellsi_rx
+
+.include $ROOT/spice/ellsi_tx.spice
+.include $ROOT/spice/ellsi_rx_core.spice
+.include $ROOT/spice/ellsi_rx.spice
+.include $ROOT/spice/ellsi_route.spice
+.include $ROOT/build/stimulus/link_data.inc
+
+* macro supplies, both ends, ramped with the clocks stopped
+vvdd vdd 0 pwl(0 0 100n {vdd})
+vvl vl 0 pwl(0 0 100n {vl})
+
+* bench supply for sources and the load flop, not counted
+vbench vdd_bench 0 pwl(0 0 100n {vdd})
+
+* data and clocks through kit inverters
+xdata1 data_source 0 0 vdd_bench vdd_bench data_b sky130_fd_sc_hd__inv_1
+xdata2 data_b 0 0 vdd_bench vdd_bench din sky130_fd_sc_hd__inv_2
+vclk clock_source 0 pulse(0 {vdd} {tedge0-0.05n} 0.1n 0.1n {tbit/2-0.1n} {tbit})
+xclk1 clock_source 0 0 vdd_bench vdd_bench clock_b sky130_fd_sc_hd__inv_2
+xclk2 clock_b 0 0 vdd_bench vdd_bench clk_tx sky130_fd_sc_hd__inv_4
+vclkrx clock_rx_source 0 pulse(0 {vdd} {tedge0+tbit/2-0.05n} 0.1n 0.1n {tbit/2-0.1n} {tbit})
+xclkrx1 clock_rx_source 0 0 vdd_bench vdd_bench clock_rx_b sky130_fd_sc_hd__inv_2
+xclkrx2 clock_rx_b 0 0 vdd_bench vdd_bench clk_rx sky130_fd_sc_hd__inv_4
+
+* link
+xtx din clk_tx line_tx vdd vl 0 ellsi_tx
+xroute line_tx line_rx ellsi_route
+xrx line_rx clk_rx dout vdd vl 0 ellsi_rx
+
+* system register on dout
+xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
+
+.tran 20p {tfinal} 2u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl)
+run
+wrdata link.txt v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl)
+.endc
+
+.end

@@ -1,0 +1,68 @@
+"""Bit errors and energy per bit of the link bench."""
+
+import os
+import sys
+
+import prbs7
+from waveform import WaveError, crossings, integral, read_table, value_at
+
+COLUMNS = ["v(clk_tx)", "v(din)", "v(q_load)", "v(vdd)", "v(vl)", "i(vvdd)", "i(vvl)"]
+
+
+def launch_edges(table):
+    time, clock, vdd = table["time"], table["v(clk_tx)"], table["v(vdd)"]
+    edges = crossings(time, clock, vdd[-1] / 2, rising=True)
+    needed = len(prbs7.PREAMBLE) + prbs7.COUNT + 2
+    if len(edges) < needed:
+        raise WaveError(f"clk_tx rose {len(edges)} times, the pattern needs {needed}")
+    return edges
+
+
+def level(value, vdd):
+    """0 or 1 past 10% of the rails, None in between."""
+    if value < 0.1 * vdd:
+        return 0
+    if value > 0.9 * vdd:
+        return 1
+    return None
+
+
+def count_errors(table):
+    """Bit j leaves din at clk_tx edge j and is on q_load between edges j + 1 and j + 2."""
+    time, vdd = table["time"], table["v(vdd)"][-1]
+    edges = launch_edges(table)
+    first = len(prbs7.PREAMBLE)
+    errors = 0
+    for offset, expected in enumerate(prbs7.prbs7()):
+        bit = first + offset
+        sent = level(value_at(time, table["v(din)"], edges[bit] - 1e-9), vdd)
+        if sent != expected:
+            raise WaveError(f"din carries {sent} at edge {bit}, the pattern has {expected}")
+        middle = (edges[bit + 1] + edges[bit + 2]) / 2
+        if level(value_at(time, table["v(q_load)"], middle), vdd) != expected:
+            errors += 1
+    return errors
+
+
+def energy_per_bit(table):
+    """Energy from VDD and VL over the 127 counted bits, in joules per bit."""
+    time = table["time"]
+    edges = launch_edges(table)
+    start = edges[len(prbs7.PREAMBLE)]
+    stop = edges[len(prbs7.PREAMBLE) + prbs7.COUNT]
+    power = [-(vdd * ivdd + vl * ivl) for vdd, ivdd, vl, ivl in
+             zip(table["v(vdd)"], table["i(vvdd)"], table["v(vl)"], table["i(vvl)"])]
+    return integral(time, power, start, stop) / prbs7.COUNT
+
+
+def main(folder):
+    table = read_table(os.path.join(folder, "link.txt"), COLUMNS)
+    print(f"errors = {count_errors(table)}")
+    print(f"energy_fj = {energy_per_bit(table) * 1e15:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except WaveError as error:
+        sys.exit(f"link: {error}")
