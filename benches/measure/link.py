@@ -4,7 +4,7 @@ import os
 import sys
 
 import prbs7
-from waveform import WaveError, crossings, integral, read_table, value_at
+from waveform import WaveError, crossings, integral, level, read_table, value_at
 
 COLUMNS = ["v(clk_tx)", "v(din)", "v(q_load)", "v(vdd)", "v(vl)", "i(vvdd)", "i(vvl)"]
 
@@ -16,15 +16,6 @@ def launch_edges(table):
     if len(edges) < needed:
         raise WaveError(f"clk_tx rose {len(edges)} times, the pattern needs {needed}")
     return edges
-
-
-def level(value, vdd):
-    """0 or 1 past 10% of the rails, None in between."""
-    if value < 0.1 * vdd:
-        return 0
-    if value > 0.9 * vdd:
-        return 1
-    return None
 
 
 def count_errors(table):

@@ -37,11 +37,24 @@ def read_table(path, names):
             columns[name].append(row[header.index(name)])
 
     time = columns["time"]
-    if len(time) < 2:
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise WaveError(f"{path}: time runs backwards")
+
+    # ngspice's breakpoints can land two points on one printed time; keep the later one
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    columns = {name: [values[index] for index in keep] for name, values in columns.items()}
+    if len(columns["time"]) < 2:
         raise WaveError(f"{path} holds fewer than two points")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise WaveError(f"{path}: time does not increase")
     return columns
+
+
+def level(value, vdd):
+    """0 or 1 past 10% of the rails, None in between."""
+    if value < 0.1 * vdd:
+        return 0
+    if value > 0.9 * vdd:
+        return 1
+    return None
 
 
 def value_at(time, values, instant):

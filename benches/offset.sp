@@ -1,0 +1,48 @@
+* Ellsi receiver offset: line ramped through the route, up and then down across VL/2
+
+.include $ROOT/spice/ellsi_rx_core.spice
+.include $ROOT/spice/ellsi_route.spice
+
+* decision every 20 ns, ramp of 1 mV per decision over VL/2 +-50 mV
+.param tbit = 20n
+.param tfirst = 20n
+.param span = 0.05
+.param rsource = 300
+.param tramp = {100 * tbit}
+.param tstart = {tfirst + 3.5 * tbit}
+.param ttop = {tstart + tramp + 4 * tbit}
+.param tfinal = {ttop + tramp + 4 * tbit}
+
+* supplies, settled at the operating point
+vvdd vdd 0 {vdd}
+vvl vl 0 {vl}
+vbench vdd_bench 0 {vdd}
+
+* driver-like source, a few hundred ohms like the driver's pull-up and pull-down
+vin source 0 pwl(0 {vl/2 - span} {tstart} {vl/2 - span} {tstart + tramp} {vl/2 + span}
++ {ttop} {vl/2 + span} {ttop + tramp} {vl/2 - span} {tfinal} {vl/2 - span})
+rsource source line_tx {rsource}
+xroute line_tx line ellsi_route
+
+* clk_rx through kit inverters
+vclk clock_source 0 pulse(0 {vdd} {tfirst - 0.05n} 0.1n 0.1n {tbit/2 - 0.1n} {tbit})
+xclk1 clock_source 0 0 vdd_bench vdd_bench clock_b sky130_fd_sc_hd__inv_2
+xclk2 clock_b 0 0 vdd_bench vdd_bench clk_rx sky130_fd_sc_hd__inv_4
+
+xrx line clk_rx dout vdd vl 0 ellsi_rx_core
+
+* system register on dout, clocked as the system does on the falling edge of clk_rx
+xload clock_b dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
+
+.tran 50p {tfinal}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk_rx) v(line) v(dout) v(vl) v(vdd)
+run
+wrdata offset.txt v(clk_rx) v(line) v(dout) v(vl) v(vdd)
+.endc
+
+.end

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked
+concrete cases through the plan by hand and by arithmetic on the kit's data. A second reading
+of the plan and the specification added three cases (R8 to R10). The table keeps each finding
+that held, how the plan changed, and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A good part in test mode reads err = 64 and pass = 0 for half of the generator seeds
+       (7'h7F among them), because the checker's seed picks up a bit sent before reset was
+       released. Two registers sit between generator and checker, and the ends may leave reset
+       one edge apart.
+     - serious
+     - Superseded by R9: the checker starts from the generator's known state at the designed
+       latency instead of seeding itself.
+     - Not built yet. The self-test logic bench around the model will run every generator seed,
+       din at 0 and 1, and reset released one edge early and late, each expecting pass = 1.
+   * - R2
+     - With XOR feedback an all-zero generator state locks up. With XNOR the lock-up state is
+       all ones, so a line stuck high seeds ones and passes a dead part.
+     - serious
+     - XOR form, reset to 7'h7F, and pass needs a nonzero seed.
+     - Not built yet. The reset test in Icarus and the logic bench (stuck-at-0, stuck-at-1 and
+       inverted dout, each expecting pass = 0) will cover it.
+   * - R3
+     - About 32 free-running test flops cost about 1.5 pJ per bit, twice the 750 fJ limit, so
+       energy_per_bit would fail once the test logic lands.
+     - serious
+     - Each end's test logic is clocked through a kit clock gate (sky130_fd_sc_hd__dlclkp_1)
+       enabled by test_en, and the energy row is taken in mission mode.
+     - Not built yet. The link bench's energy will be compared before and after the logic lands,
+       with one recorded run in test mode.
+   * - R4
+     - Through a lumped source resistance the StrongARM's kickback on the input is about
+       twice what the line end sees, so decide at ss_cold with 60 mV of input reads wrong
+       decisions that the real route would not make.
+     - serious
+     - The offset and decide benches feed the input through the same 20-section route as the
+       link, from a driver-like source.
+     - benches/offset.sp and benches/decide.sp, and the ss_cold runs with a lumped source and
+       with the route in the design notes.
+   * - R5
+     - With a near-minimum latch pair (0.42/0.15) the latch PMOS mismatch reaches the input
+       almost undivided, because the input pair runs near 1 V of overdrive, and offset sigma
+       exceeds 12 mV.
+     - minor
+     - The offset budget is split into 8 mV for the input pair and 7 mV for the latch pair, and
+       the latch pair is sized for it.
+     - offset bench, 100 samples, with a minimum and with the sized latch pair (design notes).
+   * - R6
+     - A tester that releases reset right after VL comes up samples the seed while vref is
+       still 20 to 60 mV off, and about one part in 40 fails.
+     - minor
+     - The tester waits 2 us after VDD and VL are up before the test reset.
+     - Not built yet. A transistor test-mode run at ss_cold that releases reset at the earliest
+       allowed time will cover it.
+   * - R7
+     - Waiting 2 us for vref in every offset and decide sample costs seven times all the link
+       cycles, and a fault aimed at a sampled row would take most of an hour.
+     - minor
+     - offset and decide start from the operating point, the link holds its clocks while vref
+       settles, the offset ramp spans 4 sigma each way, and circuit faults aim at rows with one
+       run per corner.
+     - The time of one run of each bench (design notes) and CI's wall time (README).
+   * - R8
+     - decide runs only at VL 0.35 V, the fastest end of the VL range. At VL 0.60 V the PMOS
+       pair has less headroom and the latch is slower, so a receiver that needs 7 ns there
+       still passes both decide rows while the user loses half of the setup time.
+     - serious
+     - decide makes its decisions at VL 0.35 V and at 0.60 V in one run, each with vref
+       settled, and reports the total of wrong decisions and the longest delay.
+     - benches/decide.sp and tests/test_decide.py.
+   * - R9
+     - A part whose dout arrives a whole bit late passes test mode, because the self-seeding
+       checker simply seeds itself one bit later. In mission mode the system receives every bit
+       one cycle late.
+     - serious
+     - test_rst_n is released midway between system clock edges so both ends start on the
+       same edge, and the checker starts from the generator's known state at the designed
+       latency.
+     - Not built yet. Listed in signoff/pending. The logic bench will drive a dout one bit late
+       and expect pass = 0.
+   * - R10
+     - One tester run at an unstated VL proves nothing: a part with 200 mV of offset passes at
+       VL 0.60 V, and a part with a weak pull-up passes at 0.35 V.
+     - serious
+     - The tester procedure runs the pattern twice at VDD 1.62 V and 50 MHz, once at VL 0.35 V
+       and once at 0.60 V, each after 2 us of settling and a test reset. Both must pass.
+     - Not built yet. Listed in signoff/pending for the datasheet's tester procedure.

@@ -1,0 +1,122 @@
+import os
+
+import pytest
+
+import offset
+from waveform import WaveError, read_table
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+PERIOD = 20e-9
+FIRST = 20e-9
+RAMP = 50e-12
+LATENCY = 1e-9
+
+
+def sample(points, instant):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= instant <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (instant - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def table(up_mv, down_mv, vl=0.35, step_mv=1, span_mv=50, hold=3):
+    """A ramp in step_mv steps of line per decision, with dout tripping at the first level at or
+    past VL/2 + up_mv going up and at or below VL/2 + down_mv coming down."""
+    count = round(2 * span_mv / step_mv)
+    offsets = [-span_mv] * hold + [-span_mv + k * step_mv for k in range(count + 1)] + [span_mv] * hold
+    offsets += [span_mv - k * step_mv for k in range(1, count + 1)] + [-span_mv] * hold
+    edges = [FIRST + k * PERIOD for k in range(len(offsets))]
+    end = edges[-1] + PERIOD
+
+    top = offsets.index(span_mv)
+    state, decided = 0, []
+    for index, level in enumerate(offsets):
+        if index <= top and level >= up_mv - step_mv / 2:
+            state = 1
+        if index > top and level <= down_mv + step_mv / 2:
+            state = 0
+        decided.append(state)
+
+    clock = [(0.0, 0.0)]
+    line = [(0.0, vl / 2 + offsets[0] * 1e-3)]
+    dout = [(0.0, 0.0)]
+    for edge, level, state, before in zip(edges, offsets, decided, [0] + decided):
+        clock += [(edge - RAMP / 2, 0.0), (edge + RAMP / 2, VDD),
+                  (edge + PERIOD / 2 - RAMP / 2, VDD), (edge + PERIOD / 2 + RAMP / 2, 0.0)]
+        line.append((edge, vl / 2 + level * 1e-3))
+        dout += [(edge + LATENCY, before * VDD), (edge + LATENCY + RAMP, state * VDD)]
+    waves = {"v(clk_rx)": clock, "v(line)": line, "v(dout)": dout}
+    time = sorted({0.0, end} | {t for points in waves.values() for t, _ in points})
+    columns = {"time": time}
+    for name, points in waves.items():
+        points = points + [(end, points[-1][1])]
+        columns[name] = [sample(points, t) for t in time]
+    columns["v(vl)"] = [vl] * len(time)
+    columns["v(vdd)"] = [VDD] * len(time)
+    return columns
+
+
+def write(columns, path):
+    names = ["time"] + offset.COLUMNS
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_known_offset():
+    assert offset.offset(table(7, 3)) == pytest.approx(5e-3, abs=1e-5)
+
+
+def test_negative_offset_keeps_its_sign():
+    assert offset.offset(table(-4, -10)) == pytest.approx(-7e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("up, down", [(9, 1), (1, 9)])
+def test_both_trip_points_count_equally(up, down):
+    assert offset.offset(table(up, down)) == pytest.approx(5e-3, abs=1e-5)
+
+
+def test_reference_is_half_of_vl():
+    assert offset.offset(table(7, 3, vl=0.6)) == pytest.approx(5e-3, abs=1e-5)
+
+
+def test_finer_ramp():
+    assert offset.offset(table(7, 3, step_mv=0.5)) == pytest.approx(5e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("up, down, message", [
+    (60, 3, "never changed on the ramp up"),
+    (7, -60, "never changed on the ramp down"),
+    (-60, 3, "starts with dout at 1"),
+])
+def test_ramp_that_misses_the_trip_fails(up, down, message):
+    with pytest.raises(WaveError, match=message):
+        offset.offset(table(up, down))
+
+
+def test_coarse_ramp_fails():
+    with pytest.raises(WaveError, match="moved 2.00 mV"):
+        offset.offset(table(7, 3, step_mv=2))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveError, match="cannot read"):
+        offset.main(str(tmp_path))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("offset_garbled.txt", "not a number"),
+    ("offset_short_row.txt", "fields"),
+    ("offset_no_column.txt", "no column"),
+])
+def test_garbled_file_fails(case, message):
+    with pytest.raises(WaveError, match=message):
+        read_table(os.path.join(CASES, case), offset.COLUMNS)
+
+
+def test_main_prints_offset(tmp_path, capsys):
+    write(table(-4, -10), tmp_path / "offset.txt")
+    offset.main(str(tmp_path))
+    assert capsys.readouterr().out == "offset_mv = -7.000\n"
