@@ -31,6 +31,8 @@ xrx line_rx clk_rx dout vdd vl 0 ellsi_rx
 * system register on dout
 xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
+* The default trapezoidal rule stalls on a clock edge at ss_cold (timestep too small).
+.option method=gear
 .tran 20p {tfinal} 2u
 
 .control

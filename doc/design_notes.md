@@ -37,3 +37,63 @@ passed 3.65 times its shift to the input and an 8/0.3 one 0.75 times, so the cha
 matters as much as the area here. The latch PMOS is 4/0.25 (two fingers), which passes about
 0.6 times its shift. With the kit's threshold mismatch that puts the latch pair's share near
 5 mV against its 7 mV budget.
+
+### Link bench stalled at ss_cold
+The first whole sign-off run gave no figure for the link at ss_cold, at either VL. ngspice
+stopped with "timestep too small" about 3.92 us into the run, on a clock edge where clk_tx
+rises and the clk_rx source falls at the same instant. The other corners ran. The link deck
+now uses Gear integration (`.option method=gear`). Tightening reltol to 1e-4 also cured it but
+ran 25% longer. With Gear both ss_cold runs give zero errors, and at tt the energy moved from
+326.6 fJ to 329.4 fJ per bit (VL 0.35 V), under 1%.
+
+## Design runs outside CI
+
+These runs answer findings R4, R5 and R7 of doc/design_review.rst. Each was made once with
+`signoff sim` on a copy of the project, and none of them is repeated in CI except where a
+line says so.
+
+### Kickback through a lumped source and through the route (R4)
+decide ran at ss_cold (VL 0.35 V and 0.60 V in each run) over 100 mismatch samples, once as
+it stands, with the input through the 20-section route from 300 ohm, and once with the route
+replaced by a lumped 955 ohm source. The kick is the highest line voltage within 3 ns after a
+rising edge of clk_rx less the line voltage just before it, taken over every decision of every
+sample. The route row is the sign-off run's own decision row.
+
+| Input | Kick at VL 0.35 V, mean / max | Kick at VL 0.60 V, mean / max | Wrong decisions | Delay |
+|---|---|---|---|---|
+| through the route | 6.1 / 8.0 mV | 4.8 / 6.6 mV | 0 | 1.33 to 1.73 ns |
+| lumped 955 ohm | 31.5 / 44.2 mV | 23.9 / 35.3 mV | 0 | 1.61 to 1.86 ns |
+
+The lumped source shows about five times the kick that the line end sees, so a bench with one
+would overstate the disturbance, as the review expected. With this StrongARM (slowed tail
+turn-on, offset sigma near 9 mV) both forms still make no wrong decision at 60 mV. The line
+end stays well inside its 15 mV budget at ss_cold. The largest line kick seen so far is at
+ff_hot (14.5 mV, see above).
+
+### Offset with a minimum latch pair (R5)
+offset ran at tt over 100 mismatch samples with all four latch devices cut to 0.42/0.15
+(one finger), and compared with the sized StrongARM (latch PMOS 4/0.25 in two fingers, latch
+NMOS 1/0.3) from the sign-off run.
+
+| Latch pair | Offset sigma | Mean | Samples outside the ±50 mV ramp |
+|---|---|---|---|
+| sized | 8.82 mV | −5.6 mV | 0 |
+| minimum 0.42/0.15 | 18.8 mV over the 95 inside | −5.0 mV | 5 |
+
+The minimum pair fails the 12 mV row by a wide margin, and since five samples fell outside
+the ramp its true sigma is higher still. The mean of about −5 mV is systematic. It comes from
+the line kick, which the offset bench sees through the route as the link does.
+
+### Time of one run of each bench (R7)
+Times are wall seconds of single ngspice runs inside the whole sign-off run, with eight runs
+in parallel on this 8-core machine.
+
+| Bench | Runs | Median | Range |
+|---|---|---|---|
+| link | 9 | 152 s | 130 to 160 s |
+| offset | 100 | 35 s | 33 to 47 s |
+| decide (both VL values) | 102 | 17 s | 14 to 22 s |
+| idle | 4 | 1 s | 1 s |
+
+That is about 2 CPU hours for the whole sign-off, and about 20 minutes of wall time on eight
+cores. The two mismatch rows take three quarters of it.
