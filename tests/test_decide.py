@@ -3,6 +3,8 @@ import os
 import pytest
 
 import decide
+import synthetic
+from synthetic import tabulate
 from waveform import WaveError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -13,13 +15,6 @@ EDGE = 100e-12
 START = 1e-9
 RISE = 0.5e-9
 DELAY = START + 0.9 * RISE
-
-
-def sample(points, instant):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= instant <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (instant - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def table(vl=0.35, counted=10, slow=None, flip=(), drive=0.06, signs=None, stuck=None):
@@ -48,22 +43,11 @@ def table(vl=0.35, counted=10, slow=None, flip=(), drive=0.06, signs=None, stuck
         dout += [(start, state * VDD), (start + RISE, new * VDD)]
         state = new
     waves = {"v(clk_rx)": clock, "v(line)": line, "v(dout)": dout}
-    time = sorted({0.0, end} | {t for points in waves.values() for t, _ in points})
-    columns = {"time": time}
-    for name, points in waves.items():
-        points = points + [(end, points[-1][1])]
-        columns[name] = [sample(points, t) for t in time]
-    columns["v(vl)"] = [vl] * len(time)
-    columns["v(vdd)"] = [VDD] * len(time)
-    return columns
+    return tabulate(waves, end, {"v(vl)": vl, "v(vdd)": VDD})
 
 
 def write(columns, path):
-    names = ["time"] + decide.COLUMNS
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    synthetic.write(columns, decide.COLUMNS, path)
 
 
 def test_clean_run():

@@ -3,6 +3,7 @@ import os
 import pytest
 
 import idle
+import synthetic
 from waveform import WaveError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -101,11 +102,7 @@ def test_garbled_file_fails(case, message):
 
 def test_main_prints_microamperes(tmp_path, capsys):
     columns = table(vl_current=(1.25e-6, 1.5e-6), vdd_current=(0.3e-6, 0.1e-6))
-    names = ["time"] + idle.COLUMNS
-    with open(tmp_path / "idle.txt", "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    synthetic.write(columns, idle.COLUMNS, tmp_path / "idle.txt")
     idle.main(str(tmp_path))
     printed = capsys.readouterr().out.split("\n")
     assert printed[0] == "vl_ua = 1.5000"

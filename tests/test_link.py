@@ -4,6 +4,8 @@ import pytest
 
 import link
 import prbs7
+import synthetic
+from synthetic import tabulate
 from waveform import WaveError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -36,23 +38,7 @@ def table(latency=1.0, flip=(), ivdd=-1e-3, ivl=-2e-3):
         "v(din)": square(bits, prbs7.FIRST_EDGE, -0.5),
         "v(q_load)": square(received, prbs7.FIRST_EDGE + 0.2e-9, latency),
     }
-    time = sorted({0.0, end} | {t for points in waves.values() for t, _ in points})
-    columns = {"time": time}
-    for name, points in waves.items():
-        points = points + [(end, points[-1][1])]
-        columns[name] = [sample(points, t) for t in time]
-    columns["v(vdd)"] = [VDD] * len(time)
-    columns["v(vl)"] = [VL] * len(time)
-    columns["i(vvdd)"] = [ivdd] * len(time)
-    columns["i(vvl)"] = [ivl] * len(time)
-    return columns
-
-
-def sample(points, instant):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= instant <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (instant - t0) / (t1 - t0)
-    return points[-1][1]
+    return tabulate(waves, end, {"v(vdd)": VDD, "v(vl)": VL, "i(vvdd)": ivdd, "i(vvl)": ivl})
 
 
 def test_pattern_is_prbs7():
@@ -127,12 +113,7 @@ def test_garbled_file_fails(case, message):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    columns = table()
-    names = ["time"] + link.COLUMNS
-    with open(tmp_path / "link.txt", "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    synthetic.write(table(), link.COLUMNS, tmp_path / "link.txt")
     link.main(str(tmp_path))
     printed = capsys.readouterr().out.split("\n")
     assert printed[0] == "errors = 0"

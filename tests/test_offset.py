@@ -3,6 +3,8 @@ import os
 import pytest
 
 import offset
+import synthetic
+from synthetic import tabulate
 from waveform import WaveError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -11,13 +13,6 @@ PERIOD = 20e-9
 FIRST = 20e-9
 RAMP = 50e-12
 LATENCY = 1e-9
-
-
-def sample(points, instant):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= instant <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (instant - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def table(up_mv, down_mv, vl=0.35, step_mv=1, span_mv=50, hold=3):
@@ -47,22 +42,11 @@ def table(up_mv, down_mv, vl=0.35, step_mv=1, span_mv=50, hold=3):
         line.append((edge, vl / 2 + level * 1e-3))
         dout += [(edge + LATENCY, before * VDD), (edge + LATENCY + RAMP, state * VDD)]
     waves = {"v(clk_rx)": clock, "v(line)": line, "v(dout)": dout}
-    time = sorted({0.0, end} | {t for points in waves.values() for t, _ in points})
-    columns = {"time": time}
-    for name, points in waves.items():
-        points = points + [(end, points[-1][1])]
-        columns[name] = [sample(points, t) for t in time]
-    columns["v(vl)"] = [vl] * len(time)
-    columns["v(vdd)"] = [VDD] * len(time)
-    return columns
+    return tabulate(waves, end, {"v(vl)": vl, "v(vdd)": VDD})
 
 
 def write(columns, path):
-    names = ["time"] + offset.COLUMNS
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(columns[name] for name in names)):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    synthetic.write(columns, offset.COLUMNS, path)
 
 
 def test_known_offset():
