@@ -79,7 +79,9 @@ that held, how the plan changed, and the run or test that now covers it.
      - serious
      - decide makes its decisions at VL 0.35 V and at 0.60 V in one run, each with vref
        settled, and reports the total of wrong decisions and the longest delay.
-     - benches/decide.sp and tests/test_decide.py.
+     - benches/decide.sp and tests/test_decide.py. The case holds in direction on this
+       design, but far inside the limit: the sign-off run gives 1.46 ns at VL 0.35 V and
+       1.73 ns at 0.60 V at ss_cold (schematic).
    * - R9
      - A part whose dout arrives a whole bit late passes test mode, because the self-seeding
        checker simply seeds itself one bit later. In mission mode the system receives every bit

@@ -38,13 +38,16 @@ matters as much as the area here. The latch PMOS is 4/0.25 (two fingers), which 
 0.6 times its shift. With the kit's threshold mismatch that puts the latch pair's share near
 5 mV against its 7 mV budget.
 
-### Link bench stalled at ss_cold
+### Link bench stalled on a clock edge
 The first whole sign-off run gave no figure for the link at ss_cold, at either VL. ngspice
-stopped with "timestep too small" about 3.92 us into the run, on a clock edge where clk_tx
-rises and the clk_rx source falls at the same instant. The other corners ran. The link deck
-now uses Gear integration (`.option method=gear`). Tightening reltol to 1e-4 also cured it but
-ran 25% longer. With Gear both ss_cold runs give zero errors, and at tt the energy moved from
-326.6 fJ to 329.4 fJ per bit (VL 0.35 V), under 1%.
+stopped with "timestep too small" 3.92 us into the run, on an edge where the clk_tx source
+rises and the clk_rx source falls. The two edge times are computed from different sums, so
+they differ by rounding alone, and the step between them shrank to 2.5e-23 s. Gear
+integration cured ss_cold but then stopped ss_hot the same way, and a 100 ohm resistor after
+each source helped with the trapezoidal rule but not with Gear, so neither treated the cause.
+The clk_rx source now sits 10 ps past the half bit, and every corner runs with the default
+trapezoidal rule. The phase is still the same at every corner, and 10 ps is small against the
+8 ns or more between dout settling and the system edge.
 
 ## Design runs outside CI
 
