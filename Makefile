@@ -30,6 +30,7 @@ link: all
 	signoff sim signoff/ellsi.toml link --corner tt --at vl=0.35
 
 pytest:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -38,9 +38,10 @@ on the falling edge of clk_rx.
 
 ## Results
 
-Every row of the specification, as printed by `signoff run signoff/ellsi.toml` (the whole of
-CI, run on a clean clone on this 8-core machine). All figures are from the schematic, with
-the worst over the row's corners and VL values.
+Every row of the specification, as printed by `signoff run signoff/ellsi.toml` in one run of
+CI on a clean clone. All figures come from the schematic, and each is the worst over the row's
+corners, VL values and mismatch samples. The planted fault (the StrongARM outputs crossed into
+the SR latch) makes errors_typical fail, as it must.
 
 | Row | Limit | Figure | Where | Status | Run |
 |---|---|---|---|---|---|
@@ -52,7 +53,7 @@ the worst over the row's corners and VL values.
 | offset_sigma_stretch (stretch) | at most 8 mV | 8.82 mV | tt, 100 samples | missed, listed in signoff/pending | signoff run, schematic |
 | decision | at most 0 decisions | 0 | ss_cold, 100 samples | met | signoff run, schematic |
 | clock_to_output | at most 5 ns | 1.73 ns | ss_cold | met | signoff run, schematic |
-| energy_per_bit | at most 750 fJ | ENERGY fJ | tt, VL 0.40 V | met | signoff run, schematic |
+| energy_per_bit | at most 750 fJ | 337.9 fJ | tt, VL 0.40 V | met | signoff run, schematic |
 | reference_current | at most 2 uA | 1.48 uA | ff_hot, VL 0.60 V | met | signoff run, schematic |
 | idle_vdd_current | at most 1 uA | 0.18 uA | ff_hot, VL 0.60 V | met | signoff run, schematic |
 | model_energy | at most 15 % | none | tt | pending, the model is not built | signoff run, not measured |
@@ -65,8 +66,8 @@ are recorded in doc/design_notes.md.
 
 ## Running it
 
-The project needs ngspice, xschem, the SKY130 kit under $PDK_ROOT, Python 3 with pytest, and
-`signoff`, the sign-off command that judges every row. Only a last line of SIGNOFF PASS is
+The project needs ngspice, xschem, the SKY130 kit under $PDK_ROOT, Python 3 (`make test`
+installs pytest with pip), and `signoff`, the sign-off command that judges every row. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
@@ -76,7 +77,9 @@ make test    # the tests and the whole sign-off
 
 `make link` builds the netlists and runs the main job. `make test` runs the measurement tests,
 prints signoff/pending and runs the whole sign-off. CI runs .ci/run, which installs what is
-missing and calls `make test`. CI_TIME
+missing and calls `make test`. On this 8-core machine the whole of CI took 1252 s (about
+21 minutes) on a clean clone, against an aim of 30 minutes. The sign-off's rows took 1086 s
+of it and the planted fault 164 s.
 
 ## Documents
 

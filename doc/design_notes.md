@@ -51,9 +51,11 @@ trapezoidal rule. The phase is still the same at every corner, and 10 ps is smal
 
 ## Design runs outside CI
 
-These runs answer findings R4, R5 and R7 of doc/design_review.rst. Each was made once with
-`signoff sim` on a copy of the project, and none of them is repeated in CI except where a
-line says so.
+These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
+minimum-latch runs were made once with `signoff sim` on a copy of the project carrying only
+the change named, and CI does not repeat them. The other figures come from a whole sign-off
+run, as each section says. The kick was read from the decide waveforms by a short one-off
+script that is not kept in the project.
 
 ### Kickback through a lumped source and through the route (R4)
 decide ran at ss_cold (VL 0.35 V and 0.60 V in each run) over 100 mismatch samples, once as
@@ -88,15 +90,15 @@ the ramp its true sigma is higher still. The mean of about −5 mV is systematic
 the line kick, which the offset bench sees through the route as the link does.
 
 ### Time of one run of each bench (R7)
-Times are wall seconds of single ngspice runs inside the whole sign-off run, with eight runs
-in parallel on this 8-core machine.
+Times are wall seconds of single ngspice runs inside one whole CI run on a clean clone, with
+eight runs in parallel on this 8-core machine.
 
 | Bench | Runs | Median | Range |
 |---|---|---|---|
-| link | 9 | 152 s | 130 to 160 s |
-| offset | 100 | 35 s | 33 to 47 s |
-| decide (both VL values) | 102 | 17 s | 14 to 22 s |
-| idle | 4 | 1 s | 1 s |
+| link | 11 | 166 s | 158 to 178 s |
+| offset | 100 | 37 s | 32 to 47 s |
+| decide (both VL values) | 102 | 18 s | 16 to 23 s |
+| idle | 4 | 1 s | 1 to 2 s |
 
-That is about 2 CPU hours for the whole sign-off, and about 20 minutes of wall time on eight
-cores. The two mismatch rows take three quarters of it.
+That is about 2 CPU hours for the sign-off rows, which took 1086 s of wall time, and the
+planted fault added 164 s. The two mismatch rows take three quarters of the CPU time.
