@@ -95,10 +95,10 @@ eight runs in parallel on this 8-core machine.
 
 | Bench | Runs | Median | Range |
 |---|---|---|---|
-| link | 11 | 166 s | 158 to 178 s |
-| offset | 100 | 37 s | 32 to 47 s |
-| decide (both VL values) | 102 | 18 s | 16 to 23 s |
+| link | 11 | 158 s | 148 to 179 s |
+| offset | 100 | 38 s | 32 to 52 s |
+| decide (both VL values) | 102 | 18 s | 15 to 22 s |
 | idle | 4 | 1 s | 1 to 2 s |
 
-That is about 2 CPU hours for the sign-off rows, which took 1086 s of wall time, and the
-planted fault added 164 s. The two mismatch rows take three quarters of the CPU time.
+That is about 2 CPU hours for the sign-off rows, which took 1080 s of wall time, and the
+planted fault added 154 s. The two mismatch rows take three quarters of the CPU time.
