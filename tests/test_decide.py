@@ -4,7 +4,6 @@ import pytest
 
 import decide
 import synthetic
-from synthetic import tabulate
 from waveform import WaveError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -43,7 +42,7 @@ def table(vl=0.35, counted=10, slow=None, flip=(), drive=0.06, signs=None, stuck
         dout += [(start, state * VDD), (start + RISE, new * VDD)]
         state = new
     waves = {"v(clk_rx)": clock, "v(line)": line, "v(dout)": dout}
-    return tabulate(waves, end, {"v(vl)": vl, "v(vdd)": VDD})
+    return synthetic.tabulate(waves, end, {"v(vl)": vl, "v(vdd)": VDD})
 
 
 def write(columns, path):

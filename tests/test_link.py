@@ -5,7 +5,6 @@ import pytest
 import link
 import prbs7
 import synthetic
-from synthetic import tabulate
 from waveform import WaveError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -38,7 +37,7 @@ def table(latency=1.0, flip=(), ivdd=-1e-3, ivl=-2e-3):
         "v(din)": square(bits, prbs7.FIRST_EDGE, -0.5),
         "v(q_load)": square(received, prbs7.FIRST_EDGE + 0.2e-9, latency),
     }
-    return tabulate(waves, end, {"v(vdd)": VDD, "v(vl)": VL, "i(vvdd)": ivdd, "i(vvl)": ivl})
+    return synthetic.tabulate(waves, end, {"v(vdd)": VDD, "v(vl)": VL, "i(vvdd)": ivdd, "i(vvl)": ivl})
 
 
 def test_pattern_is_prbs7():

@@ -4,7 +4,6 @@ import pytest
 
 import offset
 import synthetic
-from synthetic import tabulate
 from waveform import WaveError, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -42,7 +41,7 @@ def table(up_mv, down_mv, vl=0.35, step_mv=1, span_mv=50, hold=3):
         line.append((edge, vl / 2 + level * 1e-3))
         dout += [(edge + LATENCY, before * VDD), (edge + LATENCY + RAMP, state * VDD)]
     waves = {"v(clk_rx)": clock, "v(line)": line, "v(dout)": dout}
-    return tabulate(waves, end, {"v(vl)": vl, "v(vdd)": VDD})
+    return synthetic.tabulate(waves, end, {"v(vl)": vl, "v(vdd)": VDD})
 
 
 def write(columns, path):

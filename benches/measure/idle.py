@@ -29,16 +29,13 @@ def windows(table):
     if supply_up is None or vl[-1] <= 0:
         raise WaveError("VL never comes up")
 
+    limits = ((1, edges[1], supply_up, REFERENCE_SETTLING, "after VL came up"),
+              (0, time[-1], edges[1], SETTLING, "after its clock edge"))
     found = []
-    for state, edge, end, settling in ((1, edges[0], edges[1], None), (0, edges[1], time[-1], SETTLING)):
+    for state, end, since, settling, what in limits:
         stop = end - GUARD
         start = stop - SPAN
-        if settling is None:
-            earliest, what = supply_up + REFERENCE_SETTLING, "after VL came up"
-            settling = REFERENCE_SETTLING
-        else:
-            earliest, what = edge + settling, "after its clock edge"
-        if start < earliest:
+        if start < since + settling:
             raise WaveError(f"the window of state {state} starts at {start:.4g} s, "
                             f"less than {settling * 1e6:g} us {what}")
         found.append((state, start, stop))
