@@ -77,9 +77,9 @@ make test    # the tests and the whole sign-off
 
 `make link` builds the netlists and runs the main job. `make test` runs the measurement tests,
 prints signoff/pending and runs the whole sign-off. CI runs .ci/run, which installs what is
-missing and calls `make test`. On this 8-core machine the whole of CI took 1240 s (about
-21 minutes) on a clean clone, against an aim of 30 minutes. The sign-off's rows took 1080 s
-of it and the planted fault 154 s.
+missing and calls `make test`. On this 8-core machine the whole of CI took 1240 s and
+1318 s (about 21 and 22 minutes) in two runs on clean clones, against an aim of 30 minutes.
+In the second the sign-off's rows took 1151 s and the planted fault 162 s.
 
 ## Documents
 
