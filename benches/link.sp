@@ -33,7 +33,7 @@ xrx line_rx clk_rx dout vdd vl 0 ellsi_rx
 * system register on dout
 xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
-.tran 20p {tfinal} 2u
+.tran 200p {tfinal} 2u
 
 .control
 set num_threads=1
