@@ -2,10 +2,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ellsi_driver ellsi_ref ellsi_sa ellsi_srlatch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists stimulus link test pytest signoff clean
+.PHONY: all netlists stimulus layout layout-picture link test pytest signoff clean
 
-all: netlists stimulus
+all: netlists stimulus layout
 
 netlists: $(NETLISTS) $(CELLS:%=build/cells/%.spice)
 
@@ -26,6 +28,21 @@ build/stimulus/link_data.inc: benches/measure/prbs7.py
 	@mkdir -p build/stimulus
 	$(PYTHON) benches/measure/prbs7.py > $@
 
+layout: build/layout/ellsi_rx_core.gds
+
+# Magic writes the device subcells beside the top cell, so it runs in build/layout. The folder
+# starts empty, because Magic would load an old .mag of the same name and draw over it.
+build/layout/ellsi_rx_core.gds: layout/ellsi_rx_core.tcl layout/ellsi_ref.tcl layout/ellsi_sa.tcl layout/ellsi_srlatch.tcl
+	rm -rf build/layout
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ellsi_rx_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s $@
+
+# the README's picture of the core; $(PYTHON_EXE) has KLayout's module
+layout-picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ellsi_rx_core.gds doc/ellsi_rx_core.png
+
 link: all
 	signoff sim signoff/ellsi.toml link --corner tt --at vl=0.35
 
@@ -33,11 +50,32 @@ pytest:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs to its verdict, and any FAIL or ERROR fails the target
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
-	signoff run signoff/ellsi.toml
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 test: all pytest signoff
 
 clean:
 	rm -rf build
+
+.PHONY: crossings phase-sweep
+
+# one run of each block's shortest bench at each crossing, outside CI; every bench runs even
+# when an earlier one misses a row
+CROSSINGS := ff_hot_low_supply,ss_cold_crossing,ss_low_passives,ff_high_passives,tt_low_passives,tt_high_passives
+
+crossings: all
+	status=0; \
+	signoff sim benches/crossings.toml decide --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/decide || status=1; \
+	signoff sim benches/crossings.toml idle --corner $(CROSSINGS) --at vl=0.60 -j 3 --out build/crossings/idle || status=1; \
+	signoff sim benches/crossings.toml link --corner $(CROSSINGS) --at vl=0.35,0.60 -j 3 --out build/crossings/link || status=1; \
+	exit $$status
+
+phase-sweep: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/phase_sweep.py

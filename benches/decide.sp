@@ -33,7 +33,7 @@ xrx line clk_rx dout vdd vl 0 ellsi_rx_core
 * system register on dout, clocked as the system does on the falling edge of clk_rx
 xload clock_b dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
-.tran 10p {tfinal}
+.tran 25p {tfinal}
 
 * Both runs keep the same mismatch sample, because alterparam and reset do not redraw it.
 .control

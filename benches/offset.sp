@@ -3,12 +3,13 @@
 .include $ROOT/spice/ellsi_rx_core.spice
 .include $ROOT/spice/ellsi_route.spice
 
-* decision every 20 ns, ramp of 1 mV per decision over VL/2 +-50 mV
+* Decision every 20 ns, ramp of 1 mV per decision over VL/2 +-75 mV. The drawn core's offset
+* spreads to about 11 mV sigma around a -7 mV mean, so +-50 mV left its worst samples outside.
 .param tbit = 20n
 .param tfirst = 20n
-.param span = 0.05
+.param span = 0.075
 .param rsource = 300
-.param tramp = {100 * tbit}
+.param tramp = {150 * tbit}
 .param tstart = {tfirst + 3.5 * tbit}
 .param ttop = {tstart + tramp + 4 * tbit}
 .param tfinal = {ttop + tramp + 4 * tbit}
@@ -34,7 +35,7 @@ xrx line clk_rx dout vdd vl 0 ellsi_rx_core
 * system register on dout, clocked as the system does on the falling edge of clk_rx
 xload clock_b dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
-.tran 50p {tfinal}
+.tran 200p {tfinal}
 
 .control
 set num_threads=1

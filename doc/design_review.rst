@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. They worked
 concrete cases through the plan by hand and by arithmetic on the kit's data. A second reading
-of the plan and the specification added three cases (R8 to R10). The table keeps each finding
+of the plan and the specification added three cases (R8 to R10), and a review of the plan's
+test mode, crossings and drawn core added three more (R11 to R13). The table keeps each finding
 that held, how the plan changed, and the run or test that now covers it.
 
 .. list-table::
@@ -23,8 +24,9 @@ that held, how the plan changed, and the run or test that now covers it.
      - serious
      - Superseded by R9: the checker starts from the generator's known state at the designed
        latency instead of seeding itself.
-     - Not built yet. The self-test logic bench around the model will run every generator seed,
-       din at 0 and 1, and reset released one edge early and late, each expecting pass = 1.
+     - Not built yet. The self-test logic bench around the model will release both ends together
+       at several instants within the half period, each expecting pass = 1, and the checker alone
+       one edge early and one edge late, each expecting about 64 errors and pass = 0 (R12).
    * - R2
      - With XOR feedback an all-zero generator state locks up. With XNOR the lock-up state is
        all ones, so a line stuck high seeds ones and passes a dead part.
@@ -99,3 +101,33 @@ that held, how the plan changed, and the run or test that now covers it.
      - The tester procedure runs the pattern twice at VDD 1.62 V and 50 MHz, once at VL 0.35 V
        and once at 0.60 V, each after 2 us of settling and a test reset. Both must pass.
      - Not built yet. Listed in signoff/pending for the datasheet's tester procedure.
+   * - R11
+     - The only circuit fault (StrongARM outputs crossed into the SR latch, a patch on the core's
+       hand SPICE) is no longer caught once the core has its layout key. The extracted layout is
+       simulated, so the patched file only feeds LVS, and the link configuration runs no LVS.
+       errors_typical stays at 0 in the faulted copy and CI fails.
+     - serious
+     - The crossed latch becomes a slip in the layout script, caught by LVS in the core's own
+       configuration (the layout fault). The circuit faults sit where schematics are still
+       simulated (ellsi_tx or ellsi_driver), and the one that comes with the model moves the
+       energy.
+     - The [[fault]] entries of signoff/ellsi_core.toml and signoff/ellsi.toml, run in CI.
+   * - R12
+     - The logic-bench cases first written for R1 expected pass = 1 with the checker released
+       one edge early or late. Against the fixed-latency checker of R9 that compares bit k with
+       bit k + 1 or k - 1 (64 or 63 errors), so a correct design would fail the bench, and a
+       checker that forgave one bit would pass a part whose dout is a whole bit late.
+     - serious
+     - Both ends are released together at several instants within the half period, each
+       expecting pass = 1. The checker alone is released one edge early and one edge late, each
+       expecting about 64 errors and pass = 0. No seed sweep, since the generator always starts
+       from 7'h7F.
+     - Not built yet. The logic bench around the model.
+   * - R13
+     - A phase sweep in whole nanoseconds puts a clk_rx edge at 0 and 10 ns, two breakpoints
+       apart from a clk_tx edge by rounding alone, the case that already stopped ngspice at the
+       slow corners. The sweep would give no figure right at the fixed phase.
+     - minor
+     - Every sweep point sits at least 10 ps off a clk_tx edge and off the half period, and a
+       run that gives no figure is recorded as a failure.
+     - make phase-sweep and its table, doc/phase_sweep.md.

@@ -176,9 +176,9 @@ N 920 -200 940 -200 {lab=vdd}
 C {lab_pin.sym} 940 -200 2 0 {name=l_vdd_940_-200 sig_type=std_logic lab=vdd}
 T {tail: on while clk is high; width sets the decision speed, its edge the kickback} 960 -210 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MINP
-W=4
+W=8
 L=0.3
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -197,11 +197,11 @@ N 880 0 860 0 {lab=inp}
 C {lab_pin.sym} 860 0 0 0 {name=l_inp_860_0 sig_type=std_logic lab=inp}
 N 920 0 940 0 {lab=vdd}
 C {lab_pin.sym} 940 0 2 0 {name=l_vdd_940_0 sig_type=std_logic lab=vdd}
-T {input pair, inp side: 1.2 um2 for 8 mV pair sigma; more current into xn pulls outn up} 960 -10 0 0 0.2 0.2 {layer=4}
+T {input pair, inp side: 2.4 um2 (four 2 um fingers), about 5.7 mV of pair sigma; more current into xn pulls outn up} 960 -10 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MINN
-W=4
+W=8
 L=0.3
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,9 +222,9 @@ N 920 200 940 200 {lab=vdd}
 C {lab_pin.sym} 940 200 2 0 {name=l_vdd_940_200 sig_type=std_logic lab=vdd}
 T {input pair, inn side: matches MINP; inp > inn gives xp more current, so outp rises} 960 190 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MLPP
-W=4
+W=8
 L=0.25
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -243,11 +243,11 @@ N 880 400 860 400 {lab=outn}
 C {lab_pin.sym} 860 400 0 0 {name=l_outn_860_400 sig_type=std_logic lab=outn}
 N 920 400 940 400 {lab=vdd}
 C {lab_pin.sym} 940 400 2 0 {name=l_vdd_940_400 sig_type=std_logic lab=vdd}
-T {latch PMOS, outp side: 1 um2, wide and short: its Vt mismatch reaches the input x0.6 (a long one gives x2 to x3.6)} 960 390 0 0 0.2 0.2 {layer=4}
+T {latch PMOS, outp side: 2 um2 (four 2 um fingers), wide and short: its Vt mismatch reaches the input about x0.9 once drawn (a long one gives x2 to x3.6)} 960 390 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MLPN
-W=4
+W=8
 L=0.25
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -405,63 +405,3 @@ C {lab_pin.sym} 1560 600 0 0 {name=l_clkb_1560_600 sig_type=std_logic lab=clkb}
 N 1620 600 1640 600 {lab=vss}
 C {lab_pin.sym} 1640 600 2 0 {name=l_vss_1640_600 sig_type=std_logic lab=vss}
 T {reset: xn to ground, same as MRXP} 1660 590 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 -200 0 0 {name=CW_xp
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 -230 2300 -250 {lab=xp}
-C {lab_pin.sym} 2300 -250 3 0 {name=l_xp_2300_-250 sig_type=std_logic lab=xp}
-N 2300 -170 2300 -150 {lab=vss}
-C {lab_pin.sym} 2300 -150 1 0 {name=l_vss_2300_-150 sig_type=std_logic lab=vss}
-T {estimated wire load on xp, goes when drawn} 2330 -210 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 0 0 0 {name=CW_xn
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 -30 2300 -50 {lab=xn}
-C {lab_pin.sym} 2300 -50 3 0 {name=l_xn_2300_-50 sig_type=std_logic lab=xn}
-N 2300 30 2300 50 {lab=vss}
-C {lab_pin.sym} 2300 50 1 0 {name=l_vss_2300_50 sig_type=std_logic lab=vss}
-T {estimated wire load on xn, goes when drawn} 2330 -10 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 200 0 0 {name=CW_outp
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 170 2300 150 {lab=outp}
-C {lab_pin.sym} 2300 150 3 0 {name=l_outp_2300_150 sig_type=std_logic lab=outp}
-N 2300 230 2300 250 {lab=vss}
-C {lab_pin.sym} 2300 250 1 0 {name=l_vss_2300_250 sig_type=std_logic lab=vss}
-T {estimated wire load on outp, goes when drawn} 2330 190 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 400 0 0 {name=CW_outn
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 370 2300 350 {lab=outn}
-C {lab_pin.sym} 2300 350 3 0 {name=l_outn_2300_350 sig_type=std_logic lab=outn}
-N 2300 430 2300 450 {lab=vss}
-C {lab_pin.sym} 2300 450 1 0 {name=l_vss_2300_450 sig_type=std_logic lab=vss}
-T {estimated wire load on outn, goes when drawn} 2330 390 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 600 0 0 {name=CW_tail
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 570 2300 550 {lab=tail}
-C {lab_pin.sym} 2300 550 3 0 {name=l_tail_2300_550 sig_type=std_logic lab=tail}
-N 2300 630 2300 650 {lab=vss}
-C {lab_pin.sym} 2300 650 1 0 {name=l_vss_2300_650 sig_type=std_logic lab=vss}
-T {estimated wire load on tail, goes when drawn} 2330 590 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 800 0 0 {name=CW_clkb
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 770 2300 750 {lab=clkb}
-C {lab_pin.sym} 2300 750 3 0 {name=l_clkb_2300_750 sig_type=std_logic lab=clkb}
-N 2300 830 2300 850 {lab=vss}
-C {lab_pin.sym} 2300 850 1 0 {name=l_vss_2300_850 sig_type=std_logic lab=vss}
-T {estimated wire load on clkb} 2330 790 0 0 0.2 0.2 {layer=4}

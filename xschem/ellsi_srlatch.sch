@@ -334,43 +334,3 @@ C {lab_pin.sym} 1560 0 0 0 {name=l_qbi_1560_0 sig_type=std_logic lab=qbi}
 N 1620 0 1640 0 {lab=vss}
 C {lab_pin.sym} 1640 0 2 0 {name=l_vss_1640_0 sig_type=std_logic lab=vss}
 T {output inverter from qbi} 1660 -10 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 -200 0 0 {name=CW_setb
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 -230 2300 -250 {lab=setb}
-C {lab_pin.sym} 2300 -250 3 0 {name=l_setb_2300_-250 sig_type=std_logic lab=setb}
-N 2300 -170 2300 -150 {lab=vss}
-C {lab_pin.sym} 2300 -150 1 0 {name=l_vss_2300_-150 sig_type=std_logic lab=vss}
-T {estimated wire load on setb, goes when drawn} 2330 -210 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 0 0 0 {name=CW_rstb
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 -30 2300 -50 {lab=rstb}
-C {lab_pin.sym} 2300 -50 3 0 {name=l_rstb_2300_-50 sig_type=std_logic lab=rstb}
-N 2300 30 2300 50 {lab=vss}
-C {lab_pin.sym} 2300 50 1 0 {name=l_vss_2300_50 sig_type=std_logic lab=vss}
-T {estimated wire load on rstb, goes when drawn} 2330 -10 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 200 0 0 {name=CW_qi
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 170 2300 150 {lab=qi}
-C {lab_pin.sym} 2300 150 3 0 {name=l_qi_2300_150 sig_type=std_logic lab=qi}
-N 2300 230 2300 250 {lab=vss}
-C {lab_pin.sym} 2300 250 1 0 {name=l_vss_2300_250 sig_type=std_logic lab=vss}
-T {estimated wire load on qi, goes when drawn} 2330 190 0 0 0.2 0.2 {layer=4}
-C {capa.sym} 2300 400 0 0 {name=CW_qbi
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-N 2300 370 2300 350 {lab=qbi}
-C {lab_pin.sym} 2300 350 3 0 {name=l_qbi_2300_350 sig_type=std_logic lab=qbi}
-N 2300 430 2300 450 {lab=vss}
-C {lab_pin.sym} 2300 450 1 0 {name=l_vss_2300_450 sig_type=std_logic lab=vss}
-T {estimated wire load on qbi, goes when drawn} 2330 390 0 0 0.2 0.2 {layer=4}

@@ -49,6 +49,38 @@ The clk_rx source now sits 10 ps past the half bit, and every corner runs with t
 trapezoidal rule. The phase is still the same at every corner, and 10 ps is small against the
 8 ns or more between dout settling and the system edge.
 
+### StrongARM outputs unbalanced in the first layout
+The first drawing of the StrongARM region showed about -130 mV of systematic offset in a
+scratch deck with an ideal vref (the schematic gives 0 mV there). outn ran about 8 um further
+than outp to the SR latch, which left 1.25 fF more on outn and 0.4 fF more on xn. The trip
+point moves about 40 mV for 1 fF on outn and about 48 mV for 1 fF on xn, so a small wiring
+difference is a large offset. The region was redrawn mirror-symmetric about the StrongARM's
+axis, with the set and reset inverters on either side, each line passing only its own net, the
+other output or a supply, and a dummy clkb stub to balance the clock riser. The two outputs now
+differ by 0.07 fF and xp and xn by 0.10 fF.
+
+### Old layout under the new one
+The second `make layout` gave 40 DRC errors and an LVS mismatch in a region that was clean on
+its own. Magic's `load` reads an existing ellsi_rx_core.mag from the working folder, so the
+script drew the new core over the old one. The layout target now empties build/layout before
+Magic runs.
+
+### Extracted core slower than the schematic
+On the extracted core, clock to output at ss_cold went from 1.73 ns (schematic with estimated
+wire loads) to 2.91 ns. Removing the extracted capacitors one group at a time in a hand run
+showed that outp and outn, each about 10 fF of wiring against the 3 fF estimate, cost most of
+it (the output crossed 90% at 2.36 ns with every capacitor, 1.30 ns without those on outp and
+outn, 1.64 ns without those on xp and xn). Part of it is inside the latch PMOS, whose drain and
+source strips lie side by side. The row still has 2 ns of margin, so the layout was kept.
+
+### Offset spread wider on the extracted core
+The offset bench on the first extracted core gave 11.07 mV sigma over 99 samples, and sample 47
+fell below the -50 mV end of the ramp, so the row gave no figure. A hand run with each gate
+shifted by 10 mV in turn showed why: the latch PMOS now passes 0.9 times its shift to the input,
+against 0.6 on the schematic, and the latch NMOS 0.2 against 0.1. The ramp now spans
++-75 mV at the same 1 mV per decision, and the pair sizes were raised (see the offset attempts
+below).
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
@@ -102,3 +134,97 @@ eight runs in parallel on this 8-core machine.
 
 That is about 2 CPU hours for the sign-off rows, which took 1080 s of wall time, and the
 planted fault added 154 s. The two mismatch rows take three quarters of the CPU time.
+
+### Crossings (schematic)
+Before the corners were closed, each block's shortest bench ran once at the crossings that the
+specification's ranges allow: decide for the receiver (no mismatch, at the corner's VL and at
+0.60 V), idle for the reference and the leakage (VL 0.60 V) and the link for the driver (VL 0.35
+and 0.60 V). The corners are in benches/crossings.toml, which sits outside signoff/ so that CI
+does not run it, and `make crossings` repeats the runs. The figures come from the schematic with
+its estimated wire loads, on commit 625a4a4, before the core was drawn.
+
+For slow transistors with low passives we took -40 C, because the kit's logic at 1.62 V is
+slower cold and the divider draws most when res_high_po is lowest. For fast transistors with
+high passives we took 85 C, where the route resistance and the leakage are highest. One run at
+the opposite temperature of each confirmed the choice (ss low passives at 85 C: 1.34 ns, 1.58 uA;
+ff high passives at -40 C: 0.63 ns, 1.18 uA, both with no error).
+
+| Crossing | decide: wrong, delay | idle: VL, VDD current | link: errors at VL 0.35 / 0.60 V |
+|---|---|---|---|
+| ff, 1.62 V, 85 C, low passives | 0, 0.909 ns | 1.478 uA, 0.094 uA | 0 / 0 |
+| ss, 1.62 V, -40 C, high passives (ss_cold) | 0, 1.727 ns | 1.262 uA, 0.001 uA | 0 / 0 |
+| ss, 1.62 V, -40 C, low passives | 0, 1.727 ns | 1.680 uA, 0.001 uA | 0 / 0 |
+| ff, 1.98 V, 85 C, high passives | 0, 0.624 ns | 1.114 uA, 0.183 uA | 0 / 0 |
+| tt, 1.8 V, 27 C, low passives | 0, 0.896 ns | 1.580 uA, 0.003 uA | 0 / 0 |
+| tt, 1.8 V, 27 C, high passives | 0, 0.894 ns | 1.189 uA, 0.003 uA | 0 / 0 |
+
+The limits are those of the rows: no wrong decision and 5 ns, 2 uA from VL and 1 uA from VDD,
+and no bit error. Every crossing meets every row, so no block needed mending and no crossing
+became a row of its own. The highest reference current of the whole range, 1.68 uA, comes from
+slow transistors with low passives at -40 C.
+
+### Phase sweep (schematic)
+`make phase-sweep` moved the clk_rx source over the whole period at every corner and at VL 0.35
+and 0.60 V (168 link runs in 25 minutes on three cores), on the schematic with its estimated
+wire loads, on commit 625a4a4. doc/phase_sweep.md holds the table and doc/phase_window_*.png the
+plots. The window opens once the line has settled (latest at ss_hot, through the 1497 ohm
+route) and closes when dout no longer reaches the system register in time (earliest at
+ss_cold). Just outside the window 64 of 127 bits are wrong, and at an edge point where only one
+direction of transition fails, 32.
+
+| Corner | Passing phases | Margin of the 10.01 ns phase, early / late |
+|---|---|---|
+| tt | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
+| ss_cold | 1.5 to 17.5 ns | 8.51 / 7.49 ns |
+| ss_hot | 2.5 to 18.5 ns | 7.51 / 8.49 ns |
+| ff_hot | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
+
+The margins are taken to the last passing point, so each true edge lies up to 1 ns further out.
+Every corner keeps more than the 3 ns that the fixed phase needs on either side.
+
+### Time step of the link, offset and decide benches
+With no maximum step, ngspice takes the smaller of the print step and a fiftieth of the run as
+its largest step, so the old print steps (20 ps for the link, 50 ps for offset, 10 ps for
+decide) forced that step through every quiet nanosecond. Each bench ran once at its old step
+and once at a coarser one, from `signoff sim` on a copy of the project at commit af9962b with
+the change alone, on the schematic. A coarser step was kept only where every figure held
+(errors equal, delay within 2%, energy and offset within 1%).
+
+| Bench | Step | Figure | Wall time of one run |
+|---|---|---|---|
+| link, tt, VL 0.35 V | 20 ps | 0 errors, 326.67 fJ | 156.8 s |
+| link, tt, VL 0.35 V | 200 ps (kept) | 0 errors, 325.83 fJ (-0.26%) | 24.5 s |
+| link, tt, VL 0.40 V | 20 ps | 0 errors, 337.9 fJ (CI run of af9962b) | |
+| link, tt, VL 0.40 V | 200 ps (kept) | 0 errors, 336.97 fJ (-0.28%) | 24.4 s |
+| offset, tt, 100 samples | 50 ps | 8.82 mV sigma (CI run of af9962b) | 34.6 s |
+| offset, tt, 100 samples | 200 ps (kept) | 8.775 mV sigma (-0.5%) | 12.4 s |
+| decide, ss_cold / ss_hot | 10 ps | 0 wrong, 1.727 / 1.334 ns | 17.2 s |
+| decide, ss_cold / ss_hot | 25 ps (kept) | 0 wrong, 1.734 / 1.341 ns (+0.4%, +0.5%) | 8.6 s |
+| decide, ss_cold / ss_hot | 50 ps | 0 wrong, 1.756 / 1.357 ns (+1.7%) | 5.6 s |
+
+At 200 ps every link run at every corner and at VL 0.35, 0.40 and 0.60 V still counted no error.
+Two offset samples run at both steps gave the same trip points to 0.01 mV. For decide, 50 ps
+held too, but by 1.7% it came close to the 2% bound, so 25 ps was kept. The decision row at 25
+ps was not run apart from CI; at 50 ps it counted no wrong decision over 100 samples at ss_cold
+and at ss_hot. The times are wall seconds of single runs with two to four runs in parallel.
+
+### Offset attempts on the extracted core (offset_sigma_stretch)
+The stretch row asks for 8 mV of offset sigma. Each attempt below changed the drawn pair sizes
+(schematic and layout together, through the finger counts at the top of layout/ellsi_sa.tcl),
+rebuilt the core, passed DRC and LVS, and ran the offset bench over its 100 fixed-seed samples
+at tt on the extracted core with `signoff sim` on a copy of the working tree. Clock to output
+is the worse of VL 0.35 and 0.60 V at ss_cold, from one decide run without mismatch.
+
+| Attempt | Input pair, each | Latch PMOS, each | Offset sigma | Mean | Clock to output | Ramp |
+|---|---|---|---|---|---|---|
+| 1 | 4/0.3, 2 fingers | 4/0.25, 2 fingers | 11.07 mV over 99, one sample below -50 mV | -7.0 mV | 2.91 ns | +-50 mV |
+| 2 | 8/0.3, 4 fingers | 4/0.25, 2 fingers | 11.20 mV | -13.7 mV | 2.78 ns | +-75 mV |
+| 3 (kept) | 8/0.3, 4 fingers | 8/0.25, 4 fingers | 8.79 mV | -7.1 mV | 3.08 ns | +-75 mV |
+
+Doubling the input pair alone did not help. Its larger tail current and the heavier xp and xn
+nodes left the latch PMOS as the main contributor, and the layout's systematic offset grew to
+-13.7 mV. Doubling the latch PMOS as well brought the spread back to where the schematic was.
+Attempt 3 is what the core now carries. It costs energy: energy_per_bit at tt and VL 0.40 V rose
+to 537.9 fJ on the extracted core (one `signoff sim` run), against 750 fJ. After three attempts
+the stretch row stays listed with 8.79 mV. A further gain would need lower capacitance on outp
+and outn or a lower latch gain, not more area, and that was not tried.
