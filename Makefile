@@ -50,13 +50,17 @@ pytest:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs to its verdict, and any FAIL or ERROR fails the target
+# Every configuration runs to its verdict, and any FAIL or ERROR fails the target. The link
+# configuration's runs are then read to confirm that they simulated the extracted core.
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi/spec ellsi_rx_core ellsi_ref ellsi_sa ellsi_srlatch \
+		|| status=1; \
+	exit $$status
 
 test: all pytest signoff
 

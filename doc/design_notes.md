@@ -228,3 +228,14 @@ Attempt 3 is what the core now carries. It costs energy: energy_per_bit at tt an
 to 537.9 fJ on the extracted core (one `signoff sim` run), against 750 fJ. After three attempts
 the stretch row stays listed with 8.79 mV. A further gain would need lower capacitance on outp
 and outn or a lower latch gain, not more area, and that was not tried.
+
+### Line kick on the extracted core
+With the larger pairs of attempt 3 the StrongARM kicks the line end harder. A decide run without
+mismatch on the extracted core (`signoff sim`, commit 90457b0) gave a largest kick of 24.1 mV at
+ff_hot and VL 0.35 V (20.5 mV at 0.60 V) and 11.8 mV at ss_cold, read as before from the highest
+line voltage within 3 ns after a rising clk_rx edge less the line just before it, by a one-off
+script that is not kept. That is over the 15 mV line of the signal budget. The budget as a whole
+still closes at VL 0.30 V, because the offset also fell: 15 mV of residue, 10 mV of reference
+error, 24 mV of kick and 6 sigma of 8.8 mV (53 mV) leave 48 mV of the 150 mV input, against 38 mV
+in the plan. The sign-off run of 90457b0 on the extracted core saw no wrong decision and no bit error.
+
