@@ -6,58 +6,15 @@ namespace eval ellsi_sa {
     # Fingers per latch PMOS device, 2 um each, in A B B A order
     variable latch_fingers 4
 
-    variable origin {0 0}
     variable devices
     array set devices {}
     variable folder [file dirname [file normalize [info script]]]
 }
-
-# Drawing helpers, in um from the region's lower-left corner
-
-proc ellsi_sa::grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
+if {[namespace exists ::ellsi_draw] == 0} {
+    source [file join $ellsi_sa::folder ellsi_draw.tcl]
 }
-
-proc ellsi_sa::rect {layer x1 y1 x2 y2} {
-    variable origin
-    lassign $origin ox oy
-    set left [grid [expr {$ox + min($x1, $x2)}]]
-    set right [grid [expr {$ox + max($x1, $x2)}]]
-    set bottom [grid [expr {$oy + min($y1, $y2)}]]
-    set top [grid [expr {$oy + max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc ellsi_sa::hwire {layer y x1 x2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc ellsi_sa::vwire {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# m1 landing stretched vertically; m2 landing stretched along m2dir (h or v)
-proc ellsi_sa::via1 {x y {m2dir h}} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    if {$m2dir eq "h"} {
-        rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    } else {
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc ellsi_sa::via2 {x y {m2dir h}} {
-    if {$m2dir eq "h"} {
-        rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    } else {
-        rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    }
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+namespace eval ellsi_sa {
+    namespace import ::ellsi_draw::*
 }
 
 # li to m2 on a tap ring
@@ -90,20 +47,9 @@ proc ellsi_sa::tap_ring {kind x1 y1 x2 y2} {
 
 # Device placement and terminal positions
 
-# The kit places a new device by its bounding box, so it is put back with its origin at (x, y)
 proc ellsi_sa::device {name type x y w l nf} {
-    variable origin
     variable devices
-    lassign $origin ox oy
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    set instance [getcell $cell child 0 0 parent [grid [expr {$ox + $x}]]um [grid [expr {$oy + $y}]]um]
-    select cell $instance
-    identify $name
-    select clear
+    place $name $type $x $y $w $l $nf
     set devices($name) [list $type $x $y $w $l $nf]
 }
 
@@ -505,7 +451,7 @@ proc ellsi_sa_region {x y} {
     if {[info procs ::ellsi_srlatch_draw] eq ""} {
         source [file join $ellsi_sa::folder ellsi_srlatch.tcl]
     }
-    set ellsi_sa::origin [list $x $y]
+    set ellsi_draw::origin [list $x $y]
     array unset ellsi_sa::devices
 
     # Rows, rails and tracks, bottom to top

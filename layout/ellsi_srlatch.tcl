@@ -1,65 +1,14 @@
 # SR latch of the Ellsi receiver core: input inverters, NAND latch, output buffer
 
+if {[namespace exists ::ellsi_draw] == 0} {
+    source [file join [file dirname [file normalize [info script]]] ellsi_draw.tcl]
+}
 namespace eval ellsi_srlatch {
-    variable origin {0 0}
+    namespace import ::ellsi_draw::*
 }
 
-# Drawing helpers, in um from the latch's lower-left corner
-
-proc ellsi_srlatch::grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc ellsi_srlatch::rect {layer x1 y1 x2 y2} {
-    variable origin
-    lassign $origin ox oy
-    set left [grid [expr {$ox + min($x1, $x2)}]]
-    set right [grid [expr {$ox + max($x1, $x2)}]]
-    set bottom [grid [expr {$oy + min($y1, $y2)}]]
-    set top [grid [expr {$oy + max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-proc ellsi_srlatch::hwire {layer y x1 x2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc ellsi_srlatch::vwire {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc ellsi_srlatch::via1 {x y {m2dir h}} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    if {$m2dir eq "h"} {
-        rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    } else {
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc ellsi_srlatch::via2 {x y} {
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# The kit places a new device by its bounding box, so it is put back with its origin at (x, y)
 proc ellsi_srlatch::device {name type x y w} {
-    variable origin
-    lassign $origin ox oy
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l 0.15 nf 1 guard 0
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    set instance [getcell $cell child 0 0 parent [grid [expr {$ox + $x}]]um [grid [expr {$oy + $y}]]um]
-    select cell $instance
-    identify $name
-    select clear
+    place $name $type $x $y $w 0.15 1
 }
 
 # One column: P above, N below, one gate, the P device's bottom contact and the
@@ -104,8 +53,9 @@ proc ellsi_srlatch::gate_entry {gate_x x y} {
 # ellsi_sa_region lays them out. Returns the met3 entry points of outp and outn, q on met2,
 # the reset inverter's vdd point and the width of the NAND block.
 proc ellsi_srlatch_draw {x y bands set_x reset_x} {
-    namespace upvar ellsi_srlatch origin origin
-    set origin [list $x $y]
+    # the StrongARM region goes on drawing from its own origin afterwards
+    set region_origin $ellsi_draw::origin
+    set ellsi_draw::origin [list $x $y]
     dict with bands {}
 
     # Channel levels between the N top contacts and the P bottom contacts
@@ -202,6 +152,7 @@ proc ellsi_srlatch_draw {x y bands set_x reset_x} {
     ellsi_srlatch::to_rail $left(b) $n_row(b) $vss_rail
     ellsi_srlatch::drain_line $right(b) $p_row(b) $n_row(b)
 
+    set ellsi_draw::origin $region_origin
     return [dict create \
         outp [list met3 [expr {$x + $outp_x}] [expr {$y + $branch}]] \
         outn [list met3 [expr {$x + $outn_x}] [expr {$y + $branch}]] \

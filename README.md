@@ -6,9 +6,10 @@ low-swing rail VL through NMOS devices. The receiver compares the line end with 
 own resistor divider in a clocked PMOS-input StrongARM, so no block draws static bias current.
 A PRBS7 self-test for production testers will sit at both ends (see doc/self_test.md).
 
-The link is built as first-cut transistors. The four leaf cells are xschem schematics, the
-blocks above them are hand SPICE, and every figure below comes from the schematic. Nothing is
-drawn yet.
+The four leaf cells are xschem schematics and the blocks above them are hand SPICE. The
+receiver core (reference, StrongARM and SR latch) is drawn in Magic by a Tcl script, and every
+bench that holds it simulates its extracted layout. The driver, the launch flop and the route
+are still simulated from their schematics.
 
 ## Block diagram
 
@@ -31,55 +32,132 @@ drawn yet.
 | ellsi_rx_core | spice/ellsi_rx_core.spice | reference, StrongARM and SR latch |
 | ellsi_rx | spice/ellsi_rx.spice | receiver core |
 | ellsi_route | spice/ellsi_route.spice | 20 RC sections of met3 for the benches, values from scripts/route_caps.py |
+| ellsi_rx_core layout | layout/ellsi_rx_core.tcl | the drawn core, from the region scripts layout/ellsi_ref.tcl, layout/ellsi_sa.tcl and layout/ellsi_srlatch.tcl, which share the drawing helpers of layout/ellsi_draw.tcl |
 
 The receiver samples on the rising edge of clk_rx, the inverted 50 MHz clock, so the sample
 falls 10 ns after launch. dout holds through the StrongARM's reset, and the system registers it
 on the falling edge of clk_rx.
 
+## Drawn receiver core
+
+![ellsi_rx_core](doc/ellsi_rx_core.png)
+
+The picture is made from build/layout/ellsi_rx_core.gds by scripts/layout_png.py
+(`make layout-picture`). `make layout` draws the core as one Magic cell with the kit's own
+device procedures and explicit wires, and writes the .mag and the GDS into build/layout.
+
+| Region | Content | Matching |
+|---|---|---|
+| reference (left) | ten res_high_po_0p35 bars of 55 um in one column inside a substrate ring, four 19.4 um cap_mim_m3_1 squares beside it | bars in the order dummy, U L L U U L L U, dummy, so both halves share one centroid; dummies on vss |
+| StrongARM (top right) | input pair, latch pairs, tail, resets and clock buffer in one n-well with an n-tap ring, and a substrate ring round the region | input pair as a common-centroid quad of four fingers each (A B B A / B A A B) with a dummy at each row end; latch PMOS pair A B B A; latch NMOS pair A B B A; line and vref enter the quad on equal met2 tracks; the region is mirror-symmetric about the StrongARM's axis |
+| SR latch | set and reset inverters on either side of the StrongARM, NAND latch and output buffer beside the clock buffer | none |
+
+| Figure | Value | Run |
+|---|---|---|
+| size | 91.43 x 68.36 um (6245.5 um²) | `signoff run signoff/ellsi_core.toml`, CI of 0164248 |
+| wiring capacitance, extracted (C only) | 306.8 fF in all: 149.1 fF vref to vss, mostly around the MIM squares, 65.8 fF vdd to vss, and 13.9 and 13.6 fF on outp and outn | the same run |
+| DRC (KLayout deck and Magic's full rules) | no error | the same run |
+| LVS | 43 devices and 6 ports match | the same run |
+
+The core is larger than the 70 by 70 um that the plan expected. The MIM array and the
+resistor column alone take 58 by 61 um, and the StrongARM region (31 by 25 um) sits to the
+right of them, which leaves an empty area of about 30 by 43 um under it.
+
+| Pin | Metal | Edge |
+|---|---|---|
+| line | met3 | top |
+| clk_rx | met2 | top |
+| vdd | met2 | top |
+| vl | met3 | top |
+| dout | met2 | right |
+| vss | met2 | bottom |
+
 ## Results
 
-Every row of the specification, as printed by `signoff run signoff/ellsi.toml` in one run of
-CI on a clean clone. All figures come from the schematic, and each is the worst over the row's
-corners, VL values and mismatch samples. The planted fault (the StrongARM outputs crossed into
-the SR latch) makes errors_typical fail, as it must.
+Every row of the specification, from `signoff run` on both configurations in one run of CI on a
+clean clone. The schematic column is the CI run of af9962b, before the core was drawn (schematic
+with estimated wire loads). The extracted column is the CI run of 0164248, with the extracted
+core. Each figure is the worst over the row's corners, VL values and mismatch samples.
 
-| Row | Limit | Figure | Where | Status | Run |
-|---|---|---|---|---|---|
-| errors_typical | at most 0 bits | 0 | tt, VL 0.35 V | met | signoff run, schematic |
-| errors | at most 0 bits | 0 | every corner, VL 0.35 and 0.60 V | met | signoff run, schematic |
-| errors_vl030 | at most 0 bits | 0 | tt, VL 0.30 V | met | signoff run, schematic |
-| errors_vl025 (stretch) | at most 0 bits | 0 | tt, VL 0.25 V | met | signoff run, schematic |
-| offset_sigma | at most 12 mV | 8.82 mV | tt, 100 samples | met | signoff run, schematic |
-| offset_sigma_stretch (stretch) | at most 8 mV | 8.82 mV | tt, 100 samples | missed, listed in signoff/pending | signoff run, schematic |
-| decision | at most 0 decisions | 0 | ss_cold, 100 samples | met | signoff run, schematic |
-| clock_to_output | at most 5 ns | 1.73 ns | ss_cold | met | signoff run, schematic |
-| energy_per_bit | at most 750 fJ | 337.9 fJ | tt, VL 0.40 V | met | signoff run, schematic |
-| reference_current | at most 2 uA | 1.48 uA | ff_hot, VL 0.60 V | met | signoff run, schematic |
-| idle_vdd_current | at most 1 uA | 0.18 uA | ff_hot, VL 0.60 V | met | signoff run, schematic |
-| model_energy | at most 15 % | none | tt | pending, the model is not built | signoff run, not measured |
-| logic_bench | at most 0 checks | none | | pending, the self-test logic is not built | signoff run, not measured |
-| flow_violations | at most 0 violations | none | | pending, the self-test logic is not built | signoff run, not measured |
-| flow_slack | at least 0 ns | none | | pending, the self-test logic is not built | signoff run, not measured |
+signoff prints the link configuration's figures as "on the schematic", because the driver, the
+launch flop and the kit cells in each run are schematics. The run logs were read to confirm that
+every one of those runs simulated the Magic-extracted ellsi_rx_core and no schematic of its
+leaf cells, and `make signoff` repeats that check in CI (scripts/check_extracted.py, 217 runs).
+
+| Row | Limit | Schematic | Extracted | Margin (extracted) | Where | Status |
+|---|---|---|---|---|---|---|
+| errors_typical | at most 0 bits | 0 | 0 | | tt, VL 0.35 V | met |
+| errors | at most 0 bits | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
+| errors_vl030 | at most 0 bits | 0 | 0 | | tt, VL 0.30 V | met |
+| errors_vl025 (stretch) | at most 0 bits | 0 | 0 | | tt, VL 0.25 V | met |
+| offset_sigma | at most 12 mV | 8.82 mV | 8.79 mV | 3.21 mV | tt, 100 samples | met |
+| offset_sigma_stretch (stretch) | at most 8 mV | 8.82 mV | 8.79 mV | -0.79 mV | tt, 100 samples | missed after three attempts, listed in signoff/pending |
+| decision | at most 0 decisions | 0 | 0 | | ss_cold, 100 samples | met |
+| clock_to_output (link configuration) | at most 5 ns | 1.73 ns | 3.075 ns | 1.93 ns | ss_cold | met |
+| clock_to_output (core configuration) | at most 5 ns | | 3.095 ns | 1.91 ns | ss_cold | met |
+| energy_per_bit | at most 750 fJ | 337.9 fJ | 537.9 fJ | 212 fJ | tt, VL 0.40 V | met |
+| reference_current | at most 2 uA | 1.48 uA | 1.478 uA | 0.52 uA | ff_hot, VL 0.60 V | met |
+| idle_vdd_current | at most 1 uA | 0.18 uA | 0.186 uA | 0.81 uA | ff_hot, VL 0.60 V | met |
+| model_energy | at most 15 % | none | none | | tt | pending, the model is not built |
+| logic_bench | at most 0 checks | none | none | | | pending, the self-test logic is not built |
+| flow_violations | at most 0 violations | none | none | | | pending, the self-test logic is not built |
+| flow_slack | at least 0 ns | none | none | | | pending, the self-test logic is not built |
+
+The two clock_to_output figures come from two extractions of the same GDS, one per
+configuration. The core is slower and costs more energy than its schematic did, because outp,
+outn, xp and xn carry three to five times the estimated wire load and the pairs were doubled for
+the offset (doc/design_notes.md). The planted faults are caught: the launch flop's CLK and D
+swapped in spice/ellsi_tx.spice fails errors_typical (63 errors), and the StrongARM outputs sent
+to the wrong SR latch inputs in layout/ellsi_sa.tcl fails LVS.
 
 Rows still pending stand in signoff/pending with their reasons, and design runs outside CI
 are recorded in doc/design_notes.md.
 
+## Sampling window
+
+`make phase-sweep` moves the clk_rx edge over the whole 20 ns period in 1 ns steps, every point
+at least 0.49 ns off a clk_tx edge and off the half period, plus the fixed phase of 10.01 ns, at
+every corner and at VL 0.35 and 0.60 V. The figures come from the schematic with estimated wire
+loads (commit 625a4a4 with the phase parameter, before the core was drawn), in doc/phase_sweep.md
+and doc/phase_window_CORNER.png. The window is the run of phases where both VL values give no
+error, and each margin is taken from the fixed phase to the last passing point.
+
+| Corner | Passing phases | Margin, early / late |
+|---|---|---|
+| tt | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
+| ss_cold | 1.5 to 17.5 ns | 8.51 / 7.49 ns |
+| ss_hot | 2.5 to 18.5 ns | 7.51 / 8.49 ns |
+| ff_hot | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
+
+The sweep has not been repeated on the extracted core, whose decision is about 1.4 ns slower at
+ss_cold, so its late edges there will sit earlier.
+
 ## Running it
 
-The project needs ngspice, xschem, the SKY130 kit under $PDK_ROOT, Python 3 (`make test`
-installs pytest with pip), and `signoff`, the sign-off command that judges every row. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE),
+the SKY130 kit under $PDK_ROOT, Python 3 (`make test` installs pytest with pip, and
+`make phase-sweep` installs matplotlib), and `signoff`, the sign-off command that judges every
+row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 ```
 make link    # the link bench at typical, VL 0.35 V
 make test    # the tests and the whole sign-off
 ```
 
-`make link` builds the netlists and runs the main job. `make test` runs the measurement tests,
-prints signoff/pending and runs the whole sign-off. CI runs .ci/run, which installs what is
-missing and calls `make test`. On this 8-core machine the whole of CI took 1240 s and
-1318 s (about 21 and 22 minutes) in two runs on clean clones, against an aim of 30 minutes.
-In the second the sign-off's rows took 1151 s and the planted fault 162 s.
+`make link` builds the netlists and the layout and runs the main job. `make test` runs the
+measurement tests, prints signoff/pending and runs `signoff run` on every configuration in
+signoff/ (signoff/ellsi.toml for the link, signoff/ellsi_core.toml for the drawn core), and
+fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing and calls
+`make test`. On this 8-core machine the whole of CI took 526 s on a clean clone of 90457b0 and
+515 s on one of 0164248, against an aim of 30 minutes.
+
+| Target | What it does | In CI |
+|---|---|---|
+| make layout | draws the core, build/layout/ellsi_rx_core.mag and .gds | yes |
+| make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
+| make phase-sweep | the clk_rx phase sweep, doc/phase_sweep.md and its plots (25 minutes on 3 cores) | no |
+| make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
 
 ## Documents
 
@@ -88,3 +166,4 @@ In the second the sign-off's rows took 1151 s and the planted fault 162 s.
 | doc/design_review.rst | findings of the plan's review, their fixes and what covers them |
 | doc/design_notes.md | design failures met on the way, and one-off design runs |
 | doc/self_test.md | rules for the self-test logic and the tester procedure |
+| doc/phase_sweep.md | the clk_rx phase sweep, generated by scripts/phase_sweep.py |
