@@ -150,7 +150,8 @@ measurement tests, prints signoff/pending and runs `signoff run` on every config
 signoff/ (signoff/ellsi.toml for the link, signoff/ellsi_core.toml for the drawn core), and
 fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing and calls
 `make test`. On this 8-core machine the whole of CI took 526 s on a clean clone of 90457b0 and
-515 s on one of 0164248, against an aim of 30 minutes.
+515 s on one of 0164248 and 549 s on one of 92f3cab, which gave the same figures, against an aim
+of 30 minutes. Later commits change only documents.
 
 | Target | What it does | In CI |
 |---|---|---|
