@@ -5,7 +5,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists stimulus layout layout-picture link test pytest signoff clean
+.PHONY: all netlists stimulus layout layout-picture link test pytest signoff clean crossings phase-sweep
 
 all: netlists stimulus layout
 
@@ -67,7 +67,6 @@ test: all pytest signoff
 clean:
 	rm -rf build
 
-.PHONY: crossings phase-sweep
 
 # one run of each block's shortest bench at each crossing, outside CI; every bench runs even
 # when an earlier one misses a row

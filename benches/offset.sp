@@ -3,8 +3,8 @@
 .include $ROOT/spice/ellsi_rx_core.spice
 .include $ROOT/spice/ellsi_route.spice
 
-* Decision every 20 ns, ramp of 1 mV per decision over VL/2 +-75 mV. The drawn core's offset
-* spreads to about 11 mV sigma around a -7 mV mean, so +-50 mV left its worst samples outside.
+* Decision every 20 ns, ramp of 1 mV per decision over VL/2 +-75 mV. The first drawn core's
+* offset spread to 11 mV sigma around a -7 mV mean, and +-50 mV left one sample outside.
 .param tbit = 20n
 .param tfirst = 20n
 .param span = 0.075

@@ -35,6 +35,7 @@ def check(folder, cell, leaves):
             runs.append(root)
     if not runs:
         raise CheckError(f"no run folders under {folder}")
+    held = 0
     for run in sorted(runs):
         netlist = os.path.join(run, "cells.spice")
         if not os.path.isfile(netlist):
@@ -47,10 +48,10 @@ def check(folder, cell, leaves):
         for leaf in leaves:
             if definitions(netlist, leaf):
                 raise CheckError(f"{netlist} still defines the schematic of {leaf}")
-    held = [run for run in runs if definitions(os.path.join(run, "cells.spice"), cell)]
+        held += 1
     if not held:
         raise CheckError(f"no run under {folder} holds {cell}")
-    return len(held)
+    return held
 
 
 if __name__ == "__main__":
