@@ -5,9 +5,10 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists stimulus layout layout-picture link test pytest signoff clean crossings phase-sweep
+.PHONY: all netlists stimulus logic layout layout-picture link test pytest signoff clean crossings phase-sweep test-mode \
+	model-record datasheet-plots noise
 
-all: netlists stimulus layout
+all: netlists stimulus logic layout
 
 netlists: $(NETLISTS) $(CELLS:%=build/cells/%.spice)
 
@@ -27,6 +28,29 @@ stimulus: build/stimulus/link_data.inc
 build/stimulus/link_data.inc: benches/measure/prbs7.py
 	@mkdir -p build/stimulus
 	$(PYTHON) benches/measure/prbs7.py > $@
+
+# self-test logic of each end, synthesised on sky130_fd_sc_hd for the transistor benches
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RTL := $(wildcard rtl/*.sv)
+LOGIC := ellsi_tx_logic ellsi_rx_logic
+
+logic: $(LOGIC:%=build/logic/%.json) $(LOGIC:%=build/logic/%.spice)
+
+# Yosys's abc hangs with a long TMPDIR. The multi-supply cells and probes are kept out, as the
+# stock flow keeps them out.
+build/logic/%.json: $(RTL)
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/$*.log -p "read_liberty -lib $(LIBERTY); \
+		read_slang $(RTL) --top $*; synth -top $* -flatten; \
+		dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
+		abc -liberty $(LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
+		hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		opt_clean -purge; rename -enumerate; stat -liberty $(LIBERTY); \
+		write_verilog -noattr build/logic/$*.v; write_json $@"
+
+build/logic/%.spice: build/logic/%.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $* $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
 
 layout: build/layout/ellsi_rx_core.gds
 
@@ -82,3 +106,26 @@ crossings: all
 phase-sweep: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/phase_sweep.py
+
+# the self-test on transistors with test_rst_n released at the earliest time the tester
+# procedure allows, at tt and ss_cold and at both tester VL values, outside CI
+test-mode: all
+	signoff sim benches/test_mode.toml test_mode --corner tt,ss_cold --at vl=0.35,0.60 -j 4 --out build/test_mode
+
+# long PRBS7 record of the link model against VL at every corner, outside CI (doc/model_record.md)
+model-record: all
+	$(PYTHON) scripts/model_record.py
+
+# The datasheet's plots from recorded runs, outside CI. ENERGY_RUN is a link run at tt over VL
+# (signoff sim signoff/ellsi.toml link --corner tt --at vl=0.30,0.35,0.40,0.50,0.60 --out DIR),
+# OFFSET_RUN any run that holds the offset bench's samples, a whole sign-off run by default.
+OFFSET_RUN ?= build/signoff/ellsi
+
+datasheet-plots:
+	@test -n "$(ENERGY_RUN)" || { echo "datasheet-plots: give ENERGY_RUN, a link run at tt over VL" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/datasheet_plots.py --energy $(ENERGY_RUN) --offset $(OFFSET_RUN) --phase doc/phase_sweep.md --out doc
+
+# input-referred noise of the StrongARM from .noise at every corner, outside CI
+noise: netlists
+	signoff sim benches/noise.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/noise

@@ -1,5 +1,7 @@
 * Ellsi idle current: clocks stopped, line held high and then low
 
+.include $ROOT/build/logic/ellsi_tx_logic.spice
+.include $ROOT/build/logic/ellsi_rx_logic.spice
 .include $ROOT/spice/ellsi_tx.spice
 .include $ROOT/spice/ellsi_rx_core.spice
 .include $ROOT/spice/ellsi_rx.spice
@@ -35,10 +37,10 @@ vclkrx clock_rx_source 0 pwl(0 0 {tone + 10n} 0 {tone + 10.1n} {vdd} {tone + 20n
 xclkrx1 clock_rx_source 0 0 vdd_bench vdd_bench clock_rx_b sky130_fd_sc_hd__inv_2
 xclkrx2 clock_rx_b 0 0 vdd_bench vdd_bench clk_rx sky130_fd_sc_hd__inv_4
 
-* link
-xtx din clk_tx line_tx vdd vl 0 ellsi_tx
+* link in mission mode, test logic held in reset with its clock gates shut
+xtx din clk_tx 0 0 line_tx vdd vl 0 ellsi_tx
 xroute line_tx line_rx ellsi_route
-xrx line_rx clk_rx dout vdd vl 0 ellsi_rx
+xrx line_rx clk_rx 0 0 dout err_0 err_1 err_2 err_3 err_4 err_5 err_6 err_7 done pass vdd vl 0 ellsi_rx
 
 * system register's D input on dout
 xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1

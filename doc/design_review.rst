@@ -24,24 +24,26 @@ that held, how the plan changed, and the run or test that now covers it.
      - serious
      - Superseded by R9: the checker starts from the generator's known state at the designed
        latency instead of seeding itself.
-     - Not built yet. The self-test logic bench around the model will release both ends together
-       at several instants within the half period, each expecting pass = 1, and the checker alone
-       one edge early and one edge late, each expecting about 64 errors and pass = 0 (R12).
+     - The logic bench around the model (tb/ellsi_logic_tb.sv, row logic_bench in CI) releases
+       both ends together 5, 7.5, 10, 12.5 and 15 ns after an edge, and each passes. The
+       transistor test-mode runs of `make test-mode` pass at tt and ss_cold (design notes).
    * - R2
      - With XOR feedback an all-zero generator state locks up. With XNOR the lock-up state is
        all ones, so a line stuck high seeds ones and passes a dead part.
      - serious
      - XOR form, reset to 7'h7F, and pass needs a nonzero seed.
-     - Not built yet. The reset test in Icarus and the logic bench (stuck-at-0, stuck-at-1 and
-       inverted dout, each expecting pass = 0) will cover it.
+     - The reset test in Icarus, on the RTL and on the gate netlists, checks that d follows
+       PRBS7 from 7'h7F after reset. The logic bench reads 64, 63 and 127 errors with pass = 0
+       for dout stuck at 0, stuck at 1 and inverted. Both run in the logic bench in CI.
    * - R3
      - About 32 free-running test flops cost about 1.5 pJ per bit, twice the 750 fJ limit, so
        energy_per_bit would fail once the test logic lands.
      - serious
      - Each end's test logic is clocked through a kit clock gate (sky130_fd_sc_hd__dlclkp_1)
        enabled by test_en, and the energy row is taken in mission mode.
-     - Not built yet. The link bench's energy will be compared before and after the logic lands,
-       with one recorded run in test mode.
+     - energy_per_bit in CI, now with both ends' gate netlists in mission mode: 586.14 fJ at
+       tt and VL 0.40 V against 537.85 fJ before the logic (design notes). `make test-mode`
+       gives 1707.5 fJ per bit at tt and VL 0.35 V with test_en high.
    * - R4
      - Through a lumped source resistance the StrongARM's kickback on the input is about
        twice what the line end sees, so decide at ss_cold with 60 mV of input reads wrong
@@ -64,8 +66,9 @@ that held, how the plan changed, and the run or test that now covers it.
        still 20 to 60 mV off, and about one part in 40 fails.
      - minor
      - The tester waits 2 us after VDD and VL are up before the test reset.
-     - Not built yet. A transistor test-mode run at ss_cold that releases reset at the earliest
-       allowed time will cover it.
+     - `make test-mode` (benches/test_mode.sp) releases test_rst_n 2 us after the supplies and
+       two cycles into the test, at ss_cold and tt, VL 0.35 and 0.60 V. Every run ends with
+       err = 0 and pass = 1 (design notes).
    * - R7
      - Waiting 2 us for vref in every offset and decide sample costs seven times all the link
        cycles, and a fault aimed at a sampled row would take most of an hour.
@@ -92,15 +95,17 @@ that held, how the plan changed, and the run or test that now covers it.
      - test_rst_n is released midway between system clock edges so both ends start on the
        same edge, and the checker starts from the generator's known state at the designed
        latency.
-     - Not built yet. Listed in signoff/pending. The logic bench will drive a dout one bit late
-       and expect pass = 0.
+     - The logic bench drives a dout one bit late and reads 63 errors and pass = 0. The
+       planted fault checker_latency_short (the checker one edge early) is caught by
+       logic_bench in CI.
    * - R10
      - One tester run at an unstated VL proves nothing: a part with 200 mV of offset passes at
        VL 0.60 V, and a part with a weak pull-up passes at 0.35 V.
      - serious
      - The tester procedure runs the pattern twice at VDD 1.62 V and 50 MHz, once at VL 0.35 V
        and once at 0.60 V, each after 2 us of settling and a test reset. Both must pass.
-     - Not built yet. Listed in signoff/pending for the datasheet's tester procedure.
+     - The tester procedure in doc/self_test.md and doc/datasheet.md. `make test-mode` runs it
+       on transistors at both VL values.
    * - R11
      - The only circuit fault (StrongARM outputs crossed into the SR latch, a patch on the core's
        hand SPICE) is no longer caught once the core has its layout key. The extracted layout is
@@ -122,7 +127,8 @@ that held, how the plan changed, and the run or test that now covers it.
        expecting pass = 1. The checker alone is released one edge early and one edge late, each
        expecting about 64 errors and pass = 0. No seed sweep, since the generator always starts
        from 7'h7F.
-     - Not built yet. The logic bench around the model.
+     - The logic bench around the model: the checker alone released one edge early reads 63
+       errors and one edge late 64, each with pass = 0.
    * - R13
      - A phase sweep in whole nanoseconds puts a clk_rx edge at 0 and 10 ns, two breakpoints
        apart from a clk_tx edge by rounding alone, the case that already stopped ngspice at the

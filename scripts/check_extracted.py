@@ -31,7 +31,8 @@ def check(folder, cell, leaves):
     """Number of runs checked; raises unless each run holds one extracted cell and no leaf."""
     runs = []
     for root, _, files in os.walk(folder):
-        if "run.sp" in files:
+        # a deck's run leaves run.sp, a command bench's run command.log
+        if "run.sp" in files or "command.log" in files:
             runs.append(root)
     if not runs:
         raise CheckError(f"no run folders under {folder}")

@@ -57,3 +57,15 @@ def test_runs_without_the_cell_fail(tmp_path):
     folder = runs(tmp_path, "cells_no_core.spice")
     with pytest.raises(check_extracted.CheckError, match="no run .* holds ellsi_rx_core"):
         check_extracted.check(folder, "ellsi_rx_core", LEAVES)
+
+
+def test_command_runs_are_read(tmp_path):
+    folder = runs(tmp_path, "cells_extracted.spice")
+    command = tmp_path / "spec" / "model" / "tt"
+    command.mkdir(parents=True)
+    (command / "command.log").write_text("model\n")
+    shutil.copy(os.path.join(CASES, "cells_schematic.spice"), command / "cells.spice")
+    with pytest.raises(check_extracted.CheckError, match="not once as extracted"):
+        check_extracted.check(folder, "ellsi_rx_core", LEAVES)
+    shutil.copy(os.path.join(CASES, "cells_extracted.spice"), command / "cells.spice")
+    assert check_extracted.check(folder, "ellsi_rx_core", LEAVES) == 2

@@ -1,0 +1,32 @@
+`timescale 1ns / 1ps
+
+// Transmitter test logic: PRBS7 generator and test mux ahead of the launch flop.
+// With test_en high the generator replaces din and steps on every clk_tx edge, so bit k of
+// the sequence is launched on the k-th edge after test_rst_n rises. With test_en low the clock
+// gate stops the generator and din passes through the mux.
+module ellsi_tx_logic (
+    input  logic clk_tx,
+    input  logic din,
+    input  logic test_en,
+    input  logic test_rst_n,
+    output logic d
+);
+    logic gated_clk;
+    logic pattern_bit;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk_tx),
+        .GATE(test_en),
+        .GCLK(gated_clk)
+    );
+
+    ellsi_prbs7 generator (
+        .clk        (gated_clk),
+        .rst_n      (test_rst_n),
+        .advance    (1'b1),
+        .pattern_bit(pattern_bit)
+    );
+
+    // test mux
+    assign d = test_en ? pattern_bit : din;
+endmodule

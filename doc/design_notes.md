@@ -239,3 +239,33 @@ still closes at VL 0.30 V, because the offset also fell: 15 mV of residue, 10 mV
 error, 24 mV of kick and 6 sigma of 8.8 mV (53 mV) leave 48 mV of the 150 mV input, against 38 mV
 in the plan. The sign-off run of 90457b0 on the extracted core saw no wrong decision and no bit error.
 
+
+### Link energy before and after the test logic (R3)
+`signoff sim signoff/ellsi.toml link --corner tt --at vl=0.40` on the extracted core gave
+537.85 fJ per bit before the logic was in ellsi_tx and ellsi_rx, and 586.14 fJ with the gate
+netlists of both ends in mission mode (test_en and test_rst_n low). The 48 fJ is the test mux,
+the two clock gates and their clock inverter, and the leakage of about 1600 more transistors,
+inside the plan's 90 fJ line. Both runs used the 200 ps step. With the step allowed to grow to
+1 ns the same run gave 586.12 fJ in 456 s instead of 723 s, and benches/link.sp now does that.
+The logic made one link run about 15 times slower, because ngspice evaluates every stopped
+transistor at every step, so `make phase-sweep` and `make crossings` now take hours and were
+not run again.
+
+### Test mode on transistors (R3, R6)
+`make test-mode` runs benches/test_mode.sp as the tester procedure has it: VDD and VL up for
+2 us, test_en set, test_rst_n low through two clk_tx edges and released midway between edges
+(the earliest time the procedure allows), then 152 cycles, at both of the tester's VL values.
+The energy is taken from the macro's VDD and VL pins over the 127 cycles after release.
+
+| Corner | VL | err | done | pass | Energy per bit |
+|---|---|---|---|---|---|
+| tt | 0.35 V | 0 | 1 | 1 | 1707.5 fJ |
+| ss_cold | 0.35 V | 0 | 1 | 1 | 1302.9 fJ |
+| tt | 0.60 V | 0 | 1 | 1 | 1783.3 fJ |
+| ss_cold | 0.60 V | 0 | 1 | 1 | 1366.4 fJ |
+
+The ss_cold runs are the case of R6: vref had its 2 us, and no bit was lost. The two VL values
+were run by two calls of `signoff sim benches/test_mode.toml test_mode` on the same netlists,
+one for each VL, before the target ran both in one call. The test-mode energy
+is close to the plan's estimate of about 1.5 pJ for 32 clocked flops. Each run took about
+20 minutes on one core.

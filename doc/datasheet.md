@@ -1,0 +1,316 @@
+# Ellsi datasheet
+
+Ellsi carries one data bit at 50 Mb/s across a 5 mm met3 route on SKY130 with a wire swing of
+0.35 V. The transmitter (ellsi_tx) launches din on the rising edge of clk_tx from a kit flop and
+drives the line between ground and the low-swing rail VL through NMOS devices. The receiver
+(ellsi_rx) compares the line end with VL/2 from its own res_high_po divider in a clocked
+PMOS-input StrongARM on the rising edge of clk_rx, and an SR latch holds the decision on dout
+until the next one. Neither end draws bias current, so the divider is the macro's only static
+load. A PRBS7 generator at the transmitter and a checker at the receiver let a production tester
+prove the part through test_en.
+
+The receiver core (divider, StrongARM and SR latch) is drawn in Magic, and every figure below
+marked "extracted core" comes from a run that simulated its extracted layout beside the
+schematic driver, the kit flop, the kit cells of the test logic and the route model. The driver
+and the test logic have no drawn layout yet.
+
+## Pins
+
+Transmitter end, ellsi_tx:
+
+| Pin | Direction | Description |
+|---|---|---|
+| din | in | data bit, taken by the launch flop on the rising edge of clk_tx when test_en is low |
+| clk_tx | in | 50 MHz system clock |
+| test_en | in | 1 replaces din with the PRBS7 generator and clocks the generator |
+| test_rst_n | in | low sets the generator to 7'h7F (asynchronous) |
+| line | out | low-swing line, 0 to VL, to the route |
+| vdd | supply | 1.8 V core supply, predriver, flop and test logic |
+| vl | supply | low-swing rail, pull-up of the driver |
+| vss | ground | |
+
+Receiver end, ellsi_rx:
+
+| Pin | Direction | Description |
+|---|---|---|
+| line | in | end of the route |
+| clk_rx | in | clk_tx inverted, the StrongARM decides on its rising edge |
+| test_en | in | 1 clocks the checker |
+| test_rst_n | in | low clears the checker, err, done and pass (asynchronous) |
+| dout | out | received bit, full swing, held from one decision to the next |
+| err[7:0] | out | bits that differed from the sequence since reset, saturating at 255 |
+| done | out | 1 once the checker has compared 127 bits |
+| pass | out | done and err = 0 |
+| vdd | supply | 1.8 V core supply, StrongARM, SR latch and test logic |
+| vl | supply | low-swing rail, top of the reference divider |
+| vss | ground | |
+
+In mission mode test_en and test_rst_n are held low. Each end's kit clock gate then stops its
+test flops, din passes the test mux, and err, done and pass stay at 0.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| VL, every corner | 0.35 | 0.35 | 0.60 | V |
+| VL, typical process, 1.80 V and 27 C only | 0.30 | | | V |
+| Data rate | | 50 | | Mb/s |
+| clk_tx | | 50 | | MHz |
+| clk_rx | | clk_tx inverted | | |
+| Settling after VDD and VL are up, before the first bit counts | 2 | | | us |
+
+VL must come from a supply that the system provides. It feeds the driver's pull-up and the
+reference divider, and the receiver's threshold follows it (VL/2). No trim is applied, so every
+offset figure is untrimmed.
+
+## Timing
+
+A bit launched on the rising edge k of clk_tx settles at the line end before the rising edge of
+clk_rx half a period later, where the StrongARM decides it. dout then settles within the clock
+to output delay below, and the system registers it on edge k + 1 of clk_tx, which is the falling
+edge of clk_rx. The latency from din to the system register is therefore one clock cycle. dout
+holds its value through the StrongARM's reset, so the system register sees a stable level for
+the rest of the period.
+
+Clock to output runs from clk_rx at 50% of VDD to dout at 90% of VDD rising or 10% falling,
+with 60 mV of input either side of VL/2.
+
+### Sampling window
+
+`make phase-sweep` moved the clk_rx edge over the whole 20 ns period at every corner and at VL
+0.35 and 0.60 V, and a phase passes when both VL values count no error in 127 bits. The window
+below comes from doc/phase_sweep.md, which that sweep generated on the schematic with estimated
+wire loads (commit 625a4a4, before the core was drawn). The nominal phase of clk_rx is 10.01 ns
+after clk_tx, and each margin runs from there to the last passing point, so the true edge lies
+up to 1 ns further out.
+
+| Corner | Passing phases | Margin, early / late |
+|---|---|---|
+| tt | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
+| ss_cold | 1.5 to 17.5 ns | 8.51 / 7.49 ns |
+| ss_hot | 2.5 to 18.5 ns | 7.51 / 8.49 ns |
+| ff_hot | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
+
+![sampling window](datasheet_window.png)
+
+The window opens once the line has settled through the route and closes when dout no longer
+reaches the system register in time. The sweep has not been repeated on the extracted core or
+with the test logic in place, which makes each link run about 15 times slower. The extracted
+core's clock to output at ss_cold is 3.08 ns against 1.73 ns on the schematic, so we expect the
+late edge there to move earlier by about 1.3 ns, which would still leave about 6 ns of late
+margin.
+
+## Specification
+
+The table gives every row of the specification with its figure over the corners where it is
+judged. Typ is the figure at tt (1.80 V, 27 C), and Min and Max span the row's corners, VL values
+and samples. A row that is one figure at tt alone (a sigma, or the energy) has only Typ. The
+runs are these:
+
+| Run | Command | Content |
+|---|---|---|
+| CI 0164248 | `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in CI on a clean clone of commit 0164248 | extracted core, before the self-test logic was added |
+| energy run | `signoff sim signoff/ellsi.toml link --corner tt --at vl=0.30,0.35,0.40,0.50,0.60` | extracted core, self-test logic in mission mode |
+| low-VL run | `signoff sim signoff/ellsi.toml link --corner ss_cold,ss_hot,ff_hot --at vl=0.25,0.30` | extracted core, self-test logic in mission mode |
+| idle run | `signoff sim signoff/ellsi.toml idle --corner tt,ss_cold,ss_hot,ff_hot --at vl=0.60` | extracted core, self-test logic in mission mode |
+| offset run | `signoff sim signoff/ellsi.toml offset --corner tt` | extracted core alone, 100 fixed-seed samples |
+| noise run | `make noise` (`signoff sim benches/noise.toml noise` at every corner), and the same bench at tt and ff_hot with `--at vl=0.30,0.60` | schematic StrongARM, .noise estimate |
+| final sign-off | the first `signoff run` with the self-test logic and the link model in place | not made yet |
+
+The energy, low-VL, idle, offset and noise runs were made on the tree that adds the self-test
+logic to ellsi_tx and ellsi_rx (parent commit cd9d07d). Every figure that only the final sign-off
+run can give is left blank.
+
+| Row | Min | Typ | Max | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| errors_typical, tt, VL 0.35 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 0164248, energy run |
+| errors, every corner, VL 0.35 and 0.60 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 0164248 |
+| errors_vl030, tt, VL 0.30 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 0164248, energy run |
+| errors_vl025 (stretch), tt, VL 0.25 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 0164248 |
+| offset_sigma, tt, 100 samples | | 8.79 mV | | at most 12 mV | extracted core | CI 0164248, offset run |
+| offset_sigma_stretch (stretch) | | 8.79 mV | | at most 8 mV, missed | extracted core | CI 0164248, offset run |
+| decision, ss_cold, 100 samples, VL 0.35 and 0.60 V | 0 | not run at tt | 0 | at most 0 wrong decisions | extracted core | CI 0164248 |
+| clock_to_output, ss_cold and ss_hot (link configuration) | 2.08 ns | not run at tt | 3.08 ns | at most 5 ns | extracted core | CI 0164248 |
+| clock_to_output, ss_cold and ss_hot (core configuration) | 2.10 ns | not run at tt | 3.10 ns | at most 5 ns | extracted core | CI 0164248 |
+| energy_per_bit, tt, VL 0.40 V, without test logic | | 537.85 fJ | | at most 750 fJ | extracted core | CI 0164248 |
+| energy_per_bit, tt, VL 0.40 V, test logic in mission mode | | 586.12 fJ | | at most 750 fJ | extracted core | energy run |
+| reference_current, VL 0.60 V | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | extracted core | CI 0164248, idle run |
+| idle_vdd_current, VL 0.60 V, without test logic | 0.003 uA | 0.007 uA | 0.186 uA | at most 1 uA | extracted core | CI 0164248 |
+| idle_vdd_current, VL 0.60 V, test logic in mission mode | 0.005 uA | 0.008 uA | 0.200 uA | at most 1 uA | extracted core | idle run |
+| model_energy, tt | | blank | | at most 15 % | model against extracted core | final sign-off |
+| logic_bench | | blank | | at most 0 failed checks | logic simulation (Icarus) | final sign-off |
+| flow_violations | | blank | | at most 0 violations | stock flow on sky130_fd_sc_hd | final sign-off |
+| flow_slack, slow and fast corners, 5% derate | | blank | | at least 0 ns | stock flow on sky130_fd_sc_hd | final sign-off |
+
+Every row must be repeated by the final sign-off run, because the self-test logic now sits
+inside ellsi_tx and ellsi_rx in every link and idle bench. Of the rows that it affects, only
+those naming the energy run or the idle run have been simulated with it so far. The stretch row
+on offset sigma is missed after three recorded attempts (doc/design_notes.md) and gates nothing.
+
+### Lowest VL with no error
+
+| Corner | Lowest VL run | Errors there | Run |
+|---|---|---|---|
+| tt | 0.25 V | 0 | CI 0164248 (before the test logic), and 0.30 V with it in the energy run |
+| ss_cold | 0.25 V | 0 | low-VL run |
+| ss_hot | 0.25 V | 0 | low-VL run |
+| ff_hot | 0.25 V | 0 | low-VL run |
+
+Every corner counted no error at the lowest VL that was run, so the true limit lies lower at
+each of them, and no run has searched for it yet. The next sign-off run can fill this table by
+adding VL points below 0.25 V until a run counts errors. The tt point at 0.25 V with the test
+logic in place is also not run yet.
+
+## Energy and static current
+
+Energy per bit is the energy drawn from the macro's VDD and VL pins over the 127 PRBS7 bits,
+divided by 127. It contains the predriver, the line swing on VL, the reference divider, the
+StrongARM and its clock buffer, the SR latch and its output buffer, the launch flop and, where
+marked, the stopped test logic. It leaves out the system's drivers of din, clk_tx and clk_rx and
+the system register on dout, which the benches supply from a separate bench supply.
+
+| Mode | Corner | VL | Energy per bit | Source | Run |
+|---|---|---|---|---|---|
+| mission (test_en low) | tt | 0.40 V | 586.12 fJ | extracted core | energy run |
+| mission (test_en low) | tt | 0.35 V | 575.95 fJ | extracted core | energy run |
+| test (test_en high, PRBS7 from the generator) | tt | 0.35 V | 1707.5 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
+| test (test_en high, PRBS7 from the generator) | ss_cold | 0.35 V | 1302.9 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
+
+The test-mode figure is taken over the 127 cycles after test_rst_n is released. It is about
+three times the mission-mode figure, because the 33 flops of the generator and checker are
+clocked.
+
+![energy per bit against VL](datasheet_energy.png)
+
+Energy against VL at tt, from the energy run (extracted core, test logic in mission mode):
+
+| VL | 0.30 V | 0.35 V | 0.40 V | 0.50 V | 0.60 V |
+|---|---|---|---|---|---|
+| Energy per bit | 567.94 fJ | 575.95 fJ | 586.12 fJ | 611.83 fJ | 645.48 fJ |
+| Bit errors in 127 | 0 | 0 | 0 | 0 | 0 |
+
+Most of the energy is the StrongARM and the clock and logic around it on VDD, so VL moves the
+total by only 14% across its range. The specification judges energy at tt alone. The low-VL run
+gives 427.73 and 435.33 fJ at ss_cold, 459.63 and 465.98 fJ at ss_hot, and 731.55 and 733.84 fJ
+at ff_hot, each at VL 0.25 and 0.30 V. A fast part at 1.98 V and 85 C therefore costs about 30%
+more than a typical one, close to the 750 fJ that the specification sets at tt. No run has given
+the ff_hot figure at VL 0.40 V or above.
+
+With both clocks stopped the macro draws only the divider current from VL and leakage from
+VDD. The reference_current and idle_vdd_current rows above give them at VL 0.60 V, where they
+are largest. The divider draws about VL / 450 kOhm, and at the low-resistance corner of
+res_high_po it reached 1.68 uA with slow transistors at -40 C (crossing runs on the schematic,
+commit 625a4a4, in doc/design_notes.md).
+
+## Receiver offset and noise
+
+The receiver's input offset over 100 fixed-seed mismatch samples at tt, untrimmed, from the
+offset bench on the extracted core:
+
+| Figure | Value | Run |
+|---|---|---|
+| mean | -7.11 mV | offset run, CI 0164248 |
+| sigma (n - 1) | 8.79 mV | offset run, CI 0164248 |
+| least and greatest sample | -25.01 and 13.99 mV | offset run, CI 0164248 |
+
+![offset histogram](datasheet_offset.png)
+
+The offset run is `signoff sim signoff/ellsi.toml offset --corner tt` on the same tree as the
+energy run. The offset bench holds only ellsi_rx_core, so it gives the same 100 samples as CI
+0164248. The mean of about -7 mV is systematic. The design notes trace it to the StrongARM's
+kick on the line end, which the bench sees through the route as the link does.
+
+The input-referred noise is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient. benches/noise.sp holds the StrongARM
+(schematic of ellsi_sa) in its evaluation state, with clk high and both outputs held at ground
+where the reset leaves them. The tail and the input pair then carry their evaluation current
+through the latch PMOS into the outputs, and .noise gives the noise of the output current
+difference. It is referred to the line by the low-frequency gain, because the line has settled
+when the latch samples it. A transient of the same StrongARM gives the integration time, from
+clkb falling to the first output reaching 0.4 V, near where the latch NMOS turns on.
+
+The decision averages the input over its integration time T, so the noise is integrated from
+1/(127 x 20 ns) = 394 kHz up to the noise bandwidth of that average, 1/(2T). Noise slower than
+one PRBS7 pattern acts as a shift of the trip point over the whole pattern and is left out.
+
+| Corner | Integration time | Noise bandwidth | Input noise | Run |
+|---|---|---|---|---|
+| tt, VL 0.35 V | 212.6 ps | 2.35 GHz | 0.63 mV rms | noise run |
+| tt, VL 0.30 V | 210.3 ps | 2.38 GHz | 0.68 mV rms | noise run at VL 0.30 and 0.60 V |
+| tt, VL 0.60 V | 231.5 ps | 2.16 GHz | 0.45 mV rms | noise run at VL 0.30 and 0.60 V |
+| ss_cold, VL 0.35 V | 462.0 ps | 1.08 GHz | 0.32 mV rms | noise run |
+| ss_hot, VL 0.35 V | 314.7 ps | 1.59 GHz | 0.62 mV rms | noise run |
+| ff_hot, VL 0.35 V | 128.8 ps | 3.88 GHz | 1.00 mV rms | noise run |
+| ff_hot, VL 0.60 V | 134.0 ps | 3.73 GHz | 0.73 mV rms | noise run at VL 0.30 and 0.60 V |
+
+A hand run of the noise run's tt deck that printed each device's share at 100 MHz gave about
+80% of the noise power to the input pair, 8% to the latch PMOS and most of the rest to the
+route and the 300 ohm source. The schematic StrongARM carries no wiring capacitance, while the
+extraction puts 13.9 and 13.6 fF on outp and outn, so the real integration time is longer and
+the noise lower than this estimate. Against the 60 mV of
+input in the decision row the noise is negligible.
+
+## Route
+
+The benches model the route as 5 mm of met3, 0.30 um wide with grounded neighbours at 0.30 um,
+in 20 pi sections (spice/ellsi_route.spice, generated by scripts/route_caps.py). The resistance
+goes through the kit's res_generic_m3 model and follows the resistance corner and temperature.
+The capacitance is the fringe plus the coupling to both neighbours from the kit's OpenRCX
+rules.
+
+| Corner | Resistance | Capacitance |
+|---|---|---|
+| tt | 828 Ohm | 1.150 pF |
+| ss_cold | 955 Ohm | 1.157 pF |
+| ss_hot | 1497 Ohm | 1.157 pF |
+| ff_hot | 680 Ohm | 0.967 pF |
+
+A route that is longer, narrower, or has signal neighbours that switch will move the sampling
+window and the energy, and is not covered by these figures.
+
+## Layout
+
+Only the receiver core is drawn (layout/ellsi_rx_core.tcl, `make layout`). It measures 91.43 by
+68.36 um (6245.5 um²) and passes DRC (KLayout deck and Magic's full rules) and LVS (43 devices
+and 6 ports), from CI 0164248. The divider and its MIM decoupling take the left side, and the
+StrongARM and SR latch the right. The input pair is a common-centroid quad.
+
+| Pin | Metal | Edge |
+|---|---|---|
+| line | met3 | top |
+| clk_rx | met2 | top |
+| vdd | met2 | top |
+| vl | met3 | top |
+| dout | met2 | right |
+| vss | met2 | bottom |
+
+![drawn receiver core](ellsi_rx_core.png)
+
+The driver, the launch flop and the self-test logic of both ends are not drawn, so the
+macro's total area is not known yet.
+
+## Production test
+
+The tester runs the PRBS7 pattern twice at VDD 1.62 V and 50 MHz, once at VL 0.35 V and once at
+VL 0.60 V (doc/self_test.md gives the logic's timing):
+
+1. Hold VDD and VL up for 2 us, so that vref has settled.
+2. Set test_en, and hold test_rst_n low for two clock cycles.
+3. Release test_rst_n midway between two rising edges of clk_tx.
+4. Run at least 150 cycles, then read done, pass and err[7:0].
+
+A part is good only when both runs end with done and pass high and err at 0. One VL alone is
+not enough, because a receiver offset of 200 mV is hidden by the 300 mV input at VL 0.60 V, and
+a weak pull-up is hidden by the extra gate drive at VL 0.35 V. The count in err also tells
+the failure apart. A dout one bit late reads 63, a line stuck at 0 or 1 reads 64 or 63, and an
+inverted line reads 127.
+
+## Start-up and stability
+
+The macro contains no feedback amplifier and no self-biased block, so no stability or start-up
+figure applies. The StrongARM and the SR latch are clocked and reset on every cycle, and the
+divider is a plain resistor string. Every link run ramps VDD and VL from zero with the clocks
+stopped and then counts its bits, which shows that the reference and the latches come up by
+themselves. vref settles with a time constant near 0.35 us, hence the 2 us wait.
