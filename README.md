@@ -4,22 +4,26 @@ Ellsi is a low-swing on-chip link macro for SKY130. It carries one bit at 50 Mb/
 met3 route with a swing of 0.35 V. The transmitter drives the line between ground and a
 low-swing rail VL through NMOS devices. The receiver compares the line end with VL/2 from its
 own resistor divider in a clocked PMOS-input StrongARM, so no block draws static bias current.
-A PRBS7 self-test for production testers will sit at both ends (see doc/self_test.md).
+A PRBS7 generator at the transmitter and a checker at the receiver let a production tester
+prove every part (doc/self_test.md). doc/datasheet.md describes the macro for an integrator.
 
 The four leaf cells are xschem schematics and the blocks above them are hand SPICE. The
 receiver core (reference, StrongARM and SR latch) is drawn in Magic by a Tcl script, and every
 bench that holds it simulates its extracted layout. The driver, the launch flop and the route
-are still simulated from their schematics.
+are still simulated from their schematics. The self-test logic is SystemVerilog, synthesised on
+sky130_fd_sc_hd by `make logic`, and both ends include its gate netlist as kit cells, so every
+transistor bench of the link carries it. A real-number model of the link (model/ellsi_link.sv)
+takes its parameters from block simulations at the same corner.
 
 ## Block diagram
 
 ```
-              TX end                          route                     RX end
- din ──►┌──────┐   ┌─────────┐   ┌──────────────┐   ┌──────────────────────────────────┐
-        │ flop │──►│ driver  │──►│ 5 mm met3 RC │──►│ StrongARM ──► SR latch ──► dout  │──► dout
-        └──────┘   │ NMOS pp │   └──────────────┘   │    ▲                             │
-          ▲ clk_tx └─────────┘                      │  vref ◄── divider + MIM ◄── VL   │
-                        ▲ VL                        └────────────▲ clk_rx ────────────┘
+              TX end                                route                     RX end
+ din ──►┌─────┐   ┌──────┐   ┌─────────┐   ┌──────────────┐   ┌──────────────────────────────────┐
+        │ mux │──►│ flop │──►│ driver  │──►│ 5 mm met3 RC │──►│ StrongARM ──► SR latch ──► dout  │──► dout
+ PRBS7 ►└─────┘   └──────┘   │ NMOS pp │   └──────────────┘   │    ▲                             │   │
+ gen       ▲ test_en  ▲ clk_tx└─────────┘                     │  vref ◄── divider + MIM ◄── VL   │   ▼
+                                  ▲ VL                        └────────────▲ clk_rx ────────────┘ checker ──► err[7:0], done, pass
 ```
 
 | Block | Source | Content |
@@ -28,9 +32,13 @@ are still simulated from their schematics.
 | ellsi_ref | xschem/ellsi_ref.sch | res_high_po divider from VL, vref at its midpoint, cap_mim_m3_1 decoupling |
 | ellsi_sa | xschem/ellsi_sa.sch | clock buffer and PMOS-input StrongARM, outputs low in reset |
 | ellsi_srlatch | xschem/ellsi_srlatch.sch | inverters, NAND SR latch and output buffer |
-| ellsi_tx | spice/ellsi_tx.spice | kit flop launching din on the rising edge of clk_tx, then the driver |
+| ellsi_tx | spice/ellsi_tx.spice | test logic, kit flop launching its output on the rising edge of clk_tx, then the driver |
 | ellsi_rx_core | spice/ellsi_rx_core.spice | reference, StrongARM and SR latch |
-| ellsi_rx | spice/ellsi_rx.spice | receiver core |
+| ellsi_rx | spice/ellsi_rx.spice | receiver core and test logic |
+| ellsi_tx_logic | rtl/ellsi_tx_logic.sv, rtl/ellsi_prbs7.sv | clock gate, PRBS7 generator and test mux |
+| ellsi_rx_logic | rtl/ellsi_rx_logic.sv, rtl/ellsi_checker.sv | clock inverter, clock gate and checker |
+| ellsi_test_logic | rtl/ellsi_test_logic.sv | both ends in one top, for the stock flow (flow/) |
+| ellsi_link | model/ellsi_link.sv | real-number model from the launch flop's D input to dout |
 | ellsi_route | spice/ellsi_route.spice | 20 RC sections of met3 for the benches, values from scripts/route_caps.py |
 | ellsi_rx_core layout | layout/ellsi_rx_core.tcl | the drawn core, from the region scripts layout/ellsi_ref.tcl, layout/ellsi_sa.tcl and layout/ellsi_srlatch.tcl, which share the drawing helpers of layout/ellsi_draw.tcl |
 
@@ -130,15 +138,17 @@ error, and each margin is taken from the fixed phase to the last passing point.
 | ff_hot | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
 
 The sweep has not been repeated on the extracted core, whose decision is about 1.4 ns slower at
-ss_cold, so its late edges there will sit earlier.
+ss_cold, so its late edges there will sit earlier. Nor has it been repeated with the test logic
+in the link, which makes each link run about 15 times slower.
 
 ## Running it
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE),
-the SKY130 kit under $PDK_ROOT, Python 3 (`make test` installs pytest with pip, and
-`make phase-sweep` installs matplotlib), and `signoff`, the sign-off command that judges every
-row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list.
+Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the
+SKY130 kit under $PDK_ROOT, Python 3 (`make test` installs pytest with pip, and the plotting
+targets install matplotlib), and `signoff`, the sign-off command that judges every row. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list.
 
 ```
 make link    # the link bench at typical, VL 0.35 V
@@ -155,10 +165,15 @@ of 30 minutes. Later commits change only documents.
 
 | Target | What it does | In CI |
 |---|---|---|
+| make logic | synthesises each end's test logic, build/logic/*.v and the kit-cell subcircuits *.spice | yes |
 | make layout | draws the core, build/layout/ellsi_rx_core.mag and .gds | yes |
 | make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
-| make phase-sweep | the clk_rx phase sweep, doc/phase_sweep.md and its plots (25 minutes on 3 cores) | no |
+| make phase-sweep | the clk_rx phase sweep, doc/phase_sweep.md and its plots (25 minutes on 3 cores before the test logic, hours since) | no |
 | make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
+| make test-mode | the self-test on transistors as the tester runs it, at tt and ss_cold, VL 0.35 and 0.60 V (about 20 minutes a run) | no |
+| make model-record | errors against VL at every corner from the model, 100 x 127 bits with 12 mV sigma of offset, doc/model_record.md (about 50 minutes on 2 cores) | no |
+| make noise | the StrongARM's input noise, an estimate from .noise, at every corner | no |
+| make datasheet-plots | the datasheet's plots from named runs | no |
 
 ## Documents
 
@@ -166,5 +181,7 @@ of 30 minutes. Later commits change only documents.
 |---|---|
 | doc/design_review.rst | findings of the plan's review, their fixes and what covers them |
 | doc/design_notes.md | design failures met on the way, and one-off design runs |
-| doc/self_test.md | rules for the self-test logic and the tester procedure |
+| doc/datasheet.md | the macro for an integrator: pins, conditions, figures, tester procedure |
+| doc/self_test.md | the self-test logic, its timing and the tester procedure |
+| doc/model_record.md | the model's long record against VL, generated by scripts/model_record.py |
 | doc/phase_sweep.md | the clk_rx phase sweep, generated by scripts/phase_sweep.py |
