@@ -123,7 +123,7 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("noise_garbled.txt", "not a number"),
-    ("noise_no_column.txt", "no frequency, onoise_spectrum and inoise_spectrum"),
+    ("noise_no_column.txt", "no column inoise_spectrum"),
     ("noise_short_row.txt", "fields"),
 ])
 def test_garbled_spectrum_fails(case, message):
@@ -134,7 +134,7 @@ def test_garbled_spectrum_fails(case, message):
 def test_falling_frequency_fails(tmp_path):
     frequency, onoise, inoise = spectrum(lambda f: 4e-9)
     write_spectrum((frequency[::-1], onoise, inoise), tmp_path / "noise.txt")
-    with pytest.raises(WaveError, match="frequency must rise"):
+    with pytest.raises(WaveError, match="frequency runs backwards"):
         noise.read_spectrum(str(tmp_path / "noise.txt"))
 
 

@@ -19,35 +19,11 @@ REGENERATION_V = 0.4
 
 def read_spectrum(path):
     """(frequency, onoise, inoise) in Hz and V/sqrt(Hz) from wrdata of the noise1 plot."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise WaveError(f"{path} is empty")
-    header = [name.lower() for name in lines[0]]
-    if header[:1] != ["frequency"] or any(name not in header for name in SPECTRUM):
-        raise WaveError(f"{path} has no frequency, onoise_spectrum and inoise_spectrum columns "
-                        f"(header: {' '.join(lines[0])})")
-
-    columns = {name: [] for name in ["frequency"] + SPECTRUM}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise WaveError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise WaveError(f"{path} line {number}: not a number") from None
-        if not all(math.isfinite(value) and value > 0 for value in row):
-            raise WaveError(f"{path} line {number}: not a positive figure")
-        for name in columns:
-            columns[name].append(row[header.index(name)])
-
-    frequency = columns["frequency"]
-    if len(frequency) < 2 or any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
-        raise WaveError(f"{path}: frequency must rise over at least two points")
-    return frequency, columns["onoise_spectrum"], columns["inoise_spectrum"]
+    columns = read_table(path, SPECTRUM, scale="frequency")
+    for number, row in enumerate(zip(*columns.values()), start=1):
+        if not all(value > 0 for value in row):
+            raise WaveError(f"{path} point {number}: not a positive figure")
+    return columns["frequency"], columns["onoise_spectrum"], columns["inoise_spectrum"]
 
 
 def integration_time(table):

@@ -7,8 +7,9 @@ class WaveError(Exception):
     pass
 
 
-def read_table(path, names):
-    """Return {name: [values]} with 'time' first, for exactly the columns named."""
+def read_table(path, names, scale="time"):
+    """Return {name: [values]} with the scale (time, or frequency of a .noise run) first, for
+    exactly the columns named."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -18,7 +19,7 @@ def read_table(path, names):
         raise WaveError(f"{path} is empty")
 
     header = [name.lower() for name in lines[0]]
-    wanted = ["time"] + [name.lower() for name in names]
+    wanted = [scale] + [name.lower() for name in names]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise WaveError(f"{path} has no column {', '.join(missing)} (header: {' '.join(lines[0])})")
@@ -36,14 +37,14 @@ def read_table(path, names):
         for name in wanted:
             columns[name].append(row[header.index(name)])
 
-    time = columns["time"]
+    time = columns[scale]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise WaveError(f"{path}: time runs backwards")
+        raise WaveError(f"{path}: {scale} runs backwards")
 
     # ngspice's breakpoints can land two points on one printed time; keep the later one
     keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
     columns = {name: [values[index] for index in keep] for name, values in columns.items()}
-    if len(columns["time"]) < 2:
+    if len(columns[scale]) < 2:
         raise WaveError(f"{path} holds fewer than two points")
     return columns
 

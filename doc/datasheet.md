@@ -177,10 +177,12 @@ the system register on dout, which the benches supply from a separate bench supp
 | mission (test_en low) | tt | 0.35 V | 575.95 fJ | extracted core | energy run |
 | test (test_en high, PRBS7 from the generator) | tt | 0.35 V | 1707.5 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
 | test (test_en high, PRBS7 from the generator) | ss_cold | 0.35 V | 1302.9 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
+| test (test_en high, PRBS7 from the generator) | tt | 0.60 V | 1783.3 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
+| test (test_en high, PRBS7 from the generator) | ss_cold | 0.60 V | 1366.4 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
 
-The test-mode figure is taken over the 127 cycles after test_rst_n is released. It is about
-three times the mission-mode figure, because the 33 flops of the generator and checker are
-clocked.
+Each of the four test-mode runs ended with done and pass high and err at 0. The test-mode figure
+is taken over the 127 cycles after test_rst_n is released. It is about three times the
+mission-mode figure, because the 33 flops of the generator and checker are clocked.
 
 ![energy per bit against VL](datasheet_energy.png)
 
