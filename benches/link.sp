@@ -37,9 +37,11 @@ xrx line_rx clk_rx 0 0 dout err_0 err_1 err_2 err_3 err_4 err_5 err_6 err_7 done
 * system register on dout
 xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
-* The test logic brings about 1600 transistors, so the step may grow to 1 ns while nothing
-* switches. At tt and VL 0.40 V this moved the energy by 0.02 fJ and took one run from 723 s to 456 s.
-.tran 200p {tfinal} 2u 1n
+* The test logic brings about 1600 transistors, so the step may grow to 20 ns while nothing
+* switches; the edges still set it wherever the circuit moves. At tt and VL 0.40 V, against a
+* 1 ns limit, this moved the energy from 586.12 to 586.06 fJ with no error either way, and one
+* run took 466 s against 553 s beside two others.
+.tran 200p {tfinal} 2u 20n
 
 .control
 set num_threads=1

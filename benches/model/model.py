@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -303,6 +304,17 @@ def energy_error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def transistor_link(folder, header_source, netlist, vl):
+    """(energy per bit in J, bit errors) of benches/link.sp on transistors at one corner and VL."""
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    corner_header(header_source, vl, header)
+    simulate(folder, "link", build_deck(os.path.join(ROOT, "benches", "link.sp"),
+                                        "Ellsi link for the model bench", header, netlist))
+    table = read_table(os.path.join(folder, "link.txt"), link.COLUMNS)
+    return link.energy_per_bit(table), link.count_errors(table)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vl", type=float, default=0.40, help="VL of every run, in volts")
@@ -315,21 +327,16 @@ def main():
         sys.exit(f"model: {error.args[0]} is not set; run the bench through signoff")
 
     try:
-        parameters = block_parameters(os.path.join(folder, "blocks"), header_source, netlist, options.vl)
-        write_parameters(os.path.join(folder, "parameters.txt"), parameters)
-
-        model_joules, parts = run_model(os.path.join(folder, "model"), parameters,
-                                        [parameters["OFFSET_MV"]], prbs7.pattern())
-
-        link_folder = os.path.join(folder, "link")
-        os.makedirs(link_folder, exist_ok=True)
-        header = os.path.join(link_folder, "header.spice")
-        corner_header(header_source, options.vl, header)
-        simulate(link_folder, "link", build_deck(os.path.join(ROOT, "benches", "link.sp"),
-                                                 "Ellsi link for the model bench", header, netlist))
-        table = read_table(os.path.join(link_folder, "link.txt"), link.COLUMNS)
-        link_joules = link.energy_per_bit(table)
-        link_errors = link.count_errors(table)
+        # the transistor link is the longest run and needs nothing from the blocks, so it runs
+        # beside them, each ngspice on one thread
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            link_run = pool.submit(transistor_link, os.path.join(folder, "link"), header_source,
+                                   netlist, options.vl)
+            parameters = block_parameters(os.path.join(folder, "blocks"), header_source, netlist, options.vl)
+            write_parameters(os.path.join(folder, "parameters.txt"), parameters)
+            model_joules, parts = run_model(os.path.join(folder, "model"), parameters,
+                                            [parameters["OFFSET_MV"]], prbs7.pattern())
+            link_joules, link_errors = link_run.result()
         error = energy_error_pct(model_joules, link_joules)
     except (BenchError, WaveError, OSError) as problem:
         sys.exit(f"model: {problem}")

@@ -81,6 +81,21 @@ against 0.6 on the schematic, and the latch NMOS 0.2 against 0.1. The ramp now s
 +-75 mV at the same 1 mV per decision, and the pair sizes were raised (see the offset attempts
 below).
 
+### CI over 30 minutes with the test logic
+The first CI run with the test logic in both ends (clean clone of 32b9687) signed both
+configurations off but took 2224 s. Its run folders show why. signoff starts the runs in the
+order of the rows, so the energy run at VL 0.40 V and the model bench began only at 1033 s,
+after two waves of link runs and the offset and decide samples, and the model bench then ran
+its block simulations (210 s) and its own transistor link (about 480 s) one after the other,
+ending the spec check at 1729 s. The faults took 468 s more. A link run with the logic costs
+about 480 s beside seven others: ngspice's rusage on a 2.6 us copy of the tt deck gave 60 s of
+subcircuit and parameter expansion for the kit transistors and 70% of the analysis in device
+loading. The model bench now runs its transistor link beside its block simulations, each
+ngspice on one thread, and benches/link.sp lets the step grow to 20 ns (its comment gives the
+comparison). The KLU solver (142.6 s against 138.8 s on the 2.6 us copy) and Gear integration
+(324 s against 271 s for the whole run, and 577.89 fJ against 586.06 fJ) were tried on the same
+deck and not kept.
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
