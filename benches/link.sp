@@ -41,6 +41,11 @@ xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 * switches; the edges still set it wherever the circuit moves. At tt and VL 0.40 V, against a
 * 1 ns limit, this moved the energy from 586.12 to 586.06 fJ with no error either way, and one
 * run took 466 s against 553 s beside two others.
+* Bypass skips a device whose terminals have not moved past the tolerances, which spares the
+* stopped logic; ngspice leaves it off by default. With it the energy moved from 586.06 to
+* 586.09 fJ at tt and VL 0.40 V and from 443.77 to 443.91 fJ at ss_cold and VL 0.35 V, with no
+* error either way, and the ss_cold run took 279 s against 359 s beside it.
+.options bypass=1
 .tran 200p {tfinal} 2u 20n
 
 .control

@@ -91,10 +91,13 @@ ending the spec check at 1729 s. The faults took 468 s more. A link run with the
 about 480 s beside seven others: ngspice's rusage on a 2.6 us copy of the tt deck gave 60 s of
 subcircuit and parameter expansion for the kit transistors and 70% of the analysis in device
 loading. The model bench now runs its transistor link beside its block simulations, each
-ngspice on one thread, and benches/link.sp lets the step grow to 20 ns (its comment gives the
-comparison). The KLU solver (142.6 s against 138.8 s on the 2.6 us copy) and Gear integration
-(324 s against 271 s for the whole run, and 577.89 fJ against 586.06 fJ) were tried on the same
-deck and not kept.
+ngspice on one thread, and benches/link.sp lets the step grow to 20 ns. With these two, CI on a
+clean clone of a679728 took 1806 s, the energy run starting at 909 s and the faults taking 455
+s. benches/link.sp now also sets ngspice's bypass, which cut the device loading of the 2.6 us
+copy from 41.7 s to 30.3 s of analysis at the same 2302 time points. Its comment gives the
+figures with and without each change. The KLU solver (142.6 s against 138.8 s on the 2.6 us
+copy) and Gear integration (324 s against 271 s for the whole run, and 577.89 fJ against
+586.06 fJ) were tried on the same deck and not kept.
 
 ## Design runs outside CI
 
