@@ -41,8 +41,9 @@ that held, how the plan changed, and the run or test that now covers it.
      - serious
      - Each end's test logic is clocked through a kit clock gate (sky130_fd_sc_hd__dlclkp_1)
        enabled by test_en, and the energy row is taken in mission mode.
-     - energy_per_bit in CI, now with both ends' gate netlists in mission mode: 586.14 fJ at
-       tt and VL 0.40 V against 537.85 fJ before the logic (design notes). `make test-mode`
+     - energy_per_bit in CI, now with both ends' gate netlists in mission mode: 586.10 fJ at
+       tt and VL 0.40 V in the CI run of 6778ec1 against 537.85 fJ before the logic (design
+       notes). `make test-mode`
        gives 1707.5 fJ per bit at tt and VL 0.35 V with test_en high.
    * - R4
      - Through a lumped source resistance the StrongARM's kickback on the input is about

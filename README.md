@@ -62,7 +62,7 @@ device procedures and explicit wires, and writes the .mag and the GDS into build
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 91.43 x 68.36 um (6245.5 um²) | `signoff run signoff/ellsi_core.toml`, CI of 0164248 |
+| size | 91.43 x 68.36 um (6245.5 um²) | `signoff run signoff/ellsi_core.toml`, CI of 0164248 and of 6778ec1 |
 | wiring capacitance, extracted (C only) | 306.8 fF in all: 149.1 fF vref to vss, mostly around the MIM squares, 65.8 fF vdd to vss, and 13.9 and 13.6 fF on outp and outn | the same run |
 | DRC (KLayout deck and Magic's full rules) | no error | the same run |
 | LVS | 43 devices and 6 ports match | the same run |
@@ -85,41 +85,54 @@ right of them, which leaves an empty area of about 30 by 43 um under it.
 Every row of the specification, from `signoff run` on both configurations in one run of CI on a
 clean clone. The schematic column is the CI run of af9962b, before the core was drawn (schematic
 with estimated wire loads). The extracted column is the CI run of 0164248, with the extracted
-core. Each figure is the worst over the row's corners, VL values and mismatch samples.
+core and no test logic. The last column is the CI run of 6778ec1, with the extracted core and
+the synthesised test logic of both ends on transistors, held in mission mode, in every link and
+idle run; it is the run that signs the macro off. Each figure is the worst over the row's
+corners, VL values and mismatch samples.
 
 signoff prints the link configuration's figures as "on the schematic", because the driver, the
 launch flop and the kit cells in each run are schematics. The run logs were read to confirm that
 every one of those runs simulated the Magic-extracted ellsi_rx_core and no schematic of its
-leaf cells, and `make signoff` repeats that check in CI (scripts/check_extracted.py, 217 runs).
+leaf cells, and `make signoff` repeats that check in CI (scripts/check_extracted.py, 218 runs
+of 6778ec1).
 
-| Row | Limit | Schematic | Extracted | Margin (extracted) | Where | Status |
-|---|---|---|---|---|---|---|
-| errors_typical | at most 0 bits | 0 | 0 | | tt, VL 0.35 V | met |
-| errors | at most 0 bits | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
-| errors_vl030 | at most 0 bits | 0 | 0 | | tt, VL 0.30 V | met |
-| errors_vl025 (stretch) | at most 0 bits | 0 | 0 | | tt, VL 0.25 V | met |
-| offset_sigma | at most 12 mV | 8.82 mV | 8.79 mV | 3.21 mV | tt, 100 samples | met |
-| offset_sigma_stretch (stretch) | at most 8 mV | 8.82 mV | 8.79 mV | -0.79 mV | tt, 100 samples | missed after three attempts, listed in signoff/pending |
-| decision | at most 0 decisions | 0 | 0 | | ss_cold, 100 samples | met |
-| clock_to_output (link configuration) | at most 5 ns | 1.73 ns | 3.075 ns | 1.93 ns | ss_cold | met |
-| clock_to_output (core configuration) | at most 5 ns | | 3.095 ns | 1.91 ns | ss_cold | met |
-| energy_per_bit | at most 750 fJ | 337.9 fJ | 537.9 fJ | 212 fJ | tt, VL 0.40 V | met |
-| reference_current | at most 2 uA | 1.48 uA | 1.478 uA | 0.52 uA | ff_hot, VL 0.60 V | met |
-| idle_vdd_current | at most 1 uA | 0.18 uA | 0.186 uA | 0.81 uA | ff_hot, VL 0.60 V | met |
-| model_energy | at most 15 % | none | none | | tt | pending, the model is not built |
-| logic_bench | at most 0 checks | none | none | | | pending, the self-test logic is not built |
-| flow_violations | at most 0 violations | none | none | | | pending, the self-test logic is not built |
-| flow_slack | at least 0 ns | none | none | | | pending, the self-test logic is not built |
+| Row | Limit | Schematic | Extracted | With test logic | Margin (last run) | Where | Status |
+|---|---|---|---|---|---|---|---|
+| errors_typical | at most 0 bits | 0 | 0 | 0 | | tt, VL 0.35 V | met |
+| errors | at most 0 bits | 0 | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
+| errors_vl030 | at most 0 bits | 0 | 0 | 0 | | tt, VL 0.30 V | met |
+| errors_vl025 (stretch) | at most 0 bits | 0 | 0 | 0 | | tt, VL 0.25 V | met |
+| offset_sigma | at most 12 mV | 8.82 mV | 8.79 mV | 8.79 mV | 3.21 mV | tt, 100 samples | met |
+| offset_sigma_stretch (stretch) | at most 8 mV | 8.82 mV | 8.79 mV | 8.79 mV | -0.79 mV | tt, 100 samples | missed after three attempts, listed in signoff/pending |
+| decision | at most 0 decisions | 0 | 0 | 0 | | ss_cold, 100 samples | met |
+| clock_to_output (link configuration) | at most 5 ns | 1.73 ns | 3.075 ns | 3.075 ns | 1.93 ns | ss_cold | met |
+| clock_to_output (core configuration) | at most 5 ns | | 3.095 ns | 3.095 ns | 1.91 ns | ss_cold | met |
+| energy_per_bit | at most 750 fJ | 337.9 fJ | 537.9 fJ | 586.1 fJ | 164 fJ | tt, VL 0.40 V | met |
+| reference_current | at most 2 uA | 1.48 uA | 1.478 uA | 1.478 uA | 0.52 uA | ff_hot, VL 0.60 V | met |
+| idle_vdd_current | at most 1 uA | 0.18 uA | 0.186 uA | 0.200 uA | 0.80 uA | ff_hot, VL 0.60 V | met |
+| model_energy | at most 15 % | | | 0.294 % | 14.7 % | tt, VL 0.40 V | met |
+| logic_bench | at most 0 checks | | | 0 | | Icarus, no corner | met |
+| flow_violations | at most 0 violations | | | 0 | | stock flow, no corner | met |
+| flow_slack | at least 0 ns | | | 0.205 ns | 0.205 ns | hold at fast_cold | met |
 
 The two clock_to_output figures come from two extractions of the same GDS, one per
 configuration. The core is slower and costs more energy than its schematic did, because outp,
 outn, xp and xn carry three to five times the estimated wire load and the pairs were doubled for
-the offset (doc/design_notes.md). The planted faults are caught: the launch flop's CLK and D
-swapped in spice/ellsi_tx.spice fails errors_typical (63 errors), and the StrongARM outputs sent
-to the wrong SR latch inputs in layout/ellsi_sa.tcl fails LVS.
+the offset (doc/design_notes.md). The test logic adds about 48 fJ a bit in mission mode, from
+the two clock gates, the clock inverter and the leakage of its transistors. The model bench
+gives the model's parameters as figures too (the run of 6778ec1 gave an offset of -8.01 mV, a
+line of 1.198 pF settling in 2.25 ns rising and 2.76 ns falling, 76.3 and 77.2 fJ per line rise
+and fall, and 439.6 fJ per clk_rx cycle).
 
-Rows still pending stand in signoff/pending with their reasons, and design runs outside CI
-are recorded in doc/design_notes.md.
+The four planted faults are caught in the run of 6778ec1: the launch flop's CLK and D swapped
+in spice/ellsi_tx.spice fails errors_typical (64 errors), the driver's pull-up drain moved
+from VL to VDD in xschem/ellsi_driver.sch fails energy_per_bit (1085.23 fJ), the checker's
+warm-up one register short in rtl/ellsi_checker.sv fails logic_bench (15 failed checks), and
+the StrongARM outputs sent to the wrong SR latch inputs in layout/ellsi_sa.tcl fails LVS.
+
+signoff/pending holds only the stretch row on offset sigma, missed after three recorded
+attempts, and a row of the project's own for the "on the schematic" label above. Design runs
+outside CI are recorded in doc/design_notes.md.
 
 ## Sampling window
 
@@ -159,9 +172,11 @@ make test    # the tests and the whole sign-off
 measurement tests, prints signoff/pending and runs `signoff run` on every configuration in
 signoff/ (signoff/ellsi.toml for the link, signoff/ellsi_core.toml for the drawn core), and
 fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing and calls
-`make test`. On this 8-core machine the whole of CI took 526 s on a clean clone of 90457b0 and
-515 s on one of 0164248 and 549 s on one of 92f3cab, which gave the same figures, against an aim
-of 30 minutes. Later commits change only documents.
+`make test`. On this 8-core machine the whole of CI took 526 s on a clean clone of 90457b0,
+515 s on one of 0164248 and 549 s on one of 92f3cab, before the test logic. With the test logic
+on transistors a link run takes about six minutes, and CI took 2224 s on a clean clone of
+32b9687, 1806 s on one of a679728 and 1689 s on one of 6778ec1 (doc/design_notes.md says what
+changed between them), against an aim of 30 minutes. Later commits change only documents.
 
 | Target | What it does | In CI |
 |---|---|---|

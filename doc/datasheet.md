@@ -111,57 +111,68 @@ runs are these:
 
 | Run | Command | Content |
 |---|---|---|
-| CI 0164248 | `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in CI on a clean clone of commit 0164248 | extracted core, before the self-test logic was added |
+| CI 6778ec1 | `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in CI on a clean clone of commit 6778ec1 | extracted core, self-test logic in mission mode; the sign-off |
+| CI 0164248 | the same, on commit 0164248 | extracted core, before the self-test logic was added |
 | energy run | `signoff sim signoff/ellsi.toml link --corner tt --at vl=0.30,0.35,0.40,0.50,0.60` | extracted core, self-test logic in mission mode |
 | low-VL run | `signoff sim signoff/ellsi.toml link --corner ss_cold,ss_hot,ff_hot --at vl=0.25,0.30` | extracted core, self-test logic in mission mode |
+| lowest-VL runs | `signoff sim signoff/ellsi.toml link --corner C --at vl=...`, one corner at a time | extracted core, self-test logic in mission mode |
 | idle run | `signoff sim signoff/ellsi.toml idle --corner tt,ss_cold,ss_hot,ff_hot --at vl=0.60` | extracted core, self-test logic in mission mode |
 | offset run | `signoff sim signoff/ellsi.toml offset --corner tt` | extracted core alone, 100 fixed-seed samples |
 | noise run | `make noise` (`signoff sim benches/noise.toml noise` at every corner), and the same bench at tt and ff_hot with `--at vl=0.30,0.60` | schematic StrongARM, .noise estimate |
-| final sign-off | the first `signoff run` with the self-test logic and the link model in place | not made yet |
 
-The energy, low-VL, idle, offset and noise runs were made on the tree that adds the self-test
-logic to ellsi_tx and ellsi_rx (parent commit cd9d07d). Every figure that only the final sign-off
-run can give is left blank.
+The energy, low-VL, idle, offset and noise runs were made on the tree that first added the
+self-test logic to ellsi_tx and ellsi_rx (parent commit cd9d07d), whose link bench still held
+its step to 1 ns and had no device bypass. The lowest-VL runs at tt down to 0.10 V were made on
+commit a679728, with the 20 ns step but no bypass, and the others on 6778ec1. The bench's
+comment records what each change moved: at tt and VL 0.40 V the energy went from 586.12 fJ in
+the energy run to 586.10 fJ in CI 6778ec1.
 
 | Row | Min | Typ | Max | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| errors_typical, tt, VL 0.35 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 0164248, energy run |
-| errors, every corner, VL 0.35 and 0.60 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 0164248 |
-| errors_vl030, tt, VL 0.30 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 0164248, energy run |
-| errors_vl025 (stretch), tt, VL 0.25 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 0164248 |
-| offset_sigma, tt, 100 samples | | 8.79 mV | | at most 12 mV | extracted core | CI 0164248, offset run |
-| offset_sigma_stretch (stretch) | | 8.79 mV | | at most 8 mV, missed | extracted core | CI 0164248, offset run |
-| decision, ss_cold, 100 samples, VL 0.35 and 0.60 V | 0 | not run at tt | 0 | at most 0 wrong decisions | extracted core | CI 0164248 |
-| clock_to_output, ss_cold and ss_hot (link configuration) | 2.08 ns | not run at tt | 3.08 ns | at most 5 ns | extracted core | CI 0164248 |
-| clock_to_output, ss_cold and ss_hot (core configuration) | 2.10 ns | not run at tt | 3.10 ns | at most 5 ns | extracted core | CI 0164248 |
+| errors_typical, tt, VL 0.35 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 6778ec1 |
+| errors, every corner, VL 0.35 and 0.60 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 6778ec1 |
+| errors_vl030, tt, VL 0.30 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 6778ec1 |
+| errors_vl025 (stretch), tt, VL 0.25 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 6778ec1 |
+| offset_sigma, tt, 100 samples | | 8.79 mV | | at most 12 mV | extracted core | CI 6778ec1 |
+| offset_sigma_stretch (stretch) | | 8.79 mV | | at most 8 mV, missed | extracted core | CI 6778ec1 |
+| decision, ss_cold, 100 samples, VL 0.35 and 0.60 V | 0 | not run at tt | 0 | at most 0 wrong decisions | extracted core | CI 6778ec1 |
+| clock_to_output, ss_cold and ss_hot (link configuration) | 2.08 ns | not run at tt | 3.08 ns | at most 5 ns | extracted core | CI 6778ec1 |
+| clock_to_output, ss_cold and ss_hot (core configuration) | 2.10 ns | not run at tt | 3.10 ns | at most 5 ns | extracted core | CI 6778ec1 |
 | energy_per_bit, tt, VL 0.40 V, without test logic | | 537.85 fJ | | at most 750 fJ | extracted core | CI 0164248 |
-| energy_per_bit, tt, VL 0.40 V, test logic in mission mode | | 586.12 fJ | | at most 750 fJ | extracted core | energy run |
-| reference_current, VL 0.60 V | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | extracted core | CI 0164248, idle run |
+| energy_per_bit, tt, VL 0.40 V, test logic in mission mode | | 586.10 fJ | | at most 750 fJ | extracted core | CI 6778ec1 |
+| reference_current, VL 0.60 V | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | extracted core | CI 6778ec1 |
 | idle_vdd_current, VL 0.60 V, without test logic | 0.003 uA | 0.007 uA | 0.186 uA | at most 1 uA | extracted core | CI 0164248 |
-| idle_vdd_current, VL 0.60 V, test logic in mission mode | 0.005 uA | 0.008 uA | 0.200 uA | at most 1 uA | extracted core | idle run |
-| model_energy, tt | | blank | | at most 15 % | model against extracted core | final sign-off |
-| logic_bench | | blank | | at most 0 failed checks | logic simulation (Icarus) | final sign-off |
-| flow_violations | | blank | | at most 0 violations | stock flow on sky130_fd_sc_hd | final sign-off |
-| flow_slack, slow and fast corners, 5% derate | | blank | | at least 0 ns | stock flow on sky130_fd_sc_hd | final sign-off |
+| idle_vdd_current, VL 0.60 V, test logic in mission mode | 0.005 uA | 0.008 uA | 0.200 uA | at most 1 uA | extracted core | CI 6778ec1 |
+| model_energy, tt, VL 0.40 V | | 0.29 % | | at most 15 % | model against the transistor link with the extracted core | CI 6778ec1 |
+| logic_bench | | 0 | | at most 0 failed checks | logic simulation (Icarus) of the RTL around the model, reset test on RTL and gates | CI 6778ec1 |
+| flow_violations | | 0 | | at most 0 violations | stock flow on sky130_fd_sc_hd | CI 6778ec1 |
+| flow_slack, slow and fast corners, 5% derate | | 0.205 ns | | at least 0 ns | stock flow on sky130_fd_sc_hd, hold at ff_n40C_1v95 | CI 6778ec1 |
 
-Every row must be repeated by the final sign-off run, because the self-test logic now sits
-inside ellsi_tx and ellsi_rx in every link and idle bench. Of the rows that it affects, only
-those naming the energy run or the idle run have been simulated with it so far. The stretch row
-on offset sigma is missed after three recorded attempts (doc/design_notes.md) and gates nothing.
+The stretch row on offset sigma is missed after three recorded attempts (doc/design_notes.md)
+and gates nothing. The flow row's slack is the worst of setup and hold over the flow's four
+timing corners; setup has more than 5 ns of slack at 50 MHz everywhere.
 
 ### Lowest VL with no error
 
-| Corner | Lowest VL run | Errors there | Run |
-|---|---|---|---|
-| tt | 0.25 V | 0 | CI 0164248 (before the test logic), and 0.30 V with it in the energy run |
-| ss_cold | 0.25 V | 0 | low-VL run |
-| ss_hot | 0.25 V | 0 | low-VL run |
-| ff_hot | 0.25 V | 0 | low-VL run |
+The lowest-VL runs lowered VL in steps of 0.05 V, then 0.02 V, at each corner until a run
+counted errors or VL reached 0.04 V. Each run is the link bench (127 PRBS7 bits after the
+preamble) with no mismatch.
 
-Every corner counted no error at the lowest VL that was run, so the true limit lies lower at
-each of them, and no run has searched for it yet. The next sign-off run can fill this table by
-adding VL points below 0.25 V until a run counts errors. The tt point at 0.25 V with the test
-logic in place is also not run yet.
+| Corner | Lowest VL with no error | Errors below it | Runs |
+|---|---|---|---|
+| tt | 0.04 V or less | none run below 0.04 V | lowest-VL runs at 0.20, 0.15, 0.10 V (commit a679728) and 0.08, 0.06, 0.04 V (6778ec1) |
+| ss_cold | 0.15 V | 18 in 127 at 0.10 V | lowest-VL runs at 0.20, 0.15, 0.10 V (6778ec1) |
+| ss_hot | 0.04 V or less | none run below 0.04 V | lowest-VL runs at 0.20 down to 0.04 V (6778ec1) |
+| ff_hot | 0.04 V or less | none run below 0.04 V | lowest-VL runs at 0.20 down to 0.04 V (6778ec1) |
+
+These runs hold the nominal receiver, whose offset is the systematic -8 mV of the model bench's
+offset deck. A real part adds its own mismatch, 8.79 mV sigma at tt, so the usable floor is set
+by the offset spread: a swing of VL has VL/2 of input either side of the threshold, and the
+model record (doc/model_record.md) counted no error from VL 0.25 to 0.60 V at every corner over
+100 parts with 12 mV sigma of offset. Below 0.25 V that record was not run. Energy per bit rises
+again at the lowest VL, because the PMOS input pair turns harder on when the line sits near
+ground: at ff_hot it went from 731.63 fJ at 0.20 V to 761.12 fJ at 0.04 V, and at tt from
+557.10 fJ at 0.15 V to 566.10 fJ at 0.04 V.
 
 ## Energy and static current
 
@@ -197,8 +208,9 @@ Most of the energy is the StrongARM and the clock and logic around it on VDD, so
 total by only 14% across its range. The specification judges energy at tt alone. The low-VL run
 gives 427.73 and 435.33 fJ at ss_cold, 459.63 and 465.98 fJ at ss_hot, and 731.55 and 733.84 fJ
 at ff_hot, each at VL 0.25 and 0.30 V. A fast part at 1.98 V and 85 C therefore costs about 30%
-more than a typical one, close to the 750 fJ that the specification sets at tt. No run has given
-the ff_hot figure at VL 0.40 V or above.
+more than a typical one, close to the 750 fJ that the specification sets at tt, and the
+lowest-VL runs put it above 750 fJ below about 0.07 V (747.49 fJ at 0.08 V, 753.38 fJ at 0.06 V).
+No transistor run has given the ff_hot figure at VL 0.40 V or above.
 
 With both clocks stopped the macro draws only the divider current from VL and leakage from
 VDD. The reference_current and idle_vdd_current rows above give them at VL 0.60 V, where they
@@ -213,15 +225,15 @@ offset bench on the extracted core:
 
 | Figure | Value | Run |
 |---|---|---|
-| mean | -7.11 mV | offset run, CI 0164248 |
-| sigma (n - 1) | 8.79 mV | offset run, CI 0164248 |
-| least and greatest sample | -25.01 and 13.99 mV | offset run, CI 0164248 |
+| mean | -7.11 mV | offset run, CI 0164248, CI 6778ec1 |
+| sigma (n - 1) | 8.79 mV | offset run, CI 0164248, CI 6778ec1 |
+| least and greatest sample | -25.01 and 13.99 mV | offset run, CI 0164248, CI 6778ec1 |
 
 ![offset histogram](datasheet_offset.png)
 
 The offset run is `signoff sim signoff/ellsi.toml offset --corner tt` on the same tree as the
 energy run. The offset bench holds only ellsi_rx_core, so it gives the same 100 samples as CI
-0164248. The mean of about -7 mV is systematic. The design notes trace it to the StrongARM's
+0164248 and CI 6778ec1, whose 100 sample logs were read for the table. The mean of about -7 mV is systematic. The design notes trace it to the StrongARM's
 kick on the line end, which the bench sees through the route as the link does.
 
 The input-referred noise is an estimate from .noise, because ngspice has no periodic noise
@@ -276,7 +288,7 @@ window and the energy, and is not covered by these figures.
 
 Only the receiver core is drawn (layout/ellsi_rx_core.tcl, `make layout`). It measures 91.43 by
 68.36 um (6245.5 um²) and passes DRC (KLayout deck and Magic's full rules) and LVS (43 devices
-and 6 ports), from CI 0164248. The divider and its MIM decoupling take the left side, and the
+and 6 ports), from CI 0164248 and again from CI 6778ec1. The divider and its MIM decoupling take the left side, and the
 StrongARM and SR latch the right. The input pair is a common-centroid quad.
 
 | Pin | Metal | Edge |

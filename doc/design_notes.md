@@ -85,19 +85,20 @@ below).
 The first CI run with the test logic in both ends (clean clone of 32b9687) signed both
 configurations off but took 2224 s. Its run folders show why. signoff starts the runs in the
 order of the rows, so the energy run at VL 0.40 V and the model bench began only at 1033 s,
-after two waves of link runs and the offset and decide samples, and the model bench then ran
-its block simulations (210 s) and its own transistor link (about 480 s) one after the other,
-ending the spec check at 1729 s. The faults took 468 s more. A link run with the logic costs
-about 480 s beside seven others: ngspice's rusage on a 2.6 us copy of the tt deck gave 60 s of
-subcircuit and parameter expansion for the kit transistors and 70% of the analysis in device
-loading. The model bench now runs its transistor link beside its block simulations, each
-ngspice on one thread, and benches/link.sp lets the step grow to 20 ns. With these two, CI on a
-clean clone of a679728 took 1806 s, the energy run starting at 909 s and the faults taking 455
-s. benches/link.sp now also sets ngspice's bypass, which cut the device loading of the 2.6 us
-copy from 41.7 s to 30.3 s of analysis at the same 2302 time points. Its comment gives the
-figures with and without each change. The KLU solver (142.6 s against 138.8 s on the 2.6 us
-copy) and Gear integration (324 s against 271 s for the whole run, and 577.89 fJ against
-586.06 fJ) were tried on the same deck and not kept.
+after two waves of link runs and the offset and decide samples, and the model bench then ran its
+block simulations (210 s) and its own transistor link (about 480 s) one after the other, ending
+the spec check at 1729 s. The faults took 468 s more. A link run with the logic costs about 480
+s beside seven others: ngspice's rusage on a 2.6 us copy of the tt deck gave 60 s of subcircuit
+and parameter expansion for the kit transistors and 70% of the analysis in device loading. The
+model bench now runs its transistor link beside its block simulations, each ngspice on one
+thread, and benches/link.sp lets the step grow to 20 ns. With these two, CI on a clean clone of
+a679728 took 1806 s, the energy run starting at 909 s and the faults taking 455 s.
+benches/link.sp now also sets ngspice's bypass, which cut the device loading of the 2.6 us copy
+from 41.7 s to 30.3 s of analysis at the same 2302 time points, and CI on a clean clone of
+6778ec1 then took 1689 s: the spec check ended at 1263 s and the faults took 396 s. The bench's
+comment gives the figures with and without each change. The KLU solver (142.6 s against 138.8 s
+on the 2.6 us copy) and Gear integration (324 s against 271 s for the whole run, and 577.89 fJ
+against 586.06 fJ) were tried on the same deck and not kept.
 
 ## Design runs outside CI
 
@@ -287,3 +288,10 @@ were run by two calls of `signoff sim benches/test_mode.toml test_mode` on the s
 one for each VL, before the target ran both in one call. The test-mode energy
 is close to the plan's estimate of about 1.5 pJ for 32 clocked flops. Each run took about
 20 minutes on one core.
+
+### Lowest VL at each corner
+`signoff sim signoff/ellsi.toml link --corner C --at vl=...`, one corner at a time, three VL
+values to a call: at tt 0.20, 0.15 and 0.10 V on a679728, then on 6778ec1 tt at 0.08, 0.06 and
+0.04 V, ss_cold at 0.20, 0.15 and 0.10 V, and ss_hot and ff_hot at 0.20 down to 0.04 V. Every run
+counted no error except ss_cold at 0.10 V (18 errors), so ss_cold holds to 0.15 V and the other
+corners to 0.04 V or less, with no mismatch. doc/datasheet.md gives the table and the energies.
