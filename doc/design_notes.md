@@ -295,3 +295,24 @@ values to a call: at tt 0.20, 0.15 and 0.10 V on a679728, then on 6778ec1 tt at 
 0.04 V, ss_cold at 0.20, 0.15 and 0.10 V, and ss_hot and ff_hot at 0.20 down to 0.04 V. Every run
 counted no error except ss_cold at 0.10 V (18 errors), so ss_cold holds to 0.15 V and the other
 corners to 0.04 V or less, with no mismatch. doc/datasheet.md gives the table and the energies.
+
+### Model bench with the pull-up drain on VDD (planted circuit fault)
+tests/faults/pullup_drain_on_vdd.patch moves the drain of the driver's NMOS pull-up from VL to
+VDD in xschem/ellsi_driver.sch. signoff's fault check runs energy_per_bit alone on the faulted
+copy, which fails at 1085.23 fJ in the CI run of 6778ec1. The model bench was run once by hand
+on a copy of b6564e7 with the patch applied and the netlists rebuilt (`signoff sim
+signoff/ellsi.toml model --corner tt`) to see which of its figures move:
+
+| Figure | Design (CI 6778ec1) | With the fault |
+|---|---|---|
+| rise_fj | 76.267 | 2122.1 |
+| line_pf (charge drawn from VL on a rising edge, over VL) | 1.1978 | 0 |
+| rise_settle_ns | 2.253 | 5.5814 |
+| clock_tx_fj | 29.474 | 58.354 |
+| leakage_ua | 0.0060279 | 0.22004 |
+| link_energy_fj | 586.10 | 1085.2 |
+| model_energy_fj | 584.38 | 1084.4 |
+| energy_error_pct | 0.294 | 0.079 |
+
+The model follows the faulted transistors, as it should, so model_energy stays met; the fault
+shows in the parameters (the line now charges from VDD, to about 1 V) and fails energy_per_bit.
