@@ -37,12 +37,12 @@ def read_table(path, names, scale="time"):
         for name in wanted:
             columns[name].append(row[header.index(name)])
 
-    time = columns[scale]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
+    axis = columns[scale]
+    if any(later < earlier for earlier, later in zip(axis, axis[1:])):
         raise WaveError(f"{path}: {scale} runs backwards")
 
     # ngspice's breakpoints can land two points on one printed time; keep the later one
-    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    keep = [index for index in range(len(axis)) if index + 1 == len(axis) or axis[index + 1] > axis[index]]
     columns = {name: [values[index] for index in keep] for name, values in columns.items()}
     if len(columns[scale]) < 2:
         raise WaveError(f"{path} holds fewer than two points")
