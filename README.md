@@ -96,7 +96,7 @@ every one of those runs simulated the Magic-extracted ellsi_rx_core and no schem
 leaf cells, and `make signoff` repeats that check in CI (scripts/check_extracted.py, 218 runs
 of 6778ec1).
 
-| Row | Limit | Schematic | Extracted | With test logic | Margin (last run) | Where | Status |
+| Row | Limit | Schematic | Extracted | Extracted, with test logic | Margin (last run) | Where | Status |
 |---|---|---|---|---|---|---|---|
 | errors_typical | at most 0 bits | 0 | 0 | 0 | | tt, VL 0.35 V | met |
 | errors | at most 0 bits | 0 | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
@@ -110,8 +110,8 @@ of 6778ec1).
 | energy_per_bit | at most 750 fJ | 337.9 fJ | 537.9 fJ | 586.1 fJ | 164 fJ | tt, VL 0.40 V | met |
 | reference_current | at most 2 uA | 1.48 uA | 1.478 uA | 1.478 uA | 0.52 uA | ff_hot, VL 0.60 V | met |
 | idle_vdd_current | at most 1 uA | 0.18 uA | 0.186 uA | 0.200 uA | 0.80 uA | ff_hot, VL 0.60 V | met |
-| model_energy | at most 15 % | | | 0.294 % | 14.7 % | tt, VL 0.40 V | met |
-| logic_bench | at most 0 checks | | | 0 | | Icarus, no corner | met |
+| model_energy | at most 15 % | | | 0.294 % | 14.7 % | tt, VL 0.40 V, the model against the extracted link | met |
+| logic_bench | at most 0 checks | | | 0 | | RTL around the model and gate netlists in Icarus, no corner | met |
 | flow_violations | at most 0 violations | | | 0 | | stock flow, no corner | met |
 | flow_slack | at least 0 ns | | | 0.205 ns | 0.205 ns | hold at fast_cold | met |
 

@@ -165,14 +165,14 @@ preamble) with no mismatch.
 | ss_hot | 0.04 V or less | none run below 0.04 V | lowest-VL runs at 0.20 down to 0.04 V (6778ec1) |
 | ff_hot | 0.04 V or less | none run below 0.04 V | lowest-VL runs at 0.20 down to 0.04 V (6778ec1) |
 
-These runs hold the nominal receiver, whose offset is the systematic -8 mV of the model bench's
-offset deck. A real part adds its own mismatch, 8.79 mV sigma at tt, so the usable floor is set
-by the offset spread: a swing of VL has VL/2 of input either side of the threshold, and the
-model record (doc/model_record.md) counted no error from VL 0.25 to 0.60 V at every corner over
-100 parts with 12 mV sigma of offset. Below 0.25 V that record was not run. Energy per bit rises
-again at the lowest VL, because the PMOS input pair turns harder on when the line sits near
-ground: at ff_hot it went from 731.63 fJ at 0.20 V to 761.12 fJ at 0.04 V, and at tt from
-557.10 fJ at 0.15 V to 566.10 fJ at 0.04 V.
+These runs hold the nominal receiver, so its offset is only the systematic part (-8 mV at tt in
+the model bench's offset deck). A real part adds its own mismatch, 8.79 mV sigma at tt, so the
+usable floor is set by the offset spread: a swing of VL has VL/2 of input either side of the
+threshold, and the model record (doc/model_record.md) counted no error from VL 0.25 to 0.60 V at
+every corner over 100 parts with 12 mV sigma of offset. Below 0.25 V that record was not run.
+Energy per bit rises again at the lowest VL. The likely cause, not separated by a run, is the
+PMOS input pair turning harder on when the line sits near ground: at ff_hot it went from 731.63
+fJ at 0.20 V to 761.12 fJ at 0.04 V, and at tt from 557.10 fJ at 0.15 V to 566.10 fJ at 0.04 V.
 
 ## Energy and static current
 
@@ -233,8 +233,9 @@ offset bench on the extracted core:
 
 The offset run is `signoff sim signoff/ellsi.toml offset --corner tt` on the same tree as the
 energy run. The offset bench holds only ellsi_rx_core, so it gives the same 100 samples as CI
-0164248 and CI 6778ec1, whose 100 sample logs were read for the table. The mean of about -7 mV is systematic. The design notes trace it to the StrongARM's
-kick on the line end, which the bench sees through the route as the link does.
+0164248 and CI 6778ec1, whose 100 sample logs were read for the table. The mean of about -7 mV
+is systematic. The design notes trace it to the StrongARM's kick on the line end, which the
+bench sees through the route as the link does.
 
 The input-referred noise is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient. benches/noise.sp holds the StrongARM
@@ -288,8 +289,9 @@ window and the energy, and is not covered by these figures.
 
 Only the receiver core is drawn (layout/ellsi_rx_core.tcl, `make layout`). It measures 91.43 by
 68.36 um (6245.5 um²) and passes DRC (KLayout deck and Magic's full rules) and LVS (43 devices
-and 6 ports), from CI 0164248 and again from CI 6778ec1. The divider and its MIM decoupling take the left side, and the
-StrongARM and SR latch the right. The input pair is a common-centroid quad.
+and 6 ports), from CI 0164248 and again from CI 6778ec1. The divider and its MIM decoupling take
+the left side, and the StrongARM and SR latch the right. The input pair is a common-centroid
+quad.
 
 | Pin | Metal | Edge |
 |---|---|---|
