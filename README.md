@@ -175,8 +175,9 @@ fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is m
 `make test`. On this 8-core machine the whole of CI took 526 s on a clean clone of 90457b0,
 515 s on one of 0164248 and 549 s on one of 92f3cab, before the test logic. With the test logic
 on transistors a link run takes about six minutes, and CI took 2224 s on a clean clone of
-32b9687, 1806 s on one of a679728 and 1689 s on one of 6778ec1 (doc/design_notes.md says what
-changed between them), against an aim of 30 minutes. Later commits change only documents.
+32b9687, 1806 s on one of a679728, 1689 s on one of 6778ec1 (doc/design_notes.md says what
+changed between them) and 1494 s on one of ddfc504, which gave the same figures as 6778ec1,
+against an aim of 30 minutes. Later commits change only documents.
 
 | Target | What it does | In CI |
 |---|---|---|
