@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists stimulus logic layout layout-picture link test pytest signoff clean crossings phase-sweep test-mode \
-	model-record datasheet-plots noise
+	model-record datasheet-plots noise energy-split
 
 all: netlists stimulus logic layout
 
@@ -129,3 +129,7 @@ datasheet-plots:
 # input-referred noise of the StrongARM from .noise at every corner, outside CI
 noise: netlists
 	signoff sim benches/noise.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/noise
+
+# energy per bit of each part of the macro at tt and VL 0.40 V, outside CI
+energy-split: all
+	signoff sim benches/energy_split.toml energy_split --corner tt --at vl=0.40 --out build/energy_split

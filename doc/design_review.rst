@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it. They worked
 concrete cases through the plan by hand and by arithmetic on the kit's data. A second reading
 of the plan and the specification added three cases (R8 to R10), and a review of the plan's
-test mode, crossings and drawn core added three more (R11 to R13). The table keeps each finding
+test mode, crossings and drawn core added three more (R11 to R13). A review of the plan's
+sections on the drawn core's energy, the mission path, the window and the bus added five
+(R14 to R18). The table keeps each finding
 that held, how the plan changed, and the run or test that now covers it.
 
 .. list-table::
@@ -39,8 +41,10 @@ that held, how the plan changed, and the run or test that now covers it.
      - About 32 free-running test flops cost about 1.5 pJ per bit, twice the 750 fJ limit, so
        energy_per_bit would fail once the test logic lands.
      - serious
-     - Each end's test logic is clocked through a kit clock gate (sky130_fd_sc_hd__dlclkp_1)
-       enabled by test_en, and the energy row is taken in mission mode.
+     - Each end's test logic is clocked through a clock gate enabled by test_en, and the
+       energy row is taken in mission mode. The gate was first a latch-based kit clock gate
+       (sky130_fd_sc_hd__dlclkp_1) and is now one kit AND or NOR cell, which clocks nothing
+       behind it in mission mode (doc/self_test.md).
      - energy_per_bit in CI, now with both ends' gate netlists in mission mode: 586.10 fJ at
        tt and VL 0.40 V in the CI run of 6778ec1 against 537.85 fJ before the logic (design
        notes). `make test-mode`
@@ -138,3 +142,52 @@ that held, how the plan changed, and the run or test that now covers it.
      - Every sweep point sits at least 10 ps off a clk_tx edge and off the half period, and a
        run that gives no figure is recorded as a failure.
      - make phase-sweep and its table, doc/phase_sweep.md.
+   * - R14
+     - energy_per_bit at tt and VL 0.40 V once the link deck holds only the mission path. The
+       row would find no figure, or measure clock gates with no flops behind them, so a wrong
+       gate enable that clocks the 32 test flops (about 1.5 pJ per bit, R3) would read about
+       300 fJ and pass.
+     - serious
+     - The energy bench holds the whole macro with each end's whole gate netlist, and the
+       locked row reads energy.energy_fj. The model bench's transistor link is the whole macro.
+     - energy_per_bit on the energy bench in CI, and the planted fault pullup_drain_on_vdd,
+       which fails it.
+   * - R15
+     - A mission-path deck built from its own kit cells, ellsi_driver and ellsi_rx_core misses
+       every slip in the shipped ellsi_tx or ellsi_rx. With the launch flop's D taken from the
+       stopped generator instead of the test mux, the whole macro counts about 64 errors at
+       every corner while every error row reads 0.
+     - serious
+     - The link deck instantiates ellsi_tx and ellsi_rx as shipped and gives only each end's
+       test logic as its mission netlist, written by the same generator from the same
+       synthesis. A row of our own reads energy.errors at tt.
+     - The error rows on the link bench, the row energy_errors, and the planted fault
+       launch_flop_pins_swapped, caught by errors_typical in CI.
+   * - R16
+     - An equivalence check of the two decks within 1% of absolute crossing times cannot fail,
+       because the crossings lie between 2.16 and 4.70 us and 1% is more than a bit. Comparing
+       errors at tt and ss_cold, VL 0.35 V compares 0 with 0 where both have margin.
+     - serious
+     - The equivalence bench compares each of the 127 bits' line delay from its clk_tx edge
+       and dout delay from its clk_rx edge between the two decks to 20 ps, with each deck's
+       errors, at ss_cold with VL 0.35 V and at ss_hot with VL 0.60 V.
+     - The equivalence bench and its rows in CI.
+   * - R17
+     - Bus decide at ss_cold with 60 mV on every lane. On minimum met3 space about 211 of each
+       line's 230 aF/um is sidewall to its neighbours, so against four StrongARMs kicking at
+       once an inner lane keeps about 0.1 pF to ground, and its end rises about 50 mV instead of
+       16 mV.
+     - serious
+     - A grounded met3 shield on both sides of every lane, so that each lane keeps the single
+       link's capacitance to ground.
+     - Not built yet. The four-lane bus is the next step of the plan, and its decide row at
+       ss_cold with every lane driven and its generated route values will cover this.
+   * - R18
+     - Bus reference: four kicks put about 24 fC on vref. A MIM grown to 12 pF gives a time
+       constant near 1.3 us with the 110 kOhm midpoint, so after the single link's 2 us wait
+       vref is still 37 mV short at VL 0.35 V.
+     - serious
+     - Every bus bench and the bus tester procedure wait at least six time constants of vref
+       for the MIM chosen. The lanes take the generator's state bits 0, 2, 4 and 6.
+     - Not built yet. The bus's error rows at VL 0.30 and 0.60 V and its tester procedure will
+       cover this.

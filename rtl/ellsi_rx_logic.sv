@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Receiver test logic: the PRBS7 checker on the system clock, which is clk_rx inverted.
-// The clock gate stops the checker whenever test_en is low.
+// The clock gate holds the checker's clock low whenever test_en is low.
 module ellsi_rx_logic (
     input  logic       clk_rx,
     input  logic       dout,
@@ -11,16 +11,15 @@ module ellsi_rx_logic (
     output logic       done,
     output logic       pass
 );
-    logic system_clk;
     logic gated_clk;
 
-    // the checker registers dout on the falling edge of clk_rx
-    assign system_clk = ~clk_rx;
-
-    sky130_fd_sc_hd__dlclkp_1 clock_gate (
-        .CLK (system_clk),
-        .GATE(test_en),
-        .GCLK(gated_clk)
+    // The checker registers dout on the falling edge of clk_rx. One NOR with an inverted input
+    // gives ~clk_rx & test_en, so in mission mode clk_rx moves one gate input and nothing else.
+    // Like the transmitter's gate it can cut a pulse short when test_en changes.
+    sky130_fd_sc_hd__nor2b_1 clock_gate (
+        .A  (clk_rx),
+        .B_N(test_en),
+        .Y  (gated_clk)
     );
 
     ellsi_checker bit_checker (

@@ -2,8 +2,8 @@
 
 // Transmitter test logic: PRBS7 generator and test mux ahead of the launch flop.
 // With test_en high the generator replaces din and steps on every clk_tx edge, so bit k of
-// the sequence is launched on the k-th edge after test_rst_n rises. With test_en low the clock
-// gate stops the generator and din passes through the mux.
+// the sequence is launched on the k-th edge after test_rst_n rises. With test_en low the AND
+// gate holds the generator's clock low and din passes through the mux.
 module ellsi_tx_logic (
     input  logic clk_tx,
     input  logic din,
@@ -14,10 +14,13 @@ module ellsi_tx_logic (
     logic gated_clk;
     logic pattern_bit;
 
-    sky130_fd_sc_hd__dlclkp_1 clock_gate (
-        .CLK (clk_tx),
-        .GATE(test_en),
-        .GCLK(gated_clk)
+    // A plain AND, so that in mission mode clk_tx moves one gate input and nothing else. It can
+    // cut a clock pulse short when test_en changes, which the tester procedure allows only
+    // ahead of a test reset or after the result has been read.
+    sky130_fd_sc_hd__and2_1 clock_gate (
+        .A(clk_tx),
+        .B(test_en),
+        .X(gated_clk)
     );
 
     ellsi_prbs7 generator (

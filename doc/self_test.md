@@ -15,10 +15,18 @@ kit cells, so every transistor bench of the link carries them.
 | done | out | receiver | 1 once the checker has compared 127 bits |
 | pass | out | receiver | done and err = 0 |
 
-In mission mode test_en is low. The kit clock gate at each end (sky130_fd_sc_hd__dlclkp_1)
-then holds its flops' clock low, and din passes through the mux, so the stopped logic costs
-only the gates' own clock load, the mux and leakage. The link benches hold test_rst_n low as
-well, which keeps err, done and pass at 0.
+In mission mode test_en is low. The clock gate at each end then holds its flops' clock low,
+and din passes through the mux. Each gate is a single kit cell, an AND of clk_tx and test_en at
+the transmitter (sky130_fd_sc_hd__and2_1) and a NOR of clk_rx and the inverted test_en at the
+receiver (sky130_fd_sc_hd__nor2b_1), so the system clocks move one gate input at each end and
+nothing behind it. The stopped logic then costs that input, the mux and leakage. The link
+benches hold test_rst_n low as well, which keeps err, done and pass at 0.
+
+A latch-based clock gate (sky130_fd_sc_hd__dlclkp_1) would stop runt clock pulses while
+test_en changes, but its own latch and clock buffers toggle on every cycle, which cost about
+40 fJ per bit in mission mode. With the plain gates a change of test_en may clip one clock
+pulse, so the tester changes test_en only ahead of a test reset (step 2 below) or after the
+result has been read.
 
 ## Generator
 
