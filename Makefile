@@ -35,7 +35,7 @@ LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := $(wildcard rtl/*.sv)
 LOGIC := ellsi_tx_logic ellsi_rx_logic
 
-logic: $(LOGIC:%=build/logic/%.json) $(LOGIC:%=build/logic/%.spice)
+logic: $(LOGIC:%=build/logic/%.json) $(LOGIC:%=build/logic/%.spice) $(LOGIC:%=build/logic/%_mission.spice)
 
 # Yosys's abc hangs with a long TMPDIR. The multi-supply cells and probes are kept out, as the
 # stock flow keeps them out.
@@ -51,6 +51,16 @@ build/logic/%.json: $(RTL)
 
 build/logic/%.spice: build/logic/%.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $* $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# the link bench's netlists: only the cells on the mission ports, the rest tied at its level in
+# mission mode (test_en and test_rst_n low)
+MISSION_PORTS := din,d,clk_tx,clk_rx,dout
+MISSION_STATE := test_en=0,test_rst_n=0
+
+build/logic/%_mission.spice: build/logic/%.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $* $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@ \
+		--mission $(MISSION_PORTS) --hold $(MISSION_STATE) \
+		--models $(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v
 
 layout: build/layout/ellsi_rx_core.gds
 

@@ -1,60 +1,12 @@
-* Ellsi link: PRBS7 through ellsi_tx, the 5 mm route and ellsi_rx
+* Ellsi link: PRBS7 through ellsi_tx, the 5 mm route and ellsi_rx, test logic as mission netlists
 
-.include $ROOT/build/logic/ellsi_tx_logic.spice
-.include $ROOT/build/logic/ellsi_rx_logic.spice
-.include $ROOT/spice/ellsi_tx.spice
-.include $ROOT/spice/ellsi_rx_core.spice
-.include $ROOT/spice/ellsi_rx.spice
-.include $ROOT/spice/ellsi_route.spice
-.include $ROOT/build/stimulus/link_data.inc
+.include $ROOT/build/logic/ellsi_tx_logic_mission.spice
+.include $ROOT/build/logic/ellsi_rx_logic_mission.spice
 
-* macro supplies, both ends, ramped with the clocks stopped
-vvdd vdd 0 pwl(0 0 100n {vdd})
-vvl vl 0 pwl(0 0 100n {vl})
+* largest step and bypass, validated against 50 ps without bypass (doc/design_notes.md)
+.param max_step = 20n
+.param bypass = 1
 
-* bench supply for sources and the load flop, not counted
-vbench vdd_bench 0 pwl(0 0 100n {vdd})
-
-* data and clocks through kit inverters
-xdata1 data_source 0 0 vdd_bench vdd_bench data_b sky130_fd_sc_hd__inv_1
-xdata2 data_b 0 0 vdd_bench vdd_bench din sky130_fd_sc_hd__inv_2
-vclk clock_source 0 pulse(0 {vdd} {tedge0-0.05n} 0.1n 0.1n {tbit/2-0.1n} {tbit})
-xclk1 clock_source 0 0 vdd_bench vdd_bench clock_b sky130_fd_sc_hd__inv_2
-xclk2 clock_b 0 0 vdd_bench vdd_bench clk_tx sky130_fd_sc_hd__inv_4
-* The clk_rx source rises clk_rx_phase after the clk_tx source (50% points), 10 ps past the half
-* bit. Otherwise its fall and the rise of the clk_tx source are two breakpoints apart by rounding
-* alone, and ngspice stops there (timestep too small).
-.param clk_rx_phase = {tbit/2+0.01n}
-vclkrx clock_rx_source 0 pulse(0 {vdd} {tedge0+clk_rx_phase-0.05n} 0.1n 0.1n {tbit/2-0.1n} {tbit})
-xclkrx1 clock_rx_source 0 0 vdd_bench vdd_bench clock_rx_b sky130_fd_sc_hd__inv_2
-xclkrx2 clock_rx_b 0 0 vdd_bench vdd_bench clk_rx sky130_fd_sc_hd__inv_4
-
-* link in mission mode, test logic held in reset with its clock gates shut
-xtx din clk_tx 0 0 line_tx vdd vl 0 ellsi_tx
-xroute line_tx line_rx ellsi_route
-xrx line_rx clk_rx 0 0 dout err_0 err_1 err_2 err_3 err_4 err_5 err_6 err_7 done pass vdd vl 0 ellsi_rx
-
-* system register on dout
-xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
-
-* The test logic brings about 1600 transistors, so the step may grow to 20 ns while nothing
-* switches; the edges still set it wherever the circuit moves. At tt and VL 0.40 V, against a
-* 1 ns limit, this moved the energy from 586.12 to 586.06 fJ with no error either way, and one
-* run took 466 s against 553 s beside two others.
-* Bypass skips a device whose terminals have not moved past the tolerances, which spares the
-* stopped logic; ngspice leaves it off by default. With it the energy moved from 586.06 to
-* 586.09 fJ at tt and VL 0.40 V and from 443.77 to 443.91 fJ at ss_cold and VL 0.35 V, with no
-* error either way, and the ss_cold run took 279 s against 359 s beside it.
-.options bypass=1
-.tran 200p {tfinal} 2u 20n
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl)
-run
-wrdata link.txt v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl)
-.endc
+.include $ROOT/benches/link_common.inc
 
 .end

@@ -1,5 +1,6 @@
 """Bit errors and energy per bit of the link bench."""
 
+import argparse
 import os
 import sys
 
@@ -46,14 +47,19 @@ def energy_per_bit(table):
     return integral(time, power, start, stop) / prbs7.COUNT
 
 
-def main(folder):
+def main(folder, energy=False):
     table = read_table(os.path.join(folder, "link.txt"), COLUMNS)
     print(f"errors = {count_errors(table)}")
-    print(f"energy_fj = {energy_per_bit(table) * 1e15:.2f}")
+    if energy:
+        print(f"energy_fj = {energy_per_bit(table) * 1e15:.2f}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    # the link deck holds only the mission path, so only the energy deck's figure is the macro's
+    parser.add_argument("--energy", action="store_true", help="print the energy per bit too")
+    options = parser.parse_args()
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
+        main(os.environ.get("SIGNOFF_DIR", "."), options.energy)
     except WaveError as error:
         sys.exit(f"link: {error}")

@@ -305,11 +305,11 @@ def energy_error_pct(model, transistors):
 
 
 def transistor_link(folder, header_source, netlist, vl):
-    """(energy per bit in J, bit errors) of benches/link.sp on transistors at one corner and VL."""
+    """(energy per bit in J, bit errors) of the whole macro, benches/energy.sp, at one corner and VL."""
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
     corner_header(header_source, vl, header)
-    simulate(folder, "link", build_deck(os.path.join(ROOT, "benches", "link.sp"),
+    simulate(folder, "link", build_deck(os.path.join(ROOT, "benches", "energy.sp"),
                                         "Ellsi link for the model bench", header, netlist))
     table = read_table(os.path.join(folder, "link.txt"), link.COLUMNS)
     return link.energy_per_bit(table), link.count_errors(table)

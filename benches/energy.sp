@@ -1,0 +1,12 @@
+* Ellsi link energy: the link bench with each end's whole test logic in mission mode
+
+.include $ROOT/build/logic/ellsi_tx_logic.spice
+.include $ROOT/build/logic/ellsi_rx_logic.spice
+
+* largest step and bypass, validated against 50 ps without bypass (doc/design_notes.md)
+.param max_step = 20n
+.param bypass = 1
+
+.include $ROOT/benches/link_common.inc
+
+.end

@@ -1,0 +1,51 @@
+* Ellsi link circuit, stimulus and run, shared by benches/link.sp and benches/energy.sp
+
+.include $ROOT/spice/ellsi_tx.spice
+.include $ROOT/spice/ellsi_rx_core.spice
+.include $ROOT/spice/ellsi_rx.spice
+.include $ROOT/spice/ellsi_route.spice
+.include $ROOT/build/stimulus/link_data.inc
+
+* macro supplies, both ends, ramped with the clocks stopped
+vvdd vdd 0 pwl(0 0 100n {vdd})
+vvl vl 0 pwl(0 0 100n {vl})
+
+* bench supply for sources and the load flop, not counted
+vbench vdd_bench 0 pwl(0 0 100n {vdd})
+
+* data and clocks through kit inverters
+xdata1 data_source 0 0 vdd_bench vdd_bench data_b sky130_fd_sc_hd__inv_1
+xdata2 data_b 0 0 vdd_bench vdd_bench din sky130_fd_sc_hd__inv_2
+vclk clock_source 0 pulse(0 {vdd} {tedge0-0.05n} 0.1n 0.1n {tbit/2-0.1n} {tbit})
+xclk1 clock_source 0 0 vdd_bench vdd_bench clock_b sky130_fd_sc_hd__inv_2
+xclk2 clock_b 0 0 vdd_bench vdd_bench clk_tx sky130_fd_sc_hd__inv_4
+* The clk_rx source rises clk_rx_phase after the clk_tx source (50% points), 10 ps past the half
+* bit. Otherwise its fall and the rise of the clk_tx source are two breakpoints apart by rounding
+* alone, and ngspice stops there (timestep too small).
+.param clk_rx_phase = {tbit/2+0.01n}
+vclkrx clock_rx_source 0 pulse(0 {vdd} {tedge0+clk_rx_phase-0.05n} 0.1n 0.1n {tbit/2-0.1n} {tbit})
+xclkrx1 clock_rx_source 0 0 vdd_bench vdd_bench clock_rx_b sky130_fd_sc_hd__inv_2
+xclkrx2 clock_rx_b 0 0 vdd_bench vdd_bench clk_rx sky130_fd_sc_hd__inv_4
+
+* link in mission mode, test logic held in reset with its clock gates shut
+xtx din clk_tx 0 0 line_tx vdd vl 0 ellsi_tx
+xroute line_tx line_rx ellsi_route
+xrx line_rx clk_rx 0 0 dout err_0 err_1 err_2 err_3 err_4 err_5 err_6 err_7 done pass vdd vl 0 ellsi_rx
+
+* system register on dout
+xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
+
+* Each deck sets max_step and bypass (ngspice leaves bypass off by default), and a run can
+* override both, as in --at max_step=50p --at bypass=0. doc/design_notes.md gives the runs that
+* validate each deck's values.
+.options bypass={bypass}
+.tran 200p {tfinal} 2u {max_step}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl) v(clk_rx) v(line_rx) v(dout)
+run
+wrdata link.txt v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl) v(clk_rx) v(line_rx) v(dout)
+.endc
