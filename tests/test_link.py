@@ -111,9 +111,15 @@ def test_garbled_file_fails(case, message):
         read_table(os.path.join(CASES, case), link.COLUMNS)
 
 
-def test_main_prints_figures(tmp_path, capsys):
+def test_main_prints_errors_alone(tmp_path, capsys):
     synthetic.write(table(), link.COLUMNS, tmp_path / "link.txt")
     link.main(str(tmp_path))
+    assert capsys.readouterr().out == "errors = 0\n"
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    synthetic.write(table(), link.COLUMNS, tmp_path / "link.txt")
+    link.main(str(tmp_path), energy=True)
     printed = capsys.readouterr().out.split("\n")
     assert printed[0] == "errors = 0"
     assert float(printed[1].split("=")[1]) == pytest.approx(((VDD * 1e-3 + VL * 2e-3) * prbs7.PERIOD) * 1e15, rel=1e-3)
