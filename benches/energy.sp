@@ -3,7 +3,8 @@
 .include $ROOT/build/logic/ellsi_tx_logic.spice
 .include $ROOT/build/logic/ellsi_rx_logic.spice
 
-* largest step and bypass, validated against 50 ps without bypass (doc/design_notes.md)
+* The energy holds at a coarse step with bypass, which spares the stopped logic
+* (doc/design_notes.md).
 .param max_step = 20n
 .param bypass = 1
 

@@ -3,8 +3,10 @@
 .include $ROOT/build/logic/ellsi_tx_logic_mission.spice
 .include $ROOT/build/logic/ellsi_rx_logic_mission.spice
 
-* largest step and bypass, validated against 50 ps without bypass (doc/design_notes.md)
-.param max_step = 20n
+* A coarser step crosses dout's edge in single steps of 200 ps or more and moves its delay by up
+* to 97 ps, so the link runs at 50 ps. Bypass moved no delay by more than a picosecond there
+* (doc/design_notes.md).
+.param max_step = 50p
 .param bypass = 1
 
 .include $ROOT/benches/link_common.inc

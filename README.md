@@ -11,8 +11,10 @@ The four leaf cells are xschem schematics and the blocks above them are hand SPI
 receiver core (reference, StrongARM and SR latch) is drawn in Magic by a Tcl script, and every
 bench that holds it simulates its extracted layout. The driver, the launch flop and the route
 are still simulated from their schematics. The self-test logic is SystemVerilog, synthesised on
-sky130_fd_sc_hd by `make logic`, and both ends include its gate netlist as kit cells, so every
-transistor bench of the link carries it. A real-number model of the link (model/ellsi_link.sv)
+sky130_fd_sc_hd by `make logic`, and both ends include its gate netlist as kit cells. The link
+bench carries each end's mission netlist (the cells on din, d, clk_tx, clk_rx and dout, the rest
+tied at their mission-mode levels), the energy bench the whole logic, and the equivalence bench
+runs the two side by side and compares every bit's line and dout delay. A real-number model of the link (model/ellsi_link.sv)
 takes its parameters from block simulations at the same corner.
 
 ## Block diagram
@@ -181,7 +183,7 @@ against an aim of 30 minutes. Later commits change only documents.
 
 | Target | What it does | In CI |
 |---|---|---|
-| make logic | synthesises each end's test logic, build/logic/*.v and the kit-cell subcircuits *.spice | yes |
+| make logic | synthesises each end's test logic, build/logic/*.v, the kit-cell subcircuits *.spice and the link bench's mission netlists *_mission.spice | yes |
 | make layout | draws the core, build/layout/ellsi_rx_core.mag and .gds | yes |
 | make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
 | make phase-sweep | the clk_rx phase sweep, doc/phase_sweep.md and its plots (25 minutes on 3 cores before the test logic, hours since) | no |
