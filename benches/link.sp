@@ -4,7 +4,7 @@
 .include $ROOT/build/logic/ellsi_rx_logic_mission.spice
 
 * A coarser step crosses dout's edge in single steps of 200 ps or more and moves its delay by up
-* to 97 ps, so the link runs at 50 ps. Bypass moved no delay by more than a picosecond there
+* to 97 ps, so the link runs at 50 ps. Bypass moved no delay by more than 1.2 ps there
 * (doc/design_notes.md).
 .param max_step = 50p
 .param bypass = 1

@@ -9,6 +9,8 @@ import sys
 import tempfile
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+TIE = "sky130_fd_sc_hd__conb_1"
+TIE_PINS = ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
 
 
 class NetlistError(Exception):
@@ -101,10 +103,12 @@ def subcircuit(design, top, ports, keep=None, levels=None):
             lines.append(cell_line(instance, cell, ports, names, cell_outputs(design, cell)))
     if len(lines) == 1:
         raise NetlistError(f"{top} holds no cell")
+    if levels and ports.get(TIE) != TIE_PINS:
+        raise NetlistError(f"the kit's {TIE} has pins {ports.get(TIE)}, expected {' '.join(TIE_PINS)}")
     for bit, level in sorted((levels or {}).items()):
         node = names[bit]
         high, low = (node, f"tie_{node}_LO") if level else (f"tie_{node}_HI", node)
-        lines.append(f"xtie_{node} vss vss vdd vdd {high} {low} sky130_fd_sc_hd__conb_1")
+        lines.append(f"xtie_{node} vss vss vdd vdd {high} {low} {TIE}")
     lines.append(f".ends {top}")
     return lines
 

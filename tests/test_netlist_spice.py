@@ -201,3 +201,12 @@ def test_mission_file_says_what_it_is(tmp_path):
 def test_garbled_hold_fails(text):
     with pytest.raises(netlist_spice.NetlistError, match="held port"):
         netlist_spice.parse_hold(text)
+
+
+def test_tie_cell_with_other_pins_fails():
+    design = mission_design()
+    with open(kit_spice()) as handle:
+        ports = netlist_spice.kit_ports(handle.read())
+    ports["sky130_fd_sc_hd__conb_1"] = ["VGND", "VNB", "VPB", "VPWR", "LO", "HI"]
+    with pytest.raises(netlist_spice.NetlistError, match="conb_1 has pins"):
+        netlist_spice.mission_subcircuit(design, "endpoint", ports, MISSION, HOLD, kit_models())
