@@ -468,6 +468,7 @@ class Corner:
     edges: list = field(default_factory=list)
     fine: list = field(default_factory=list)
     note: str = ""
+    fine_vls: list = field(default_factory=lambda: list(VLS))
 
 
 def locate(runner, corner, commit, bisect_limit=BISECT_LIMIT, only=None):
@@ -481,12 +482,13 @@ def locate(runner, corner, commit, bisect_limit=BISECT_LIMIT, only=None):
         for phase in phases:
             if not off_edges(phase):
                 raise SweepError(f"{corner.name}: {phase:g} ns is within 10 ps of a clk_tx edge")
-        results, _ = runner.errors("locate", corner.name, f"locate_{round_number}", phases, FINE, commit)
+        results, _ = runner.errors("locate", corner.name, f"locate_{round_number}", phases, FINE, commit,
+                                   corner.fine_vls)
         for phase in phases:
-            corner.fine.append(("locate", phase, {vl: results[(vl, phase)] for vl in VLS}))
+            corner.fine.append(("locate", phase, {vl: results[(vl, phase)] for vl in corner.fine_vls}))
         for edge in edges:
             if edge.side in asked:
-                settle(edge, {phase: phase_passes(results, phase) for phase in asked[edge.side]},
+                settle(edge, {phase: phase_passes(results, phase, corner.fine_vls) for phase in asked[edge.side]},
                        bisect_limit=bisect_limit)
     for edge in edges:
         if edge.state in ("check", "bisect"):
@@ -498,11 +500,12 @@ def confirm_edges(runner, corner, commit):
     if not edges:
         return
     phases = sorted({phase for edge in edges for phase in (edge.passing, edge.failing)})
-    results, _ = runner.errors("confirm", corner.name, "confirm", phases, CONFIRM, commit)
+    results, _ = runner.errors("confirm", corner.name, "confirm", phases, CONFIRM, commit, corner.fine_vls)
     for phase in phases:
-        corner.fine.append(("confirm", phase, {vl: results[(vl, phase)] for vl in VLS}))
+        corner.fine.append(("confirm", phase, {vl: results[(vl, phase)] for vl in corner.fine_vls}))
     for edge in edges:
-        confirm(edge, phase_passes(results, edge.passing), phase_passes(results, edge.failing))
+        confirm(edge, phase_passes(results, edge.passing, corner.fine_vls),
+                phase_passes(results, edge.failing, corner.fine_vls))
 
 
 def sample_edges(runner, corner, commit, samples):
@@ -567,6 +570,8 @@ def shortfalls(corners, sampled=None, sample_corner=SAMPLE_CORNER):
             found.append((corner.name, f"margin {min(early, late):.2f} ns, under {MARGIN_NS:g} ns"))
         elif any(agreed(edge) is not True for edge in corner.edges):
             found.append((corner.name, "a confirmation at 20 ps was not run or disagreed"))
+        elif sorted(corner.fine_vls) != sorted(VLS):
+            found.append((corner.name, f"edges located at VL {', '.join(f'{vl:.2f}' for vl in corner.fine_vls)} V alone"))
     if sampled is not None:
         points = [point for point, _ in sampled.values()]
         if len(points) < 2 or None in points:
@@ -574,6 +579,10 @@ def shortfalls(corners, sampled=None, sample_corner=SAMPLE_CORNER):
         elif min(FIXED_NS - sampled["early"][0], sampled["late"][0] - FIXED_NS) < MARGIN_NS:
             found.append((sample_corner, f"sampled margin under {MARGIN_NS:g} ns"))
     return found
+
+
+def step_text(setting):
+    return f"{spice_number(setting['max_step']) * 1e12:g} ps"
 
 
 def cell(errors):
@@ -595,8 +604,8 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
         "counts as a failure. The coarse sweep runs at the bench's own step. Near an edge of the "
         "window dout moves while the system register's clock is high or close to its rising edge, "
         "where a coarse step gives false answers, so each edge is then bisected to "
-        f"{RESOLUTION_NS:g} ns at a {FINE['max_step']}s largest step without bypass, and its last "
-        f"passing and first failing points are run again at {CONFIRM['max_step']}s. Each margin "
+        f"{RESOLUTION_NS:g} ns at a {step_text(FINE)} largest step without bypass, and its last "
+        f"passing and first failing points are run again at {step_text(CONFIRM)}. Each margin "
         f"runs from the fixed phase of {FIXED_NS:g} ns to the last passing point, and must be "
         f"{MARGIN_NS:g} ns or more.")
     lines = [
@@ -607,7 +616,7 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
         "",
         *textwrap.wrap(summary, 96),
         "",
-        f"{checked} runs were read back and each simulated the extracted {CORE}. Runs: {OUT}/CORNER.",
+        f"{checked} runs were read back and each simulated the extracted {CORE}. Runs: {runner.out}/CORNER.",
         "",
         "| Corner | Coarse window (ns) | Early edge, pass / fail (ns) | Late edge, pass / fail (ns) "
         "| Early margin (ns) | Late margin (ns) | Confirmed at 20 ps | 3 ns each side |",
@@ -646,7 +655,7 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
         lines += ["", f"## Mismatch samples at {sample_corner}, VL {SAMPLE_VL:.2f} V", ""]
         lines += textwrap.wrap(
             f"The last passing point of each edge was run again over {samples} fixed-seed mismatch samples "
-            f"(signoff's --samples {samples} --seed 0) at the {FINE['max_step']}s step. Where a sample failed, "
+            f"(signoff's --samples {samples} --seed 0) at the {step_text(FINE)} step. Where a sample failed, "
             f"the point moved {RESOLUTION_NS:g} ns inward, at most {INWARD_LIMIT} times.", 96)
         lines += ["", "| Edge | Nominal last passing (ns) | Points tried, failing samples | Sampled last passing (ns) |",
                   "|---|---|---|---|"]
@@ -665,7 +674,7 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
         calls = [call for call in runner.calls if call.stage == stage]
         if not calls:
             continue
-        step = setting["max_step"] + "s" if setting else "the bench's own"
+        step = step_text(setting) if setting else "the bench's own"
         bypass = ("on" if setting["bypass"] == "1" else "off") if setting else "the bench's own"
         lines.append(f"| {stage} | {step} | {bypass} | {sum(call.runs for call in calls)} "
                      f"| {sum(call.runs for call in calls if call.reused)} |")
@@ -677,7 +686,7 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
     for corner in corners:
         for stage, phase, counts in corner.fine:
             lines.append(f"| {corner.name} | {stage} | {phase:g} | "
-                         + " | ".join(cell(counts[vl]) for vl in VLS) + " |")
+                         + " | ".join(cell(counts[vl]) if vl in counts else "not run" for vl in VLS) + " |")
 
     phases = sorted({phase for corner in corners for _, phase in corner.coarse})
     lines += ["", "## Coarse sweep", "", f"Netlist: {netlist}. Errors in 127 bits at each phase at the link "
@@ -698,7 +707,7 @@ def plot(path, corner, command, commit, sampled=None):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(5.0, 2.6), dpi=90)
+    figure, axes = pyplot.subplots(figsize=(5.0, 2.8), dpi=90)
     located = {edge.side: edge for edge in corner.edges if edge.state == "located"}
     if len(located) == 2:
         axes.axvspan(located["early"].passing, located["late"].passing, color="0.88", label="window")
@@ -711,8 +720,8 @@ def plot(path, corner, command, commit, sampled=None):
         if missing:
             axes.plot(missing, [130] * len(missing), "x", color="red")
     for stage, marker in (("locate", "|"), ("confirm", "d")):
-        points = [(wrapped(phase), phase_passes(
-            {(vl, phase): counts[vl] for vl in VLS}, phase)) for kind, phase, counts in corner.fine if kind == stage]
+        points = [(wrapped(phase), all(errors == 0 for errors in counts.values()))
+                  for kind, phase, counts in corner.fine if kind == stage]
         for passed, colour in ((True, "tab:green"), (False, "tab:red")):
             chosen = [phase for phase, verdict in points if verdict == passed]
             if chosen:
@@ -727,7 +736,8 @@ def plot(path, corner, command, commit, sampled=None):
     axes.set_ylim(-8, 135)
     axes.set_xlabel("clk_rx phase after clk_tx (ns)")
     axes.set_ylabel("errors in 127 bits")
-    axes.set_title(f"{corner.name}, extracted core: {command}, commit {commit}", fontsize=6)
+    short = commit.split(" with ")[0] + " with local changes" * (" with " in commit)
+    axes.set_title("\n".join(textwrap.wrap(f"{corner.name}, extracted core, {command}, {short}", 100)), fontsize=6)
     axes.tick_params(labelsize=7)
     axes.xaxis.label.set_size(7)
     axes.yaxis.label.set_size(7)
@@ -738,6 +748,19 @@ def plot(path, corner, command, commit, sampled=None):
 
 
 # the sweep
+
+def run_bound(corners, phases, stages, samples=SAMPLES, bisect_limit=BISECT_LIMIT, sampled=True):
+    """{stage: most runs} for a sweep, each edge taking every widening and bisection step allowed."""
+    per_edge = (2 + WIDEN_LIMIT + bisect_limit) * len(VLS)
+    bound = {"coarse": len(corners) * len(phases) * len(VLS)}
+    if "locate" in stages:
+        bound["locate"] = len(corners) * 2 * per_edge
+    if "confirm" in stages:
+        bound["confirm"] = len(corners) * 4 * len(VLS)
+    if "samples" in stages and sampled:
+        bound["samples"] = 2 * (INWARD_LIMIT + 1) * (samples + 1)
+    return bound
+
 
 def coarse_corner(runner, name, phases, commit):
     results, netlists = runner.errors("coarse", name, "coarse", phases, COARSE, commit)
@@ -762,6 +785,8 @@ def main(argv=None):
     parser.add_argument("--bisect-steps", type=int, default=BISECT_LIMIT, help="bisection steps per edge at most")
     parser.add_argument("--stages", default="locate,confirm,samples",
                         help="stages to run after the coarse sweep, with commas")
+    parser.add_argument("--vl", action="append", type=float, choices=VLS,
+                        help="locate and confirm at this VL alone (a trial, which cannot pass)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples per point")
     parser.add_argument("--sample-corner", default=SAMPLE_CORNER, choices=CORNERS)
     parser.add_argument("--reuse", action="store_true",
@@ -778,10 +803,15 @@ def main(argv=None):
         "python3 scripts/phase_sweep.py " + shlex.join(sys.argv[1:] if argv is None else argv)
     commit = revision()
     runner = Runner(arguments.out, arguments.reuse)
+    bound = run_bound(names, phases, stages, arguments.samples, arguments.bisect_steps,
+                      arguments.sample_corner in names)
+    print("at most " + ", ".join(f"{runs} {stage}" for stage, runs in bound.items())
+          + f" runs, {sum(bound.values())} in all", flush=True)
 
     corners, netlists = [], set()
     for name in names:
         corner, used = coarse_corner(runner, name, phases, commit)
+        corner.fine_vls = sorted(arguments.vl) if arguments.vl else list(VLS)
         corners.append(corner)
         netlists |= used
     print(f"coarse: {runner.runs('coarse')} runs", flush=True)

@@ -389,7 +389,7 @@ def test_table_names_its_runs_and_keeps_the_errors_layout(tmp_path):
     assert "| 2.41 / 2.31 | 17.21 / 17.31 | 7.60 | 7.20 | early agreed, late agreed | yes |" in row
     assert "| 12.5 | 0 | - |" in lines
     assert "| 6.5 | - | 0 |" in lines
-    assert "| confirm | 20ps | off | 8 | 0 |" in lines
+    assert "| confirm | 20 ps | off | 8 | 0 |" in lines
 
 
 def test_table_reports_a_failing_fixed_phase(tmp_path):
@@ -399,3 +399,11 @@ def test_table_reports_a_failing_fixed_phase(tmp_path):
     text = path.read_text()
     assert "| ff_hot | fixed phase fails |" in text
     assert "The target fails: ff_hot, fixed phase fails." in text
+
+
+def test_run_bound_of_the_whole_sweep():
+    bound = phase_sweep.run_bound(phase_sweep.CORNERS, phase_sweep.PHASES_NS, {"locate", "confirm", "samples"})
+    assert bound["coarse"] == 4 * 21 * 2
+    assert bound["locate"] == 4 * 2 * (2 + phase_sweep.WIDEN_LIMIT + phase_sweep.BISECT_LIMIT) * 2
+    assert bound["confirm"] == 4 * 4 * 2
+    assert bound["samples"] == 2 * (phase_sweep.INWARD_LIMIT + 1) * 21
