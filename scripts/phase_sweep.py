@@ -487,7 +487,13 @@ def locate(runner, corner, commit, bisect_limit=BISECT_LIMIT, only=None):
         for phase in phases:
             corner.fine.append(("locate", phase, {vl: results[(vl, phase)] for vl in corner.fine_vls}))
         for edge in edges:
-            if edge.side in asked:
+            # A run without a figure at the fine step leaves the edge undecided rather than
+            # moving it, because a time-out would otherwise walk the bracket towards the fixed phase.
+            blank = [phase for phase in asked.get(edge.side, [])
+                     if any(results[(vl, phase)] is None for vl in corner.fine_vls)]
+            if blank:
+                edge.state, edge.note = "unresolved", f"no figure at {blank[0]:g} ns"
+            elif edge.side in asked:
                 settle(edge, {phase: phase_passes(results, phase, corner.fine_vls) for phase in asked[edge.side]},
                        bisect_limit=bisect_limit)
     for edge in edges:
@@ -512,8 +518,11 @@ def sample_edges(runner, corner, commit, samples):
     """{side: (sampled last passing point or None, [(point, failing samples)])} at SAMPLE_VL."""
     located = [edge for edge in corner.edges if edge.state == "located"]
     history = {edge.side: [] for edge in located}
+    blank = set()
 
     def sampled(edge):
+        if edge.side in blank:
+            return None, None
         return sampled_edge(edge.passing, edge.outward, [failed for _, failed in history[edge.side]])
 
     for attempt in range(1, INWARD_LIMIT + 2):
@@ -526,6 +535,8 @@ def sample_edges(runner, corner, commit, samples):
         counts = read_samples(folder, phases, samples)
         for side, phase in points.items():
             history[side].append((phase, sum(errors != 0 for errors in counts[phase])))
+            if None in counts[phase]:
+                blank.add(side)
     return {edge.side: (sampled(edge)[0], history[edge.side]) for edge in located}
 
 
@@ -634,7 +645,7 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
             if edge.state == "located":
                 cells.append(f"{edge.passing:g} / {edge.failing:g}")
             else:
-                cells.append(f"not located ({edge.note})")
+                cells.append(f"not located ({edge.note or 'not run'})")
         early, late = margins(corner)
         cells += ["-" if early is None else f"{early:.2f}", "-" if late is None else f"{late:.2f}"]
         words = []
@@ -680,7 +691,8 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
                      f"| {sum(call.runs for call in calls if call.reused)} |")
 
     lines += ["", "## Located points", "",
-              "Errors in 127 bits at the fine and confirming steps. A dash is a run that gave no figure.", "",
+              "Errors in 127 bits at the fine and confirming steps. A dash is a run that gave no figure, and "
+              "the call's log beside its folder says why.", "",
               "| Corner | Stage | Phase (ns) | " + " | ".join(f"{vl:.2f} V" for vl in VLS) + " |",
               "|---|---|---|" + "---|" * len(VLS)]
     for corner in corners:
@@ -749,16 +761,17 @@ def plot(path, corner, command, commit, sampled=None):
 
 # the sweep
 
-def run_bound(corners, phases, stages, samples=SAMPLES, bisect_limit=BISECT_LIMIT, sampled=True):
+def run_bound(corners, phases, stages, samples=SAMPLES, bisect_limit=BISECT_LIMIT, sampled=True, edges=2,
+              fine_vls=VLS):
     """{stage: most runs} for a sweep, each edge taking every widening and bisection step allowed."""
-    per_edge = (2 + WIDEN_LIMIT + bisect_limit) * len(VLS)
+    per_edge = (2 + WIDEN_LIMIT + bisect_limit) * len(fine_vls)
     bound = {"coarse": len(corners) * len(phases) * len(VLS)}
     if "locate" in stages:
-        bound["locate"] = len(corners) * 2 * per_edge
+        bound["locate"] = len(corners) * edges * per_edge
     if "confirm" in stages:
-        bound["confirm"] = len(corners) * 4 * len(VLS)
+        bound["confirm"] = len(corners) * edges * 2 * len(fine_vls)
     if "samples" in stages and sampled:
-        bound["samples"] = 2 * (INWARD_LIMIT + 1) * (samples + 1)
+        bound["samples"] = edges * (INWARD_LIMIT + 1) * (samples + 1)
     return bound
 
 
@@ -804,7 +817,8 @@ def main(argv=None):
     commit = revision()
     runner = Runner(arguments.out, arguments.reuse)
     bound = run_bound(names, phases, stages, arguments.samples, arguments.bisect_steps,
-                      arguments.sample_corner in names)
+                      arguments.sample_corner in names, len(set(arguments.edge or ["early", "late"])),
+                      arguments.vl or VLS)
     print("at most " + ", ".join(f"{runs} {stage}" for stage, runs in bound.items())
           + f" runs, {sum(bound.values())} in all", flush=True)
 
@@ -848,7 +862,8 @@ def main(argv=None):
             checked += check_extracted.check(call.folder, CORE, LEAVES)
         except check_extracted.CheckError as error:
             raise SweepError(f"the runs did not all simulate the extracted core: {error}") from None
-    netlist = f"extracted layout of {CORE} ({', '.join(sorted(netlists)) or 'none'} in values.csv)"
+    netlist = (f"extracted layout of {CORE}. signoff's values.csv calls the runs "
+               f"{' and '.join(sorted(netlists)) or 'nothing'}, because the driver and the kit cells are schematics")
     os.makedirs(arguments.doc, exist_ok=True)
     write_table(os.path.join(arguments.doc, TABLE), corners, runner, command, netlist, checked,
                 sampled, arguments.samples, arguments.sample_corner)

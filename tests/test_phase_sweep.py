@@ -407,3 +407,22 @@ def test_run_bound_of_the_whole_sweep():
     assert bound["locate"] == 4 * 2 * (2 + phase_sweep.WIDEN_LIMIT + phase_sweep.BISECT_LIMIT) * 2
     assert bound["confirm"] == 4 * 4 * 2
     assert bound["samples"] == 2 * (phase_sweep.INWARD_LIMIT + 1) * 21
+
+
+def test_fine_run_without_a_figure_leaves_the_edge_undecided():
+    def errors_at(stage, vl, phase):
+        if phase == 16.51 and vl == 0.60:
+            return None
+        return 0 if 2.37 < phase < 17.27 else 9
+    edges, runner, _ = located((1.51, 2.51), (16.51, 17.51), errors_at)
+    assert edges["late"].state == "unresolved" and edges["late"].note == "no figure at 16.51 ns"
+    assert edges["late"].moves == 0 and edges["late"].passing == 16.51
+    assert edges["early"].state == "located"
+
+
+def test_sample_without_a_figure_stops_the_edge(tmp_path):
+    _, _, corner = located((1.51, 2.51), (16.51, 17.51), truth(2.37, 17.27))
+    runner = SampleRunner(str(tmp_path), lambda phase, sample: "nan" if phase > 17 and sample == 2 else 0)
+    sampled = phase_sweep.sample_edges(runner, corner, "abc1234", 2)
+    assert sampled["late"] == (None, [(17.21, 1)])
+    assert sampled["early"] == (2.41, [(2.41, 0)])
