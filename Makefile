@@ -103,6 +103,8 @@ crossings: all
 	signoff sim benches/crossings.toml link --corner $(CROSSINGS) --at vl=0.35,0.60 -j 3 --out build/crossings/link || status=1; \
 	exit $$status
 
+# the clk_rx phase sweep on the extracted core, outside CI; the link deck's max_step and bypass
+# parameters set the step of each stage
 phase-sweep: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/phase_sweep.py

@@ -136,12 +136,36 @@ outside CI are recorded in doc/design_notes.md.
 
 ## Sampling window
 
-`make phase-sweep` moves the clk_rx edge over the whole 20 ns period in 1 ns steps, every point
-at least 0.49 ns off a clk_tx edge and off the half period, plus the fixed phase of 10.01 ns, at
-every corner and at VL 0.35 and 0.60 V. The figures come from the schematic with estimated wire
-loads (commit 625a4a4 with the phase parameter, before the core was drawn), in doc/phase_sweep.md
-and doc/phase_window_CORNER.png. The window is the run of phases where both VL values give no
-error, and each margin is taken from the fixed phase to the last passing point.
+`make phase-sweep` (scripts/phase_sweep.py) finds the clk_rx phases at which the link passes, on
+the extracted core at every corner. A phase passes when the link bench counts no error at both
+VL 0.35 and 0.60 V, and a run that gives no figure counts as a failure. The sweep has four
+stages:
+
+1. A coarse sweep over the whole 20 ns period in 1 ns steps (0.51 to 19.51 ns) plus the fixed
+   phase of 10.01 ns, at the link bench's own step. Every point is at least 10 ps off a clk_tx
+   edge and off the half period.
+2. Each edge of the window around the fixed phase is bisected to 0.1 ns at a 50 ps largest step
+   without bypass. Both ends of the coarse bracket are run at that step first, and an end that
+   does not hold there moves by 1 ns, at most twice.
+3. The last passing and first failing point of each edge run again at a 20 ps largest step, and
+   the table says whether they agreed.
+4. At tt and VL 0.35 V the last passing point of each edge runs over 20 fixed-seed mismatch
+   samples, and moves 0.1 ns inward, at most three times, until every sample passes.
+
+The fine steps are needed near the edges, where dout moves while the system register's clock is
+high or close to its rising edge. There the link bench's own step (20 ns largest, bypass) gave
+false errors, and a 200 ps step gave false errors and a false pass. The step and bypass reach
+the deck as its parameters max_step and bypass, and until benches/link.sp defines them the fine
+stages fail at their first call. Each margin is taken from the fixed phase to the last passing
+point. A corner with less than 3 ns either side, an edge that was not located or a confirmation
+that disagreed fails the target, and doc/phase_sweep.md says which.
+
+The sweep in this form has not been run in full. It is meant for the final core once the link
+bench carries the mission path alone (doc/phase_sweep.md will then name the run). Until then,
+doc/phase_sweep.md, doc/phase_window_CORNER.png and the table below are from the first, coarse
+sweep in 1 ns steps at the bench's step, every point 0.49 ns or more off a clk_tx edge and off
+the half period, on the schematic with estimated wire loads (commit 625a4a4 with the phase
+parameter, before the core was drawn).
 
 | Corner | Passing phases | Margin, early / late |
 |---|---|---|
@@ -150,9 +174,11 @@ error, and each margin is taken from the fixed phase to the last passing point.
 | ss_hot | 2.5 to 18.5 ns | 7.51 / 8.49 ns |
 | ff_hot | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
 
-The sweep has not been repeated on the extracted core, whose decision is about 1.4 ns slower at
-ss_cold, so its late edges there will sit earlier. Nor has it been repeated with the test logic
-in the link, which makes each link run about 15 times slower.
+A trial of this sweep at ss_cold on the extracted core, with the test logic still in the link,
+is recorded in doc/design_notes.md (coarse runs at 8142214). At the bench's own step 16.51 ns
+passed, while 17.51 ns counted 32 errors at VL 0.35 V and 2 at VL 0.60 V, inside the schematic's
+window above. The check of that bracket at 50 ps gave no figure, because both runs stopped at
+signoff's 30-minute time-out, so the late edge was not located and the trial fails the target.
 
 ## Running it
 
@@ -184,7 +210,7 @@ against an aim of 30 minutes. Later commits change only documents.
 | make logic | synthesises each end's test logic, build/logic/*.v and the kit-cell subcircuits *.spice | yes |
 | make layout | draws the core, build/layout/ellsi_rx_core.mag and .gds | yes |
 | make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
-| make phase-sweep | the clk_rx phase sweep, doc/phase_sweep.md and its plots (25 minutes on 3 cores before the test logic, hours since) | no |
+| make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (about 340 runs and 6 CPU-hours once the link carries the mission path alone, an estimate in doc/design_notes.md; the script prints its bound, at most 560 runs) | no |
 | make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
 | make test-mode | the self-test on transistors as the tester runs it, at tt and ss_cold, VL 0.35 and 0.60 V (about 20 minutes a run) | no |
 | make model-record | errors against VL at every corner from the model, 100 x 127 bits with 12 mV sigma of offset, doc/model_record.md (about 50 minutes on 2 cores) | no |

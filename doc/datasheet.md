@@ -96,11 +96,13 @@ up to 1 ns further out.
 ![sampling window](datasheet_window.png)
 
 The window opens once the line has settled through the route and closes when dout no longer
-reaches the system register in time. The sweep has not been repeated on the extracted core or
-with the test logic in place, which makes each link run about 15 times slower. The extracted
-core's clock to output at ss_cold is 3.08 ns against 1.73 ns on the schematic, so we expect the
-late edge there to move earlier by about 1.3 ns, which would still leave about 6 ns of late
-margin.
+reaches the system register in time. The whole sweep has not been repeated on the extracted
+core. A trial at ss_cold on it (doc/design_notes.md, coarse runs at 8142214) passed 16.51 ns and
+counted 32 errors at VL 0.35 V and 2 at VL 0.60 V at 17.51 ns, both at the link bench's own step,
+so the table's late edge at ss_cold does not hold for the extracted core. Its clock to output at
+ss_cold is 3.08 ns against 1.73 ns on the schematic, and we expect the late edge there to move
+earlier by about 1.3 ns, which would still leave about 6 ns of late margin. The window will be
+taken from doc/phase_sweep.md once `make phase-sweep` has located its edges on the final core.
 
 ## Specification
 

@@ -316,3 +316,57 @@ signoff/ellsi.toml model --corner tt`) to see which of its figures move:
 
 The model follows the faulted transistors, as it should, so model_energy stays met; the fault
 shows in the parameters (the line now charges from VDD, to about 1 V) and fails energy_per_bit.
+
+### Phase sweep trial on the extracted core
+The rewritten scripts/phase_sweep.py was tried at ss_cold on the extracted core, with the test
+logic still in the link and at most two runs at a time. The link deck was given the parameters
+max_step and bypass in an uncommitted working copy (`.param max_step=20n bypass=1`,
+`.options bypass={bypass}`, `.tran 200p {tfinal} 2u {max_step}`), whose defaults are the
+committed deck's step and bypass. The coarse call was started by hand at 8142214 with the
+command line that the script issues, and the script (at 3c62b02) read it again with --reuse:
+
+```
+python3 scripts/phase_sweep.py --corner ss_cold --phases 1.51,10.01,16.51,17.51 --edge late \
+    --vl 0.35 --bisect-steps 1 --stages locate --reuse --doc build/phase/trial
+```
+
+The coarse points at the bench's own step (8 runs, 29 min 48 s on two cores, about 7.4
+CPU-minutes a run) gave these errors in 127 bits:
+
+| Phase | VL 0.35 V | VL 0.60 V |
+|---|---|---|
+| 1.51 ns | 0 | 1 |
+| 10.01 ns | 0 | 0 |
+| 16.51 ns | 0 | 0 |
+| 17.51 ns | 32 | 2 |
+
+The late edge at ss_cold therefore lies between 16.51 and 17.51 ns at this step, inside the
+schematic's window (which passed 17.5 ns). The single error at 1.51 ns and VL 0.60 V sits where
+the coarse step gave false errors at ss_hot, and was not run again at 50 ps.
+
+The check of the late bracket at 50 ps without bypass (16.51 and 17.51 ns, VL 0.35 V) gave no
+figure: both runs stopped at signoff's 30-minute time-out (the call took 1802 s). The script
+first counted that as a failure and moved the passing end to 15.51 ns, a run that was stopped
+after 10 minutes because it would have timed out too. We changed the script so that a run
+without a figure at the fine step leaves the edge undecided, which fails the target without
+further runs. Read again, the trial reports the late edge as not located (no figure at 16.51
+ns) and fails. The bisection, the confirmation at 20 ps and the mismatch samples at 50 ps were
+not run on the link, because each run would exceed the time-out for as long as the link
+carries the stopped test logic. The link bench keeps the default time-out in
+signoff/ellsi.toml.
+
+How signoff gives the samples was checked on the link at the bench's own step, at the fixed
+phase, where no flop input moves near its clock edge: `signoff sim signoff/ellsi.toml link
+--corner ss_cold --at vl=0.35 --at clk_rx_phase=10.01n --samples 2 --seed 0 -j 2 --out
+build/phase/sample_probe` made one plain run and two sampled runs (12 min on two cores). values.csv
+holds only the plain run, and each sample's own post.log its count, which the script's reader
+gave as 0 and 0 errors (443.61 and 444.03 fJ). scripts/check_extracted.py found the extracted
+core in all three runs.
+
+The whole sweep is meant for the mission-path link bench, where a run takes about 12 s at the
+coarse step and about 90 s at 50 ps (review runs, tt, extracted core). A 20 ps run was not
+timed, and we take it as 2.5 times a 50 ps run (225 s). With no bracket widened and at most four
+bisection steps of two runs per edge, the sweep takes about 338 runs: 168 coarse (34
+CPU-minutes), 96 at 50 ps to locate the edges (144), 32 at 20 ps to confirm them (120) and 42
+sampled at 50 ps (63), so about 6 CPU-hours, or 3 hours at two runs at a time. The script
+prints its own bound before it starts (560 runs with every widening and bisection step used).
