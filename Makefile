@@ -56,12 +56,14 @@ layout: build/layout/ellsi_rx_core.gds
 
 # Magic writes the device subcells beside the top cell, so it runs in build/layout. The folder
 # starts empty, because Magic would load an old .mag of the same name and draw over it.
-build/layout/ellsi_rx_core.gds: layout/ellsi_rx_core.tcl layout/ellsi_draw.tcl layout/ellsi_ref.tcl layout/ellsi_sa.tcl layout/ellsi_srlatch.tcl
+build/layout/ellsi_rx_core.gds: layout/ellsi_rx_core.tcl layout/ellsi_draw.tcl layout/ellsi_ref.tcl layout/ellsi_lane.tcl \
+		layout/ellsi_sa.tcl layout/ellsi_srlatch.tcl
 	rm -rf build/layout
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ellsi_rx_core.tcl > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
 	@test -s $@
+	@test -s build/layout/ellsi_rx_core.lef
 
 # the README's picture of the core; $(PYTHON_EXE) has KLayout's module
 layout-picture: layout

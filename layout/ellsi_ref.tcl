@@ -14,11 +14,15 @@ namespace eval reference {
     variable ring {0.2 0.2 12.89 60.9}
 
     # 2 x 2 MIM array, lower-left corner of each bottom plate
-    variable caps {refc1 14.0 2.0 refc2 14.0 23.0 refc3 36.46 2.0 refc4 36.46 23.0}
+    variable caps {refc1 16.0 2.0 refc2 16.0 23.0 refc3 38.46 2.0 refc4 38.46 23.0}
     variable cap_side 19.4
 
+    # vref rises on met3 in the channel between the ring and the MIM array, vl over the column
+    variable vref_x 14.3
+    variable vl_x 6.0
+
     # region size
-    variable width 58.0
+    variable width 60.0
     variable height 61.1
 }
 
@@ -161,6 +165,7 @@ proc reference::draw_ring {x y} {
 proc reference::draw_caps {x y} {
     variable caps
     variable cap_side
+    variable vref_x
 
     # offsets inside the kit's 19.4 um cell, from its bottom plate corner
     set plate_margin 0.395
@@ -188,10 +193,10 @@ proc reference::draw_caps {x y} {
         rect $x $y m4 [expr {$xc - 1.0}] [expr {$array_top - 0.8}] \
             [expr {$xc + 1.0}] $bar_high
     }
-    set stack_x [expr {[lindex $columns end] + 20.79}]
+    set stack_x $vref_x
     set stack_y [expr {($bar_low + $bar_high) / 2}]
-    rect $x $y m4 [expr {[lindex $columns 0] + $center - 1.0}] $bar_low \
-        [expr {$stack_x + 0.3}] $bar_high
+    rect $x $y m4 [expr {$stack_x - 0.3}] $bar_low \
+        [expr {[lindex $columns end] + $center + 1.0}] $bar_high
     via $x $y via3 $stack_x $stack_y
     via $x $y via2 $stack_x $stack_y
 
@@ -210,33 +215,38 @@ proc reference::draw_caps {x y} {
 }
 
 # Draws the region with its lower-left corner at (x, y) um and returns the
-# ends of the met2 stubs on its right edge. Write the GDS before any
-# `drc style drc(full)` in the same Magic session: after that switch Magic
-# 8.3.629 wrote the bars without their RPM layer, and they extracted as
-# res_generic_po.
+# connection points: vl and vref on met3, vss on met2 at the right edge. Write
+# the GDS before any `drc style drc(full)` in the same Magic session: after
+# that switch Magic 8.3.629 wrote the bars without their RPM layer, and they
+# extracted as res_generic_po.
 proc draw_reference {x y} {
     lassign [reference::draw_column $x $y] track_high track_low
     reference::draw_ring $x $y
     lassign [reference::draw_caps $x $y] stack_x stack_y vss_y
     set right $reference::width
     set ring_right [lindex $reference::ring 2]
+    set vl_x $reference::vl_x
 
-    # vl and vref stubs from the column head, vss from the ring
+    # vl from the column head up to met3 over the column
     reference::rect $x $y m2 [expr {[reference::bar_x 1] - 0.25}] [expr {$track_high - 0.25}] \
-        $right [expr {$track_high + 0.25}]
+        [expr {$vl_x + 0.3}] [expr {$track_high + 0.25}]
+    reference::via $x $y via2 $vl_x $track_high
+
+    # vref from the midpoint to the MIM top plates, up the channel on met3
     reference::rect $x $y m2 [expr {[reference::bar_x 8] - 0.25}] [expr {$track_low - 0.25}] \
-        $right [expr {$track_low + 0.25}]
-    reference::rect $x $y m2 [expr {$stack_x - 0.25}] [expr {$stack_y - 0.3}] \
-        [expr {$stack_x + 0.25}] [expr {$track_low + 0.25}]
+        [expr {$stack_x + 0.3}] [expr {$track_low + 0.25}]
+    reference::via $x $y via2 $stack_x $track_low
+    reference::rect $x $y m3 [expr {$stack_x - 0.25}] $stack_y \
+        [expr {$stack_x + 0.25}] $track_low
+
+    # vss from the ring to the bottom plates
     reference::via $x $y via1 [expr {$ring_right - 0.085}] $vss_y
     reference::rect $x $y m2 [expr {$ring_right - 0.3}] [expr {$vss_y - 0.25}] \
         $right [expr {$vss_y + 0.25}]
 
     select clear
-    set points [dict create]
-    foreach {pin yc} [list vl $track_high vref $track_low vss $vss_y] {
-        dict set points $pin [list metal2 [format %.3f [expr {$x + $right}]] \
-            [format %.3f [expr {$y + $yc}]]]
-    }
-    return $points
+    return [dict create \
+        vl [list metal3 [expr {$x + $vl_x}] [expr {$y + $track_high}]] \
+        vref [list metal3 [expr {$x + $stack_x}] [expr {$y + $track_low}]] \
+        vss [list metal2 [expr {$x + $right}] [expr {$y + $vss_y}]]]
 }

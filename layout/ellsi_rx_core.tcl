@@ -1,18 +1,25 @@
-# Ellsi receiver core: reference region on the left, StrongARM and SR latch on the right
+# Ellsi receiver core: the reference cell, and the lane cell above its MIM array
 
 set folder [file dirname [file normalize [info script]]]
 source [file join $folder ellsi_ref.tcl]
-source [file join $folder ellsi_sa.tcl]
-source [file join $folder ellsi_srlatch.tcl]
+source [file join $folder ellsi_lane.tcl]
 
 namespace eval core {
-    # space between the two regions, holding the vss spine and the line riser
-    variable gap 2.0
-    variable spine_x 0.75
-    variable riser_x 1.0
+    # The lane sits over the MIM array, clear of the top-plate bar, and right of the channel
+    # that carries vss, vref and the line between it and the resistor column.
+    variable lane_x 15.7
+    variable lane_y 44.8
+    variable spine_x 13.45
+    variable riser_x 15.1
 
-    # where vl leaves the divider's head wire for the top edge, clear of the MIM array
-    variable vl_x 30.0
+    variable pins {
+        line   {input signal}
+        clk_rx {input clock}
+        dout   {output signal}
+        vdd    {bidirectional power}
+        vl     {bidirectional power}
+        vss    {bidirectional ground}
+    }
 }
 
 proc core::um {value} {
@@ -40,84 +47,113 @@ proc core::via2 {x y} {
 }
 
 proc core::pin {name layer x y} {
+    variable pins
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+    lassign [dict get $pins $name] class use
+    port class $class
+    port use $use
+}
+
+proc core::ref_label {name layer x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
     port make
 }
 
-# entry points of the StrongARM region relative to its corner, from a throwaway copy
-proc core::sense_offsets {} {
-    load ellsi_sense_probe
-    set points [ellsi_sa_region 0 0]
-    load ellsi_rx_core
-    cellname delete ellsi_sense_probe
-    return $points
+proc core::place {cell x y} {
+    box 0um 0um 0um 0um
+    set instance [getcell $cell child 0 0 parent [um $x] [um $y]]
+    select clear
+    return $instance
 }
 
 proc core::draw {} {
-    variable gap
+    variable lane_x
+    variable lane_y
     variable spine_x
     variable riser_x
-    variable vl_x
 
-    set offsets [sense_offsets]
+    # the two cells, each drawn at its own origin
+    set lane [ellsi_lane_draw]
+    load ellsi_ref -force
     set reference [draw_reference 0 0]
-    lassign [dict get $reference vref] layer reference_right vref_y
-    lassign [dict get $reference vl] layer - vl_y
-    lassign [dict get $reference vss] layer - vss_y
+    dict for {name point} $reference {
+        lassign $point layer x y
+        ref_label $name $layer $x $y
+    }
+    select clear
 
-    # The StrongARM region sits so that its vref entry lines up with the divider's midpoint
-    # stub, which keeps vref one straight met2 wire.
-    set sense_x [expr {$reference_right + $gap}]
-    set sense_y [expr {$vref_y - [lindex [dict get $offsets vref] 2]}]
-    set sense [ellsi_sa_region $sense_x $sense_y]
-    lassign [ellsi_sa_region_size] sense_width sense_height
-    set top [expr {$sense_y + $sense_height}]
-    set right [expr {$sense_x + $sense_width}]
+    load ellsi_rx_core -force
+    place ellsi_ref 0 0
+    place ellsi_lane $lane_x $lane_y
+    lassign [dict get $lane size] lane_width lane_height
+    set right [expr {max($reference::width, $lane_x + $lane_width)}]
+    set top [expr {$lane_y + $lane_height}]
 
-    # vref
-    hwire m2 $vref_y $reference_right $sense_x
+    set entry [dict create]
+    dict for {name point} [dict get $lane points] {
+        lassign $point layer x y
+        dict set entry $name [list [expr {$lane_x + $x}] [expr {$lane_y + $y}]]
+    }
 
-    # vss spine in the gap, from the bottom edge to the StrongARM's rail
-    set spine [expr {$reference_right + $spine_x}]
-    lassign [dict get $sense vss] layer - sense_vss_y
-    vwire m2 $spine 0 [expr {$sense_vss_y + 0.25}]
-    hwire m2 $vss_y $reference_right [expr {$spine + 0.25}]
-    hwire m2 $sense_vss_y [expr {$spine - 0.25}] $sense_x
+    # vref: the reference's met3 riser goes on up the channel to the lane's entry
+    lassign [dict get $reference vref] layer vref_x vref_low
+    lassign [dict get $entry vref] - vref_y
+    vwire m3 $vref_x $vref_low $vref_y
+    via2 $vref_x $vref_y
+    hwire m2 $vref_y $vref_x $lane_x
 
-    # line riser on met3 in the gap, up to the top edge
-    set riser [expr {$reference_right + $riser_x}]
-    lassign [dict get $sense line] layer - line_y
-    hwire m2 $line_y [expr {$riser - 0.3}] $sense_x
-    via2 $riser $line_y
-    vwire m3 $riser $line_y $top
+    # line from the top edge down the channel on met3
+    lassign [dict get $entry line] - line_y
+    hwire m2 $line_y [expr {$riser_x - 0.3}] $lane_x
+    via2 $riser_x $line_y
+    vwire m3 $riser_x $line_y $top
 
-    # vl from the divider's head wire, up on met3 above the MIM array
-    via2 $vl_x $vl_y
+    # vss spine in the channel, from the bottom edge through the reference's vss stub to the lane
+    lassign [dict get $entry vss] - lane_vss_y
+    vwire m2 $spine_x 0 [expr {$lane_vss_y + 0.25}]
+    hwire m2 $lane_vss_y [expr {$spine_x - 0.25}] $lane_x
+
+    # vl over the resistor column
+    lassign [dict get $reference vl] layer vl_x vl_y
     vwire m3 $vl_x $vl_y $top
 
-    # pins on metal at the cell edges
-    lassign [dict get $sense clk_rx] layer clock_x -
-    lassign [dict get $sense vdd] layer vdd_x -
-    lassign [dict get $sense dout] layer - dout_y
-    pin line m3 $riser [expr {$top - 0.1}]
+    # dout out to the right edge
+    lassign [dict get $entry dout] dout_x dout_y
+    hwire m2 $dout_y $dout_x $right
+
+    lassign [dict get $entry clk_rx] clock_x -
+    lassign [dict get $entry vdd] vdd_x -
+    pin line m3 $riser_x [expr {$top - 0.1}]
     pin clk_rx m2 $clock_x [expr {$top - 0.1}]
-    pin dout m2 [expr {$right - 0.1}] $dout_y
     pin vdd m2 $vdd_x [expr {$top - 0.1}]
     pin vl m3 $vl_x [expr {$top - 0.1}]
-    pin vss m2 $spine 0.1
+    pin dout m2 [expr {$right - 0.1}] $dout_y
+    pin vss m2 $spine_x 0.1
+    select clear
     return [list $right $top]
 }
 
 if {[catch {
     drc off
-    load ellsi_rx_core -force
     lassign [core::draw] width height
     puts "ellsi_rx_core: [format %.2f $width] x [format %.2f $height] um"
-    select top cell
     catch {cellname delete (UNNAMED)}
     writeall force
-    gds write ellsi_rx_core.gds
+
+    # Each cell goes to its own GDS, since a listed parent hides its child's layout. The core
+    # is written first: written after its two cells, two divider bars lost their RPM layer in
+    # the core's GDS and extracted as res_generic_po.
+    foreach cell {ellsi_rx_core ellsi_lane ellsi_ref} {
+        load $cell
+        gds write $cell.gds
+    }
+
+    # supplies were given class and use when labelled, so the abstract carries them
+    load ellsi_rx_core
+    lef write ellsi_rx_core.lef -hide
 } message]} {
     puts stderr "ellsi_rx_core: $message"
     exit 1

@@ -16,10 +16,12 @@ RISE = 0.5e-9
 DELAY = START + 0.9 * RISE
 
 
-def table(vl=0.35, counted=10, slow=None, flip=(), drive=0.06, signs=None, stuck=None):
+def table(vl=0.35, counted=10, slow=None, flip=(), drive=0.06, signs=None, stuck=None, bumps=None):
     """Edge 0 below VL/2, then decisions alternating from above. dout ramps over RISE from
     START after each edge, so it reaches 90% (or 10%) DELAY after the edge. slow maps a decision
-    to a longer start, flip lists decisions that go the wrong way, stuck holds dout there."""
+    to a longer start, flip lists decisions that go the wrong way, stuck holds dout there.
+    bumps maps a decision to (delay, height): the line rises by height that long after its
+    edge and is back 0.4 ns later."""
     slow = slow or {}
     signs = signs or [0] + [index % 2 for index in range(1, counted + 1)]
     edges = [FIRST + k * PERIOD for k in range(len(signs))]
@@ -41,6 +43,11 @@ def table(vl=0.35, counted=10, slow=None, flip=(), drive=0.06, signs=None, stuck
             continue
         dout += [(start, state * VDD), (start + RISE, new * VDD)]
         state = new
+    for index, (delay, height) in (bumps or {}).items():
+        edge = edges[index]
+        base = vl / 2 + (drive if signs[index] else -drive)
+        line += [(edge + delay - 0.2e-9, base), (edge + delay, base + height), (edge + delay + 0.2e-9, base)]
+    line.sort()
     waves = {"v(clk_rx)": clock, "v(line)": line, "v(dout)": dout}
     return synthetic.tabulate(waves, end, {"v(vl)": vl, "v(vdd)": VDD})
 
@@ -129,8 +136,45 @@ def test_main_reports_the_longer_run(tmp_path, capsys, slow_first, worst_vl):
     decide.main(str(tmp_path))
     printed = capsys.readouterr()
     expected = (2e-9 if slow_first else 2.6e-9) + 0.9 * RISE
-    assert printed.out == f"wrong = 0\ndelay_ns = {expected * 1e9:.3f}\n"
+    assert printed.out == f"wrong = 0\ndelay_ns = {expected * 1e9:.3f}\nkick_mv = 0.00\n"
     assert f"VL {worst_vl:.2f} V" in printed.err
+
+
+def test_flat_line_has_no_kick():
+    assert decide.kick(table()) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("height", [0.006, 0.012])
+def test_kick_is_the_rise_after_the_edge(height):
+    assert decide.kick(table(bumps={4: (1e-9, height)})) == pytest.approx(height, abs=1e-6)
+
+
+def test_largest_kick_is_taken_in_either_order():
+    assert decide.kick(table(bumps={3: (1e-9, 0.02), 6: (1e-9, 0.008)})) == pytest.approx(0.02, abs=1e-6)
+    assert decide.kick(table(bumps={3: (1e-9, 0.008), 6: (1e-9, 0.02)})) == pytest.approx(0.02, abs=1e-6)
+
+
+def test_rise_after_the_window_is_not_a_kick():
+    assert decide.kick(table(bumps={4: (4e-9, 0.02)})) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dip_is_not_a_kick():
+    assert decide.kick(table(bumps={4: (1e-9, -0.02)})) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_no_clock_edge_fails():
+    flat = table()
+    flat["v(clk_rx)"] = [0.0] * len(flat["time"])
+    with pytest.raises(WaveError, match="no rising clk_rx edge"):
+        decide.kick(flat)
+
+
+@pytest.mark.parametrize("first, second", [(0.015, 0.004), (0.004, 0.015)])
+def test_main_reports_the_larger_kick(tmp_path, capsys, first, second):
+    write(table(vl=0.35, bumps={5: (1e-9, first)}), tmp_path / "decide.txt")
+    write(table(vl=0.6, bumps={6: (1.5e-9, second)}), tmp_path / "decide_vl060.txt")
+    decide.main(str(tmp_path))
+    assert "kick_mv = 15.00\n" in capsys.readouterr().out
 
 
 def test_main_adds_wrong_decisions_of_both_runs(tmp_path, capsys):

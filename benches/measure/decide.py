@@ -1,4 +1,4 @@
-"""Wrong decisions and clock-to-output delay of the receiver core at two VL values."""
+"""Wrong decisions, clock-to-output delay and line kick of the receiver core at two VL values."""
 
 import os
 import sys
@@ -12,6 +12,9 @@ SECOND_VL = 0.60
 # Half the 60 mV drive: a line nearer VL/2 than this at a sample means the stimulus is broken.
 LEAST_INPUT = 0.03
 LEAST_EACH = 4
+
+# The StrongARM's kick on the line end is read over this long after each rising clk_rx edge.
+KICK_WINDOW = 3e-9
 
 
 def run(table):
@@ -59,6 +62,22 @@ def run(table):
     return wrong, longest, vl
 
 
+def kick(table):
+    """Largest rise of the line end within KICK_WINDOW after a rising clk_rx edge, over the
+    line at the edge itself, in volts."""
+    time, line = table["time"], table["v(line)"]
+    vdd = table["v(vdd)"][-1]
+    largest = None
+    for edge in crossings(time, table["v(clk_rx)"], vdd / 2, rising=True):
+        window = [value for instant, value in zip(time, line) if edge < instant <= edge + KICK_WINDOW]
+        if window:
+            rise = max(window) - value_at(time, line, edge)
+            largest = rise if largest is None else max(largest, rise)
+    if largest is None:
+        raise WaveError("no rising clk_rx edge with line samples after it")
+    return largest
+
+
 def combine(runs):
     """Total wrong decisions, and the longest delay with the VL that gave it."""
     wrong = sum(count for count, _, _ in runs)
@@ -67,7 +86,8 @@ def combine(runs):
 
 
 def main(folder):
-    runs = [run(read_table(os.path.join(folder, name), COLUMNS)) for name in FILES]
+    tables = [read_table(os.path.join(folder, name), COLUMNS) for name in FILES]
+    runs = [run(table) for table in tables]
     if abs(runs[1][2] - SECOND_VL) > 0.005:
         raise WaveError(f"the second run has VL {runs[1][2]:.3f} V, not {SECOND_VL:.2f} V")
     wrong, delay, vl = combine(runs)
@@ -75,7 +95,11 @@ def main(folder):
         raise WaveError("no decision moved dout")
     print(f"wrong = {wrong}")
     print(f"delay_ns = {delay * 1e9:.3f}")
+    kicks = [kick(table) for table in tables]
+    print(f"kick_mv = {max(kicks) * 1e3:.2f}")
     print(f"longest delay at VL {vl:.2f} V", file=sys.stderr)
+    print(f"line kick {kicks[0] * 1e3:.2f} mV at VL {runs[0][2]:.2f} V, "
+          f"{kicks[1] * 1e3:.2f} mV at VL {runs[1][2]:.2f} V", file=sys.stderr)
 
 
 if __name__ == "__main__":
