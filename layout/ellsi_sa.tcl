@@ -4,7 +4,11 @@ namespace eval ellsi_sa {
     # Fingers per input device, 2 um each; must be even (2 gives A B / B A, 4 gives A B B A / B A A B)
     variable input_fingers 4
     # Fingers per latch PMOS device, 2 um each, in A B B A order
-    variable latch_fingers 4
+    variable latch_fingers 2
+
+    # clock buffer, P and N width of each stage, and the tail's width per finger (two fingers)
+    variable clock_widths {1 {0.42 0.42} 2 {0.84 0.42} 3 {1.0 0.42}}
+    variable tail_finger 1.0
 
     variable devices
     array set devices {}
@@ -153,6 +157,8 @@ proc ellsi_sa::clock_stage {index x pwidth nwidth bands} {
 proc ellsi_sa::draw {bands} {
     variable input_fingers
     variable latch_fingers
+    variable clock_widths
+    variable tail_finger
     if {$input_fingers % 2 != 0 || $input_fingers < 2} {
         error "ellsi_sa: input_fingers must be even"
     }
@@ -283,15 +289,17 @@ proc ellsi_sa::draw {bands} {
     }
 
     # Tail: vdd on the outer columns, tail in the middle, gates looped round the right side
-    device sa_tail pfet $xq $tail_row 2 0.15 2
+    # the vias keep clear of the gate contacts on a narrow finger
+    device sa_tail pfet $xq $tail_row $tail_finger 0.15 2
+    set tail_via [expr {min(0.5, $tail_finger / 2.0 - 0.18)}]
     foreach j {0 2} {
         set x [column sa_tail $j]
-        via1 $x [expr {$tail_row + 0.5}] v
-        vwire m2 $x [expr {$tail_row + 0.5}] $top_rail
+        via1 $x [expr {$tail_row + $tail_via}] v
+        vwire m2 $x [expr {$tail_row + $tail_via}] $top_rail
     }
-    via1 $xq [expr {$tail_row - 0.5}]
-    via2 $xq [expr {$tail_row - 0.5}]
-    vwire m3 $xq $input_row_2 [expr {$tail_row - 0.5}] 0.4
+    via1 $xq [expr {$tail_row - $tail_via}]
+    via2 $xq [expr {$tail_row - $tail_via}]
+    vwire m3 $xq $input_row_2 [expr {$tail_row - $tail_via}] 0.4
     set loop [expr {$xq + 0.9}]
     set upper [pad sa_tail top]
     set lower [pad sa_tail bottom]
@@ -428,11 +436,11 @@ proc ellsi_sa::draw {bands} {
 
     # Clock buffer, three inverters running right to left into the riser
     set first [expr {$riser + 1.3}]
-    set out [clock_stage 3 $first 3.0 0.42 $bands]
+    set out [clock_stage 3 $first {*}[dict get $clock_widths 3] $bands]
     hwire m1 $jog $riser $out 0.23
-    set out [clock_stage 2 [expr {$first + 1.5}] 1.68 0.84 $bands]
+    set out [clock_stage 2 [expr {$first + 1.5}] {*}[dict get $clock_widths 2] $bands]
     hwire m1 $jog $first $out 0.23
-    set out [clock_stage 1 [expr {$first + 3.0}] 0.84 0.42 $bands]
+    set out [clock_stage 1 [expr {$first + 3.0}] {*}[dict get $clock_widths 1] $bands]
     hwire m1 $jog [expr {$first + 1.5}] $out 0.23
     set clock_x [expr {$first + 3.0}]
     set clock_in [expr {$clock_x + 0.35}]

@@ -72,8 +72,8 @@ proc ellsi_srlatch_draw {x y bands set_x reset_x} {
     foreach {index name} {0 n1a 1 n1b 2 n2b 3 n2a 4 b} {
         set column_x($name) [expr {0.6 + $index * 1.5}]
     }
-    set sizes {is {0.64 0.42} ir {0.64 0.42} n1a {0.42 0.64} n1b {0.42 0.64} n2b {0.42 0.64} \
-               n2a {0.42 0.64} b {1.0 0.5}}
+    set sizes {is {0.42 0.42} ir {0.42 0.42} n1a {0.42 0.64} n1b {0.42 0.64} n2b {0.42 0.64} \
+               n2a {0.42 0.64} b {0.64 0.42}}
     foreach name {is ir n1a n1b n2b n2a b} {
         lassign [dict get $sizes $name] pwidth nwidth
         lassign [ellsi_srlatch::column $name $column_x($name) $pwidth $nwidth $bands] p_row($name) n_row($name)

@@ -15,7 +15,7 @@ C {opin.sym} -360 -80 0 0 {name=p_outn lab=outn}
 C {iopin.sym} -360 -40 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -360 0 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MCKP1
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -36,7 +36,7 @@ N 180 -200 160 -200 {lab=clk}
 C {lab_pin.sym} 160 -200 0 0 {name=l_clk_160_-200 sig_type=std_logic lab=clk}
 N 220 -200 240 -200 {lab=vdd}
 C {lab_pin.sym} 240 -200 2 0 {name=l_vdd_240_-200 sig_type=std_logic lab=vdd}
-T {clock buffer stage 1 pull-up: small, light load on clk} 260 -210 0 0 0.2 0.2 {layer=4}
+T {clock buffer stage 1 pull-up: minimum width, the least load on clk} 260 -210 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MCKN1
 W=0.42
 L=0.15
@@ -59,9 +59,9 @@ N 180 0 160 0 {lab=clk}
 C {lab_pin.sym} 160 0 0 0 {name=l_clk_160_0 sig_type=std_logic lab=clk}
 N 220 0 240 0 {lab=vss}
 C {lab_pin.sym} 240 0 2 0 {name=l_vss_240_0 sig_type=std_logic lab=vss}
-T {clock buffer stage 1 pull-down: small, light load on clk} 260 -10 0 0 0.2 0.2 {layer=4}
+T {clock buffer stage 1 pull-down: minimum width, the least load on clk} 260 -10 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MCKP2
-W=1.68
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -82,9 +82,9 @@ N 180 200 160 200 {lab=ck1}
 C {lab_pin.sym} 160 200 0 0 {name=l_ck1_160_200 sig_type=std_logic lab=ck1}
 N 220 200 240 200 {lab=vdd}
 C {lab_pin.sym} 240 200 2 0 {name=l_vdd_240_200 sig_type=std_logic lab=vdd}
-T {clock buffer stage 2 pull-up: taper x~3} 260 190 0 0 0.2 0.2 {layer=4}
+T {clock buffer stage 2 pull-up: twice stage 1, drives the 1.42 um of stage 3 gates} 260 190 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MCKN2
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -105,9 +105,9 @@ N 180 400 160 400 {lab=ck1}
 C {lab_pin.sym} 160 400 0 0 {name=l_ck1_160_400 sig_type=std_logic lab=ck1}
 N 220 400 240 400 {lab=vss}
 C {lab_pin.sym} 240 400 2 0 {name=l_vss_240_400 sig_type=std_logic lab=vss}
-T {clock buffer stage 2 pull-down: taper x~3} 260 390 0 0 0.2 0.2 {layer=4}
+T {clock buffer stage 2 pull-down: minimum width, it only starts the reset, which has half a cycle} 260 390 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MCKP3
-W=3
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -128,7 +128,7 @@ N 180 600 160 600 {lab=ck2}
 C {lab_pin.sym} 160 600 0 0 {name=l_ck2_160_600 sig_type=std_logic lab=ck2}
 N 220 600 240 600 {lab=vdd}
 C {lab_pin.sym} 240 600 2 0 {name=l_vdd_240_600 sig_type=std_logic lab=vdd}
-T {clock buffer stage 3 pull-up: strong pull-up: resets come on fast} 260 590 0 0 0.2 0.2 {layer=4}
+T {clock buffer stage 3 pull-up: 1 um turns the resets on and the tail off well inside the half cycle; wider only costs clock charge} 260 590 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MCKN3
 W=0.42
 L=0.15
@@ -153,7 +153,7 @@ N 220 800 240 800 {lab=vss}
 C {lab_pin.sym} 240 800 2 0 {name=l_vss_240_800 sig_type=std_logic lab=vss}
 T {clock buffer stage 3 pull-down: minimum width on purpose: slows the clkb fall and the tail turn-on, which cuts the line kick (ff_hot 18 to 14.5 mV) for 0.1 ns} 260 790 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MTAIL
-W=4
+W=2
 L=0.15
 nf=2
 mult=1
@@ -174,7 +174,7 @@ N 880 -200 860 -200 {lab=clkb}
 C {lab_pin.sym} 860 -200 0 0 {name=l_clkb_860_-200 sig_type=std_logic lab=clkb}
 N 920 -200 940 -200 {lab=vdd}
 C {lab_pin.sym} 940 -200 2 0 {name=l_vdd_940_-200 sig_type=std_logic lab=vdd}
-T {tail: on while clk is high; width sets the decision speed, its edge the kickback} 960 -210 0 0 0.2 0.2 {layer=4}
+T {tail: on while clk is high; 2 um (two fingers) keeps clock to output near 3.2 ns at ss_cold, and a wider one costs clkb charge and a harder kick} 960 -210 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MINP
 W=8
 L=0.3
@@ -222,9 +222,9 @@ N 920 200 940 200 {lab=vdd}
 C {lab_pin.sym} 940 200 2 0 {name=l_vdd_940_200 sig_type=std_logic lab=vdd}
 T {input pair, inn side: matches MINP; inp > inn gives xp more current, so outp rises} 960 190 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MLPP
-W=8
+W=4
 L=0.25
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -243,11 +243,11 @@ N 880 400 860 400 {lab=outn}
 C {lab_pin.sym} 860 400 0 0 {name=l_outn_860_400 sig_type=std_logic lab=outn}
 N 920 400 940 400 {lab=vdd}
 C {lab_pin.sym} 940 400 2 0 {name=l_vdd_940_400 sig_type=std_logic lab=vdd}
-T {latch PMOS, outp side: 2 um2 (four 2 um fingers), wide and short: its Vt mismatch reaches the input about x0.9 once drawn (a long one gives x2 to x3.6)} 960 390 0 0 0.2 0.2 {layer=4}
+T {latch PMOS, outp side: 1 um2 (two 2 um fingers), wide and short; its gate is most of the load on outn, so it was halved for energy, and the offset row bounds it (doc/design_notes.md)} 960 390 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MLPN
-W=8
+W=4
 L=0.25
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -13,7 +13,7 @@ C {opin.sym} -360 -160 0 0 {name=p_q lab=q}
 C {iopin.sym} -360 -120 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -360 -80 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MISP
-W=0.64
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -34,7 +34,7 @@ N 180 -200 160 -200 {lab=outp}
 C {lab_pin.sym} 160 -200 0 0 {name=l_outp_160_-200 sig_type=std_logic lab=outp}
 N 220 -200 240 -200 {lab=vdd}
 C {lab_pin.sym} 240 -200 2 0 {name=l_vdd_240_-200 sig_type=std_logic lab=vdd}
-T {input inverter on outp, gives active-low set} 260 -210 0 0 0.2 0.2 {layer=4}
+T {input inverter on outp, gives active-low set; minimum width, the least load on outp} 260 -210 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MISN
 W=0.42
 L=0.15
@@ -59,7 +59,7 @@ N 220 0 240 0 {lab=vss}
 C {lab_pin.sym} 240 0 2 0 {name=l_vss_240_0 sig_type=std_logic lab=vss}
 T {input inverter on outp} 260 -10 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MIRP
-W=0.64
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -289,7 +289,7 @@ N 920 800 940 800 {lab=vss}
 C {lab_pin.sym} 940 800 2 0 {name=l_vss_940_800 sig_type=std_logic lab=vss}
 T {NAND, qb side: series pull-down, bottom} 960 790 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MBP
-W=1
+W=0.64
 L=0.15
 nf=1
 mult=1
@@ -310,9 +310,9 @@ N 1580 -200 1560 -200 {lab=qbi}
 C {lab_pin.sym} 1560 -200 0 0 {name=l_qbi_1560_-200 sig_type=std_logic lab=qbi}
 N 1620 -200 1640 -200 {lab=vdd}
 C {lab_pin.sym} 1640 -200 2 0 {name=l_vdd_1640_-200 sig_type=std_logic lab=vdd}
-T {output inverter from qbi: q = not qbi = qi, drives the flop D and wire} 1660 -210 0 0 0.2 0.2 {layer=4}
+T {output inverter from qbi: q = not qbi = qi, drives the flop D and wire; 0.64/0.42 is enough for 4 ns at ss_cold} 1660 -210 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MBN
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1

@@ -51,34 +51,47 @@ on the falling edge of clk_rx.
 ![ellsi_rx_core](doc/ellsi_rx_core.png)
 
 The picture is made from build/layout/ellsi_rx_core.gds by scripts/layout_png.py
-(`make layout-picture`). `make layout` draws the core as one Magic cell with the kit's own
-device procedures and explicit wires, and writes the .mag and the GDS into build/layout.
+(`make layout-picture`). `make layout` draws two Magic cells with the kit's own device
+procedures and explicit wires, the lane (ellsi_lane: the StrongARM, its clock buffer and the SR
+latch) and the reference (ellsi_ref), and a top cell ellsi_rx_core that places them and draws
+the wires between them. Each cell is written as its own GDS into build/layout, with the .mag
+files and the core's LEF abstract (ellsi_rx_core.lef). The lane keeps line, vref, clk_rx, dout,
+vdd and vss on its edges, so that a receiver of several lanes can place it again.
+
+The lane sits over the MIM array, right of the resistor column. Between the column and the MIM
+array runs a channel that carries vss up from the bottom edge, vref up from the MIM top plates
+and the divider's midpoint, and the line down from the top edge to the lane.
 
 | Region | Content | Matching |
 |---|---|---|
-| reference (left) | ten res_high_po_0p35 bars of 55 um in one column inside a substrate ring, four 19.4 um cap_mim_m3_1 squares beside it | bars in the order dummy, U L L U U L L U, dummy, so both halves share one centroid; dummies on vss |
-| StrongARM (top right) | input pair, latch pairs, tail, resets and clock buffer in one n-well with an n-tap ring, and a substrate ring round the region | input pair as a common-centroid quad of four fingers each (A B B A / B A A B) with a dummy at each row end; latch PMOS pair A B B A; latch NMOS pair A B B A; line and vref enter the quad on equal met2 tracks; the region is mirror-symmetric about the StrongARM's axis |
-| SR latch | set and reset inverters on either side of the StrongARM, NAND latch and output buffer beside the clock buffer | none |
+| reference (left and bottom) | ten res_high_po_0p35 bars of 55 um in one column inside a substrate ring, four 19.4 um cap_mim_m3_1 squares right of it, their bottom plates on vss | bars in the order dummy, U L L U U L L U, dummy, so both halves share one centroid; dummies on vss |
+| lane, StrongARM (left half of the lane) | input pair, latch pairs, tail, resets and clock buffer in one n-well with an n-tap ring, and a substrate ring round the lane | input pair as a common-centroid quad of four fingers each (A B B A / B A A B) with a dummy at each row end; latch PMOS pair A B B A; latch NMOS pair A B B A; line and vref enter the quad on equal met2 tracks; the StrongARM is mirror-symmetric about its axis |
+| lane, SR latch | set and reset inverters on either side of the StrongARM's outputs, NAND latch and output buffer beside the clock buffer | none |
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 91.43 x 68.36 um (6245.5 um²) | `signoff run signoff/ellsi_core.toml`, CI of 0164248 and of 6778ec1 |
-| wiring capacitance, extracted (C only) | 306.8 fF in all: 149.1 fF vref to vss, mostly around the MIM squares, 65.8 fF vdd to vss, and 13.9 and 13.6 fF on outp and outn | the same run |
+| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on COMMIT |
+| wiring capacitance, extracted (C only) | WIRING | the same run |
 | DRC (KLayout deck and Magic's full rules) | no error | the same run |
-| LVS | 43 devices and 6 ports match | the same run |
+| LVS | DEVICES devices and 6 ports match | the same run |
+| LEF abstract | pins on their own metal, the rest as obstructions; signoff's lef check passes | the same run |
 
-The core is larger than the 70 by 70 um that the plan expected. The MIM array and the
-resistor column alone take 58 by 61 um, and the StrongARM region (31 by 25 um) sits to the
-right of them, which leaves an empty area of about 30 by 43 um under it.
+The lane measures 31.4 by 25.3 um, and the MIM array with its top-plate bar 44.6 um in height,
+so the core is 70.1 um high. Right of the lane, above the MIM array, about 13 by 25 um is still
+empty.
 
-| Pin | Metal | Edge |
+| Pin | Core (ellsi_rx_core) | Lane (ellsi_lane) |
 |---|---|---|
-| line | met3 | top |
-| clk_rx | met2 | top |
-| vdd | met2 | top |
-| vl | met3 | top |
-| dout | met2 | right |
-| vss | met2 | bottom |
+| line | met3, top edge | met2, left edge |
+| vref | inside the core | met2, left edge |
+| clk_rx | met2, top edge | met2, top edge |
+| vdd | met2, top edge | met2, top edge |
+| vl | met3, top edge | |
+| dout | met2, right edge | met2, right edge |
+| vss | met2, bottom edge | met2, left edge |
+
+In the LEF abstract line and clk_rx are inputs (clk_rx of use clock), dout an output, and vdd,
+vl and vss inout pins of use power and ground.
 
 ## Results
 

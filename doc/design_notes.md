@@ -100,6 +100,18 @@ comment gives the figures with and without each change. The KLU solver (142.6 s 
 on the 2.6 us copy) and Gear integration (324 s against 271 s for the whole run, and 577.89 fJ
 against 586.06 fJ) were tried on the same deck and not kept.
 
+### Divider bars written without their RPM layer
+The first build of the core as a lane cell and a reference cell wrote ellsi_lane.gds and
+ellsi_ref.gds before ellsi_rx_core.gds, in one Magic session. LVS of the core then found two
+res_generic_po in place of two res_high_po, and vref and vl unmatched, although the reference
+cell itself had not changed. Writing the core's GDS first, and its two cells after it, gave a
+clean match. layout/ellsi_rx_core.tcl keeps that order and says why.
+
+### Narrow tail against its gate contacts
+With the tail at 1 um a finger, its source and drain vias stayed 0.5 um from the row centre,
+which put their met1 within 0.14 um of the gate contacts (18 Magic and 2 KLayout met1 spacing
+errors). The vias now sit at half the finger width less 0.18 um, or 0.5 um for wider fingers.
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
