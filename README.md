@@ -40,7 +40,7 @@ takes its parameters from block simulations at the same corner.
 | ellsi_test_logic | rtl/ellsi_test_logic.sv | both ends in one top, for the stock flow (flow/) |
 | ellsi_link | model/ellsi_link.sv | real-number model from the launch flop's D input to dout |
 | ellsi_route | spice/ellsi_route.spice | 20 RC sections of met3 for the benches, values from scripts/route_caps.py |
-| ellsi_rx_core layout | layout/ellsi_rx_core.tcl | the drawn core, from the region scripts layout/ellsi_ref.tcl, layout/ellsi_sa.tcl and layout/ellsi_srlatch.tcl, which share the drawing helpers of layout/ellsi_draw.tcl |
+| ellsi_rx_core layout | layout/ellsi_rx_core.tcl | the drawn core, placing the lane cell of layout/ellsi_lane.tcl (from layout/ellsi_sa.tcl and layout/ellsi_srlatch.tcl) and the reference cell of layout/ellsi_ref.tcl, which share the drawing helpers of layout/ellsi_draw.tcl |
 
 The receiver samples on the rising edge of clk_rx, the inverted 50 MHz clock, so the sample
 falls 10 ns after launch. dout holds through the StrongARM's reset, and the system registers it
@@ -70,15 +70,23 @@ and the divider's midpoint, and the line down from the top edge to the lane.
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on COMMIT |
-| wiring capacitance, extracted (C only) | WIRING | the same run |
+| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, outside CI |
+| wiring capacitance, extracted (C only) | 280.3 fF in all | the same run |
+| wiring capacitance by net | 147.5 fF vref to vss, mostly around the MIM squares, 55.6 fF vdd to vss, 10.1 and 10.0 fF on outp and outn, 9.0 fF on each of xn and xp, 8.8 fF on clkb | summed from build/extracted/ellsi_rx_core.spice of `signoff extract signoff/ellsi_core.toml ellsi_rx_core` on the same GDS |
 | DRC (KLayout deck and Magic's full rules) | no error | the same run |
-| LVS | DEVICES devices and 6 ports match | the same run |
-| LEF abstract | pins on their own metal, the rest as obstructions; signoff's lef check passes | the same run |
+| LVS | 43 devices and 6 ports match | the same run |
+| LEF abstract | pins on their own metal, the rest as obstructions, passes signoff's lef check | the same run |
+| clock to output, core configuration | 3.215 ns at ss_cold | the same run |
+| planted fault (outputs crossed into the SR latch) | caught by LVS | the same run |
 
 The lane measures 31.4 by 25.3 um, and the MIM array with its top-plate bar 44.6 um in height,
 so the core is 70.1 um high. Right of the lane, above the MIM array, about 13 by 25 um is still
 empty.
+
+The clock buffer, the tail, the latch PMOS pair and the SR latch's inverters were made smaller
+for energy after the redraw, in four recorded attempts (doc/design_notes.md, "Energy attempts
+on the redrawn core"). The figures above are those of the kept attempt. The Results table below
+still gives the CI runs of the earlier core.
 
 | Pin | Core (ellsi_rx_core) | Lane (ellsi_lane) |
 |---|---|---|
@@ -195,7 +203,7 @@ against an aim of 30 minutes. Later commits change only documents.
 | Target | What it does | In CI |
 |---|---|---|
 | make logic | synthesises each end's test logic, build/logic/*.v and the kit-cell subcircuits *.spice | yes |
-| make layout | draws the core, build/layout/ellsi_rx_core.mag and .gds | yes |
+| make layout | draws the core, build/layout/ellsi_rx_core.mag, .gds and .lef, and ellsi_lane and ellsi_ref as their own .mag and .gds | yes |
 | make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
 | make phase-sweep | the clk_rx phase sweep, doc/phase_sweep.md and its plots (25 minutes on 3 cores before the test logic, hours since) | no |
 | make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |

@@ -270,6 +270,49 @@ still closes at VL 0.30 V, because the offset also fell: 15 mV of residue, 10 mV
 error, 24 mV of kick and 6 sigma of 8.8 mV (53 mV) leave 48 mV of the 150 mV input, against 38 mV
 in the plan. The sign-off run of 90457b0 on the extracted core saw no wrong decision and no bit error.
 
+### Energy attempts on the redrawn core
+The redrawn core (lane over the MIM array) met every row but still took about 432 fJ a bit in
+its receiver core, against a budget of 200 fJ. Each attempt below changed the sizes named, in
+the schematic and the layout together, passed DRC and LVS, and was run with `signoff sim` on a
+copy of the working tree: `signoff sim signoff/ellsi.toml link --corner tt --at vl=0.40` for
+the whole macro with the test logic in mission mode, `signoff sim signoff/ellsi.toml offset
+--corner tt --samples 100`, and `signoff sim signoff/ellsi.toml decide --corner
+ss_cold,ss_hot,ff_hot --samples 0` for clock to output and the line kick (kick_mv of
+benches/measure/decide.py, the worse of VL 0.35 and 0.60 V). Attempt 4 also ran decide at
+ss_cold over 100 mismatch samples. Attempt 1 is the tree of a376f78 and attempt 4 that of
+51527b1. Attempts 2 and 3 were never committed.
+
+The receiver core's own share was measured with a scratch copy of benches/decide.sp, not kept,
+that runs once at VL 0.40 V at tt on the extracted core and integrates the current of the
+core's VDD source (the bench's clock inverters and register have their own supply) over ten
+decisions. Its data alternate, so the SR latch switches every bit, where the link's PRBS7
+switches it on about half of them. It reads a little above the link's share (457 fJ against
+the review's 432 fJ for the same sizes), and it moved by the same amount as the link's energy
+from attempt 1 to attempt 4 (102 against 99 fJ).
+
+| Attempt | Sizes changed | Energy per bit, macro | Receiver core, alternating data | Offset sigma (mean) | Clock to output, ss_cold / ss_hot | Wrong decisions, ss_cold, 100 samples | Line kick, ss_cold / ff_hot |
+|---|---|---|---|---|---|---|---|
+| 1 | none (redrawn core, sizes as before) | 587.6 fJ | 457.0 fJ | not run | 3.100 / 2.111 ns | not run | 11.8 / 24.1 mV |
+| 2 | clock buffer stages from 0.84/0.42, 1.68/0.84 and 3.0/0.42 to 0.42/0.42, 0.84/0.42 and 1.5/0.42; tail from 4 to 3 um; SR latch input inverters' PMOS from 0.64 to 0.42 | 556.8 fJ | 425.6 fJ | not run | 3.284 / 2.176 ns | not run | 10.9 / 22.0 mV |
+| 3 | as 2, and latch PMOS from 8/0.25 (four fingers) to 4/0.25 (two fingers) | 498.6 fJ | 367.2 fJ | 11.45 mV (-9.7 mV) | 2.924 / 2.051 ns | not run | 11.1 / 24.1 mV |
+| 4 (kept) | as 3, and clock buffer stage 3 PMOS 1.0, tail 2 um, output buffer from 1.0/0.5 to 0.64/0.42 | 488.7 fJ | 355.1 fJ | 10.18 mV (-8.3 mV) | 3.181 / 2.193 ns (3.654 ns worst of the 100 samples at ss_cold) | 0 | 9.3 / 20.6 mV |
+
+Halving the latch PMOS saved the most, about 58 fJ, because its gate is most of the load on the
+other output. It moved the offset sigma from 8.79 mV to 11.45 mV, close to the 12 mV row, and
+the smaller tail of attempt 4 brought it back to 10.18 mV, since the input pair then runs at
+a lower overdrive. The smaller tail and clock buffer also slow the tail's turn-on, so the kick
+at ff_hot fell from 24.1 to 20.6 mV. With 15 mV of residue, 10 mV of reference error, 20.6 mV of
+kick and 6 sigma of 10.18 mV (61 mV), 43 mV of the 150 mV input at VL 0.30 V is left.
+
+Attempt 4 is what the core now carries. Its receiver core is near 333 fJ a bit on the link's
+data (the review's 432 fJ less the 99 fJ that the link lost), still well over the 200 fJ
+budget. The extracted wiring of the nets that switch every cycle is now about 57 fF (xp and xn
+9.0 fF each, outp and outn 10 fF each, clkb 8.8 fF, tail 5.9 fF, and setb or rstb, ck1 and
+ck2), which is about half of what the core charges. The next step is the StrongARM's own
+routing: the xp and xn lines run on met3 from the input quad past both latch rows to their
+resets at the bottom of the lane, and the latch rows carry four full-width met2 tracks at
+minimum pitch. That was not tried.
+
 
 ### Link energy before and after the test logic (R3)
 `signoff sim signoff/ellsi.toml link --corner tt --at vl=0.40` on the extracted core gave
