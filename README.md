@@ -42,7 +42,7 @@ takes its parameters from block simulations at the same corner.
 | ellsi_test_logic | rtl/ellsi_test_logic.sv | both ends in one top, for the stock flow (flow/) |
 | ellsi_link | model/ellsi_link.sv | real-number model from the launch flop's D input to dout |
 | ellsi_route | spice/ellsi_route.spice | 20 RC sections of met3 for the benches, values from scripts/route_caps.py |
-| ellsi_rx_core layout | layout/ellsi_rx_core.tcl | the drawn core, from the region scripts layout/ellsi_ref.tcl, layout/ellsi_sa.tcl and layout/ellsi_srlatch.tcl, which share the drawing helpers of layout/ellsi_draw.tcl |
+| ellsi_rx_core layout | layout/ellsi_rx_core.tcl | the drawn core, placing the lane cell of layout/ellsi_lane.tcl (from layout/ellsi_sa.tcl and layout/ellsi_srlatch.tcl) and the reference cell of layout/ellsi_ref.tcl, which share the drawing helpers of layout/ellsi_draw.tcl |
 
 The receiver samples on the rising edge of clk_rx, the inverted 50 MHz clock, so the sample
 falls 10 ns after launch. dout holds through the StrongARM's reset, and the system registers it
@@ -53,34 +53,55 @@ on the falling edge of clk_rx.
 ![ellsi_rx_core](doc/ellsi_rx_core.png)
 
 The picture is made from build/layout/ellsi_rx_core.gds by scripts/layout_png.py
-(`make layout-picture`). `make layout` draws the core as one Magic cell with the kit's own
-device procedures and explicit wires, and writes the .mag and the GDS into build/layout.
+(`make layout-picture`). `make layout` draws two Magic cells with the kit's own device
+procedures and explicit wires, the lane (ellsi_lane: the StrongARM, its clock buffer and the SR
+latch) and the reference (ellsi_ref), and a top cell ellsi_rx_core that places them and draws
+the wires between them. Each cell is written as its own GDS into build/layout, with the .mag
+files and the core's LEF abstract (ellsi_rx_core.lef). The lane keeps line, vref, clk_rx, dout,
+vdd and vss on its edges, so that a receiver of several lanes can place it again.
+
+The lane sits over the MIM array, right of the resistor column. Between the column and the MIM
+array runs a channel that carries vss up from the bottom edge, vref up from the MIM top plates
+and the divider's midpoint, and the line down from the top edge to the lane.
 
 | Region | Content | Matching |
 |---|---|---|
-| reference (left) | ten res_high_po_0p35 bars of 55 um in one column inside a substrate ring, four 19.4 um cap_mim_m3_1 squares beside it | bars in the order dummy, U L L U U L L U, dummy, so both halves share one centroid; dummies on vss |
-| StrongARM (top right) | input pair, latch pairs, tail, resets and clock buffer in one n-well with an n-tap ring, and a substrate ring round the region | input pair as a common-centroid quad of four fingers each (A B B A / B A A B) with a dummy at each row end; latch PMOS pair A B B A; latch NMOS pair A B B A; line and vref enter the quad on equal met2 tracks; the region is mirror-symmetric about the StrongARM's axis |
-| SR latch | set and reset inverters on either side of the StrongARM, NAND latch and output buffer beside the clock buffer | none |
+| reference (left and bottom) | ten res_high_po_0p35 bars of 55 um in one column inside a substrate ring, four 19.4 um cap_mim_m3_1 squares right of it, their bottom plates on vss | bars in the order dummy, U L L U U L L U, dummy, so both halves share one centroid; dummies on vss |
+| lane, StrongARM (left half of the lane) | input pair, latch pairs, tail, resets and clock buffer in one n-well with an n-tap ring, and a substrate ring round the lane | input pair as a common-centroid quad of four fingers each (A B B A / B A A B) with a dummy at each row end; latch PMOS pair A B B A; latch NMOS pair A B B A; line and vref enter the quad on equal met2 tracks; the StrongARM is mirror-symmetric about its axis |
+| lane, SR latch | set and reset inverters on either side of the StrongARM's outputs, NAND latch and output buffer beside the clock buffer | none |
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 91.43 x 68.36 um (6245.5 um²) | `signoff run signoff/ellsi_core.toml`, CI of 0164248 and of 6778ec1 |
-| wiring capacitance, extracted (C only) | 306.8 fF in all: 149.1 fF vref to vss, mostly around the MIM squares, 65.8 fF vdd to vss, and 13.9 and 13.6 fF on outp and outn | the same run |
+| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, outside CI |
+| wiring capacitance, extracted (C only) | 280.3 fF in all | the same run |
+| wiring capacitance by net | 147.5 fF vref to vss, mostly around the MIM squares, 55.6 fF vdd to vss, 10.1 and 10.0 fF on outp and outn, 9.0 fF on each of xn and xp, 8.8 fF on clkb | summed from build/extracted/ellsi_rx_core.spice of `signoff extract signoff/ellsi_core.toml ellsi_rx_core` on the same GDS |
 | DRC (KLayout deck and Magic's full rules) | no error | the same run |
 | LVS | 43 devices and 6 ports match | the same run |
+| LEF abstract | pins on their own metal, the rest as obstructions, passes signoff's lef check | the same run |
+| clock to output, core configuration | 3.215 ns at ss_cold | the same run |
+| planted fault (outputs crossed into the SR latch) | caught by LVS | the same run |
 
-The core is larger than the 70 by 70 um that the plan expected. The MIM array and the
-resistor column alone take 58 by 61 um, and the StrongARM region (31 by 25 um) sits to the
-right of them, which leaves an empty area of about 30 by 43 um under it.
+The lane measures 31.4 by 25.3 um, and the MIM array with its top-plate bar 44.6 um in height,
+so the core is 70.1 um high. Right of the lane, above the MIM array, about 13 by 25 um is still
+empty.
 
-| Pin | Metal | Edge |
+The clock buffer, the tail, the latch PMOS pair and the SR latch's inverters were made smaller
+for energy after the redraw, in four recorded attempts (doc/design_notes.md, "Energy attempts
+on the redrawn core"). The figures above are those of the kept attempt. The Results table below
+still gives the CI runs of the earlier core.
+
+| Pin | Core (ellsi_rx_core) | Lane (ellsi_lane) |
 |---|---|---|
-| line | met3 | top |
-| clk_rx | met2 | top |
-| vdd | met2 | top |
-| vl | met3 | top |
-| dout | met2 | right |
-| vss | met2 | bottom |
+| line | met3, top edge | met2, left edge |
+| vref | inside the core | met2, left edge |
+| clk_rx | met2, top edge | met2, top edge |
+| vdd | met2, top edge | met2, top edge |
+| vl | met3, top edge | |
+| dout | met2, right edge | met2, right edge |
+| vss | met2, bottom edge | met2, left edge |
+
+In the LEF abstract line and clk_rx are inputs (clk_rx of use clock), dout an output, and vdd,
+vl and vss inout pins of use power and ground.
 
 ## Results
 
@@ -210,7 +231,7 @@ against an aim of 30 minutes. Later commits change only documents.
 | Target | What it does | In CI |
 |---|---|---|
 | make logic | synthesises each end's test logic, build/logic/*.v, the kit-cell subcircuits *.spice and the link bench's mission netlists *_mission.spice | yes |
-| make layout | draws the core, build/layout/ellsi_rx_core.mag and .gds | yes |
+| make layout | draws the core, build/layout/ellsi_rx_core.mag, .gds and .lef, and ellsi_lane and ellsi_ref as their own .mag and .gds | yes |
 | make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
 | make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (about 340 runs and 6 CPU-hours once the link carries the mission path alone, an estimate in doc/design_notes.md; the script prints its bound, at most 560 runs) | no |
 | make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
