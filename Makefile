@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists stimulus logic layout layout-picture link test pytest signoff clean crossings phase-sweep test-mode \
-	model-record datasheet-plots noise energy-split
+	model-record datasheet-plots noise energy-split energy-corners
 
 all: netlists stimulus logic layout
 
@@ -147,3 +147,10 @@ noise: netlists
 # energy per bit of each part of the macro at tt and VL 0.40 V, outside CI
 energy-split: all
 	signoff sim benches/energy_split.toml energy_split --corner tt --at vl=0.40 --out build/energy_split
+
+# The whole macro at every corner and at VL 0.35, 0.40 and 0.60 V, outside CI. A 20 ns largest
+# step keeps the twelve runs to minutes each; at tt and VL 0.40 V it read 0.2% above the energy
+# bench's own 50 ps step (doc/design_notes.md).
+energy-corners: all
+	signoff sim signoff/ellsi.toml energy --corner tt,ss_cold,ss_hot,ff_hot --at vl=0.35,0.40,0.60 \
+		--at max_step=20n -j 3 --out build/energy_corners

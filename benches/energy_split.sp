@@ -4,7 +4,6 @@
 .include $ROOT/build/logic/ellsi_rx_logic.spice
 .include $ROOT/spice/ellsi_rx_core.spice
 .include $ROOT/spice/ellsi_route.spice
-.include $ROOT/build/stimulus/link_data.inc
 
 * one source per part, all ramped together with the clocks stopped
 vcore vdd_core 0 pwl(0 0 100n {vdd})
@@ -14,18 +13,7 @@ vref vl_ref 0 pwl(0 0 100n {vl})
 vtxlogic vdd_tx_logic 0 pwl(0 0 100n {vdd})
 vrxlogic vdd_rx_logic 0 pwl(0 0 100n {vdd})
 
-* bench supply for sources and the load flop, not counted
-vbench vdd_bench 0 pwl(0 0 100n {vdd})
-
-* data and clocks as in the link bench
-xdata1 data_source 0 0 vdd_bench vdd_bench data_b sky130_fd_sc_hd__inv_1
-xdata2 data_b 0 0 vdd_bench vdd_bench din sky130_fd_sc_hd__inv_2
-vclk clock_source 0 pulse(0 {vdd} {tedge0-0.05n} 0.1n 0.1n {tbit/2-0.1n} {tbit})
-xclk1 clock_source 0 0 vdd_bench vdd_bench clock_b sky130_fd_sc_hd__inv_2
-xclk2 clock_b 0 0 vdd_bench vdd_bench clk_tx sky130_fd_sc_hd__inv_4
-vclkrx clock_rx_source 0 pulse(0 {vdd} {tedge0+tbit/2+0.01n-0.05n} 0.1n 0.1n {tbit/2-0.1n} {tbit})
-xclkrx1 clock_rx_source 0 0 vdd_bench vdd_bench clock_rx_b sky130_fd_sc_hd__inv_2
-xclkrx2 clock_rx_b 0 0 vdd_bench vdd_bench clk_rx sky130_fd_sc_hd__inv_4
+.include $ROOT/benches/link_stimulus.inc
 
 * ellsi_tx taken apart: test logic, launch flop with the driver's predriver, line from VL
 xtxlogic clk_tx din 0 0 d_next vdd_tx_logic 0 ellsi_tx_logic
@@ -41,8 +29,11 @@ xrxlogic clk_rx dout 0 0 err_0 err_1 err_2 err_3 err_4 err_5 err_6 err_7 done pa
 * system register on dout
 xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
-.options bypass=1
-.tran 200p {tfinal} 2u 20n
+* the energy bench's step (benches/energy.sp)
+.param max_step = 50p
+.param bypass = 1
+.options bypass={bypass}
+.tran 200p {tfinal} 2u {max_step}
 
 .control
 set num_threads=1
