@@ -293,7 +293,7 @@ from attempt 1 to attempt 4 (102 against 99 fJ).
 | Attempt | Sizes changed | Energy per bit, macro | Receiver core, alternating data | Offset sigma (mean) | Clock to output, ss_cold / ss_hot | Wrong decisions, ss_cold, 100 samples | Line kick, ss_cold / ff_hot |
 |---|---|---|---|---|---|---|---|
 | 1 | none (redrawn core, sizes as before) | 587.6 fJ | 457.0 fJ | not run | 3.100 / 2.111 ns | not run | 11.8 / 24.1 mV |
-| 2 | clock buffer stages from 0.84/0.42, 1.68/0.84 and 3.0/0.42 to 0.42/0.42, 0.84/0.42 and 1.5/0.42; tail from 4 to 3 um; SR latch input inverters' PMOS from 0.64 to 0.42 | 556.8 fJ | 425.6 fJ | not run | 3.284 / 2.176 ns | not run | 10.9 / 22.0 mV |
+| 2 | clock buffer stages from 0.84/0.42, 1.68/0.84 and 3.0/0.42 to 0.42/0.42, 0.84/0.42 and 1.5/0.42; tail from 4 to 3 um; SR latch input inverters' PMOS from 0.64 to 0.42 | 556.8 fJ | 425.6 fJ | 7.70 mV (-6.9 mV) | 3.284 / 2.176 ns | not run | 10.9 / 22.0 mV |
 | 3 | as 2, and latch PMOS from 8/0.25 (four fingers) to 4/0.25 (two fingers) | 498.6 fJ | 367.2 fJ | 11.45 mV (-9.7 mV) | 2.924 / 2.051 ns | not run | 11.1 / 24.1 mV |
 | 4 (kept) | as 3, and clock buffer stage 3 PMOS 1.0, tail 2 um, output buffer from 1.0/0.5 to 0.64/0.42 | 488.7 fJ | 355.1 fJ | 10.18 mV (-8.3 mV) | 3.181 / 2.193 ns (3.654 ns worst of the 100 samples at ss_cold) | 0 | 9.3 / 20.6 mV |
 
@@ -303,6 +303,12 @@ the smaller tail of attempt 4 brought it back to 10.18 mV, since the input pair 
 a lower overdrive. The smaller tail and clock buffer also slow the tail's turn-on, so the kick
 at ff_hot fell from 24.1 to 20.6 mV. With 15 mV of residue, 10 mV of reference error, 20.6 mV of
 kick and 6 sigma of 10.18 mV (61 mV), 43 mV of the 150 mV input at VL 0.30 V is left.
+
+Attempt 2 gave 7.70 mV, which also meets the 8 mV stretch row, against 8.79 mV with the
+earlier 4 um tail and the same pairs. The lower tail current is the likely reason, as in
+attempt 4. Attempt 4 was kept all the same, because it meets every locked row for 68 fJ a bit
+less, and the stretch row gates nothing. A tail of 2 um with the latch PMOS back at 8/0.25 may
+meet the stretch row at an energy between the two, but it was not run.
 
 Attempt 4 is what the core now carries. Its receiver core is near 333 fJ a bit on the link's
 data (the review's 432 fJ less the 99 fJ that the link lost), still well over the 200 fJ
