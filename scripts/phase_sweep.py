@@ -39,8 +39,10 @@ LEAST_OFFSET_PS = 10
 RESOLUTION_NS = 0.1
 MARGIN_NS = 3.0
 
-# bench settings of each stage, None for the link deck's own
-COARSE = None
+# Bench settings of each stage. The coarse sweep only brackets each edge, and every bracket is
+# checked again at the fine step before the bisection, so it runs at the link bench's old 20 ns
+# largest step with bypass, about five times faster than the bench's own 50 ps.
+COARSE = {"max_step": "20n", "bypass": "1"}
 FINE = {"max_step": "50p", "bypass": "0"}
 CONFIRM = {"max_step": "20p", "bypass": "0"}
 
@@ -593,7 +595,8 @@ def shortfalls(corners, sampled=None, sample_corner=SAMPLE_CORNER):
 
 
 def step_text(setting):
-    return f"{spice_number(setting['max_step']) * 1e12:g} ps"
+    seconds = spice_number(setting["max_step"])
+    return f"{seconds * 1e9:g} ns" if seconds >= 1e-9 else f"{seconds * 1e12:g} ps"
 
 
 def cell(errors):
@@ -612,7 +615,8 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
         "The link bench (benches/link.sp) runs 127 PRBS7 bits at 50 Mb/s with the clk_rx source "
         "rising clk_rx_phase after the clk_tx source (50% points) and counts errors at the designed "
         "latency. A phase passes when both VL values count no error, and a run that gave no figure "
-        "counts as a failure. The coarse sweep runs at the bench's own step. Near an edge of the "
+        f"counts as a failure. The coarse sweep runs at a {step_text(COARSE)} largest step with bypass, "
+        "only to bracket each edge. Near an edge of the "
         "window dout moves while the system register's clock is high or close to its rising edge, "
         "where a coarse step gives false answers, so each edge is then bisected to "
         f"{RESOLUTION_NS:g} ns at a {step_text(FINE)} largest step without bypass, and its last "
@@ -805,6 +809,7 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true",
                         help="read a call's folder again where the same command ran at the same commit")
     parser.add_argument("--out", default=OUT)
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once in each signoff call")
     parser.add_argument("--doc", default=DOC, help="folder for the table and plots")
     arguments = parser.parse_args(argv)
 
@@ -815,7 +820,7 @@ def main(argv=None):
     command = COMMAND if argv is None and len(sys.argv) == 1 else \
         "python3 scripts/phase_sweep.py " + shlex.join(sys.argv[1:] if argv is None else argv)
     commit = revision()
-    runner = Runner(arguments.out, arguments.reuse)
+    runner = Runner(arguments.out, arguments.reuse, arguments.jobs)
     bound = run_bound(names, phases, stages, arguments.samples, arguments.bisect_steps,
                       arguments.sample_corner in names, len(set(arguments.edge or ["early", "late"])),
                       arguments.vl or VLS)
