@@ -130,15 +130,17 @@ test-mode: all
 model-record: all
 	$(PYTHON) scripts/model_record.py
 
-# The datasheet's plots from recorded runs, outside CI. ENERGY_RUN is a link run at tt over VL
-# (signoff sim signoff/ellsi.toml link --corner tt --at vl=0.30,0.35,0.40,0.50,0.60 --out DIR),
-# OFFSET_RUN any run that holds the offset bench's samples, a whole sign-off run by default.
+# The datasheet's plots from recorded runs, outside CI. ENERGY_RUN is an energy run at tt over VL
+# (make energy-corners), OFFSET_RUN any run that holds the offset bench's samples, a whole sign-off
+# run by default, and PLOT_SOURCE names their commands and commit for the PNGs' text.
 OFFSET_RUN ?= build/signoff/ellsi
 
 datasheet-plots:
-	@test -n "$(ENERGY_RUN)" || { echo "datasheet-plots: give ENERGY_RUN, a link run at tt over VL" >&2; exit 1; }
+	@test -n "$(ENERGY_RUN)" || { echo "datasheet-plots: give ENERGY_RUN, an energy run at tt over VL" >&2; exit 1; }
+	@test -n "$(PLOT_SOURCE)" || { echo "datasheet-plots: give PLOT_SOURCE, the runs' commands and commit" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/datasheet_plots.py --energy $(ENERGY_RUN) --offset $(OFFSET_RUN) --phase doc/phase_sweep.md --out doc
+	$(PYTHON) scripts/datasheet_plots.py --energy $(ENERGY_RUN) --offset $(OFFSET_RUN) --phase doc/phase_sweep.md \
+		--out doc --source "$(PLOT_SOURCE)"
 
 # input-referred noise of the StrongARM from .noise at every corner, outside CI
 noise: netlists

@@ -331,6 +331,8 @@ def main(argv=None):
     parser.add_argument("--offset", required=True, help="run folder holding the offset bench's samples")
     parser.add_argument("--phase", default="doc/phase_sweep.md", help="the phase sweep's table")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--source", required=True,
+                        help="the commands and commit of the runs, written into each PNG's text")
     arguments = parser.parse_args(argv)
 
     # Every input is read before any PNG is written, so a bad run leaves the old plots alone.
@@ -351,9 +353,9 @@ def main(argv=None):
     print(f"offset {corner}: {len(samples)} samples, mean {mean:.3f} mV, sigma {sigma:.3f} mV")
 
     os.makedirs(arguments.out, exist_ok=True)
-    plot_energy(os.path.join(arguments.out, ENERGY_PNG), points, arguments.energy)
-    plot_window(os.path.join(arguments.out, WINDOW_PNG), netlist, results, found, arguments.phase)
-    plot_offset(os.path.join(arguments.out, OFFSET_PNG), corner, samples, arguments.offset)
+    plot_energy(os.path.join(arguments.out, ENERGY_PNG), points, arguments.source)
+    plot_window(os.path.join(arguments.out, WINDOW_PNG), netlist, results, found, arguments.source)
+    plot_offset(os.path.join(arguments.out, OFFSET_PNG), corner, samples, arguments.source)
 
 
 if __name__ == "__main__":

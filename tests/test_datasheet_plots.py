@@ -210,5 +210,5 @@ def test_unreadable_sample_count_fails(tmp_path):
 def test_bad_input_writes_no_plot(tmp_path):
     with pytest.raises(PlotError):
         datasheet_plots.main(["--energy", ENERGY, "--offset", str(tmp_path / "none"), "--phase", PHASE,
-                              "--out", str(tmp_path / "plots")])
+                              "--out", str(tmp_path / "plots"), "--source", "make datasheet-plots at 0000000"])
     assert not (tmp_path / "plots").exists()
