@@ -47,7 +47,9 @@ FINE = {"max_step": "50p", "bypass": "0"}
 CONFIRM = {"max_step": "20p", "bypass": "0"}
 
 # run bounds
-WIDEN_LIMIT = 2
+# The coarse step can count a stray error or two inside the window (a flop's D moving while its
+# clock is high), so a bracket may have to widen by several steps before its ends hold at 50 ps.
+WIDEN_LIMIT = 10
 BISECT_LIMIT = 8
 SAMPLES = 20
 SAMPLE_CORNER = "tt"

@@ -216,11 +216,26 @@ def test_failing_end_that_passes_at_the_fine_step_moves_outward():
 
 
 def test_widening_is_bounded():
-    edges, runner, _ = located((1.51, 2.51), (16.51, 17.51), truth(2.37, 13.0))
+    edge = phase_sweep.Edge("late", 16.51, 17.51)
+    for _ in range(4):
+        phase_sweep.settle(edge, {point: False for point in phase_sweep.wanted(edge)}, widen_limit=2)
+    assert edge.state == "unresolved" and "passing end" in edge.note
+    assert edge.moves == 2
+
+
+def test_widening_stops_at_the_fixed_phase():
+    edges, runner, _ = located((1.51, 2.51), (16.51, 17.51), truth(2.37, 9.9))
     edge = edges["late"]
     assert edge.state == "unresolved" and "passing end" in edge.note
-    assert edge.moves == phase_sweep.WIDEN_LIMIT
+    assert edge.passing == phase_sweep.FIXED_NS
     assert edges["early"].state == "located"
+
+
+def test_stray_coarse_errors_widen_to_the_true_edge():
+    edges, _, _ = located((6.51, 7.51), (16.51, 17.51), truth(1.05, 17.27))
+    edge = edges["early"]
+    assert edge.state == "located" and edge.moves == 6
+    assert (edge.failing, edge.passing) == (1.01, 1.11)
 
 
 def test_passing_end_stops_at_the_fixed_phase():
