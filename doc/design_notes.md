@@ -100,6 +100,25 @@ comment gives the figures with and without each change. The KLU solver (142.6 s 
 on the 2.6 us copy) and Gear integration (324 s against 271 s for the whole run, and 577.89 fJ
 against 586.06 fJ) were tried on the same deck and not kept.
 
+### Dout edges unresolved at the link bench's coarse step
+The first step comparison on the mission netlists ran the link bench at its old settings (20
+ns largest step, bypass) and at 50 ps without bypass, at tt and VL 0.25, 0.30, 0.35 and 0.60 V.
+Errors matched and line delays stayed within 15.3 ps, but dout delays moved by 47 to 97 ps.
+ngspice crossed dout's edge in a single step of about 220 ps, so the edge time came from the
+solver's own coarse points. The link bench now runs at a 50 ps largest step with bypass, which
+held every delay to 1.2 ps of the 50 ps runs without bypass (a later section).
+
+### Link runs stopped at the first clock edge with a 100 ps step
+A 100 ps largest step without bypass, tried as a middle ground, stopped every run in which it
+was used (tt at all four VL values and ss_cold at both) with "timestep too small" at 2.11995 us,
+where the first clk_tx source edge begins. The cause was not analysed further, and 100 ps is
+not used.
+
+### Energy run at 50 ps beyond the bench's time limit
+The energy bench's reference run at 50 ps without bypass (tt, VL 0.40 V) passed the bench's
+20 minutes and was stopped by signoff. It was repeated with ngspice alone on the deck that
+signoff had written, with no time limit.
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
@@ -316,3 +335,79 @@ signoff/ellsi.toml model --corner tt`) to see which of its figures move:
 
 The model follows the faulted transistors, as it should, so model_energy stays met; the fault
 shows in the parameters (the line now charges from VDD, to about 1 V) and fails energy_per_bit.
+
+### Mission netlists and the time step of the link and energy benches
+`make logic` writes each end's mission netlist beside its whole gate netlist. It keeps the cells
+with a pin on din, d, clk_tx, clk_rx or dout and ties every net that a dropped cell drove, and
+every output port, with its own sky130_fd_sc_hd__conb_1. The level of each tie comes from a
+logic run of the whole netlist on the kit's Verilog models in Icarus, with test_en and
+test_rst_n low and every other input walked through all its values twice. A net that moves or
+stays unknown in that run stops the generator. On the present synthesis the two netlists hold:
+
+| End | Kept cells | Tied nets, all low |
+|---|---|---|
+| ellsi_tx_logic | the test mux (mux2_1) and the clock gate (dlclkp_1), 2 of 10 | the generator's output into the mux |
+| ellsi_rx_logic | the clock inverter (clkinv_1) and the checker's flop on dout (dfrtp_1), 2 of 89 | the flop's gated clock, err[7:0], done and pass |
+
+The receiver's clock gate has no pin on a mission port (its clock is the inverter's output), so
+it is dropped and the flop's clock is tied low, the level the gate holds with test_en low.
+
+Every error row's runs were made on the link bench at the old step (20 ns largest step,
+bypass), at 50 ps with bypass, and at 50 ps without bypass, the reference. Each run was one
+`signoff sim signoff/ellsi.toml link -j 1 --corner C --at vl=... --at max_step=... --at
+bypass=...` call on 26d7239, mission netlists and extracted core. The delay columns give the
+largest difference over the 127 bits against the reference (benches/measure/delays.py), and the
+times are wall seconds of one run, with one or two other runs of this comparison and about four
+of other work on the machine.
+
+| Corner | VL | Errors, reference / 50 ps with bypass | Line delay | Dout delay | Time, reference / 50 ps with bypass |
+|---|---|---|---|---|---|
+| tt | 0.25 V | 0 / 0 | 0.08 ps | 0.25 ps | 135 / 122 s |
+| tt | 0.30 V | 0 / 0 | 0.10 ps | 0.30 ps | 119 / 132 s |
+| tt | 0.35 V | 0 / 0 | 0.11 ps | 0.12 ps | 132 / 115 s |
+| tt | 0.60 V | 0 / 0 | 0.05 ps | 0.19 ps | 118 / 114 s |
+| ss_cold | 0.35 V | 0 / 0 | 0.03 ps | 1.14 ps | 129 / 116 s |
+| ss_cold | 0.60 V | 0 / 0 | 0.03 ps | 0.89 ps | 121 / 111 s |
+| ss_hot | 0.35 V | 0 / 0 | 0.10 ps | 0.23 ps | 126 / 118 s |
+| ss_hot | 0.60 V | 0 / 0 | 0.10 ps | 0.46 ps | 119 / 118 s |
+| ff_hot | 0.35 V | 0 / 0 | 0.08 ps | 0.05 ps | 126 / 136 s |
+| ff_hot | 0.60 V | 0 / 0 | 0.11 ps | 0.16 ps | 131 / 127 s |
+
+At the old step the four tt runs also counted no error, but their dout delays moved by 96.65,
+49.65, 47.02 and 50.38 ps (VL 0.25, 0.30, 0.35 and 0.60 V) and their line delays by up to 15.28
+ps, in about 20 s a run. That step was therefore not run at the other corners, and the link
+bench keeps 50 ps with bypass. Bypass saves little on the mission path, where few devices
+stand still.
+
+The energy bench was compared in the same way at tt and VL 0.40 V (`signoff sim
+signoff/ellsi.toml energy --corner tt --at vl=0.40 ...`, whole test logic). The reference ran past
+the bench's 20-minute limit and was finished by ngspice alone on the deck that signoff wrote.
+
+| Step | Errors | Energy | Wall time |
+|---|---|---|---|
+| 50 ps, no bypass (reference) | 0 | 584.93 fJ | 1806 s |
+| 20 ns, bypass (old) | 0 | 586.10 fJ (+0.20%) | 446 s |
+| 50 ps, bypass (kept) | not yet measured | not yet measured | over 20 minutes |
+
+The old step misses the 0.1% bound, so the energy deck runs at 50 ps with bypass as well, and
+the energy, equivalence and model benches now allow 60 minutes. The first run at 50 ps with
+bypass was stopped by signoff at the old 20-minute limit, and its repeat had not finished when
+this note was written, so the kept step is not yet confirmed against the 0.1% bound. With the
+whole logic at 50 ps, each of the four runs that carry it in CI (energy, the two equivalence
+runs and the model bench's link) takes over 20 minutes, against about 7.5 minutes at 20 ns.
+
+The equivalence bench runs both decks at the link bench's step, one ngspice each. Its first
+run at ss_cold and VL 0.35 V (`signoff sim signoff/ellsi.toml equivalence --corner ss_cold --at
+vl=0.35` on 45c06ec) finished its link deck in about 2 minutes, but its energy deck had run
+for over 33 minutes without finishing when this note was written, so the bench has no figure
+yet. The ss_hot run at VL 0.60 V was not made.
+
+Both planted circuit faults were run once on a copy of the project at 3711549 with the patch
+applied (and `make -B netlists` for the driver), one bench at one corner. With the launch
+flop's CLK and D swapped (tests/faults/launch_flop_pins_swapped.patch), `signoff sim
+signoff/ellsi.toml link --corner tt --at vl=0.35` counted 64 errors on the link bench at its
+shipped step, so errors_typical still fails. With the pull-up drain on VDD
+(tests/faults/pullup_drain_on_vdd.patch), `signoff sim signoff/ellsi.toml energy --corner tt
+--at vl=0.40 --at max_step=20n` gave 1085.23 fJ and no error, so energy_per_bit fails. That
+run used the old 20 ns step to save time, and the fault was not run at the energy deck's new
+50 ps step.
