@@ -398,7 +398,7 @@ runs and the model bench's link) takes over 20 minutes, against about 7.5 minute
 
 The equivalence bench runs both decks at the link bench's step, one ngspice each. Its first
 run at ss_cold and VL 0.35 V (`signoff sim signoff/ellsi.toml equivalence --corner ss_cold --at
-vl=0.35` on 45c06ec) finished its link deck in about 2 minutes, but its energy deck had run
+vl=0.35` on 04bbf47) finished its link deck in about 2 minutes, but its energy deck had run
 for over 33 minutes without finishing when this note was written, so the bench has no figure
 yet. The ss_hot run at VL 0.60 V was not made.
 
