@@ -387,20 +387,20 @@ the bench's 20-minute limit and was finished by ngspice alone on the deck that s
 |---|---|---|---|
 | 50 ps, no bypass (reference) | 0 | 584.93 fJ | 1806 s |
 | 20 ns, bypass (old) | 0 | 586.10 fJ (+0.20%) | 446 s |
-| 50 ps, bypass (kept) | not yet measured | not yet measured | over 20 minutes |
+| 50 ps, bypass (kept) | 0 | 585.08 fJ (+0.026%) | 2297 s |
 
 The old step misses the 0.1% bound, so the energy deck runs at 50 ps with bypass as well, and
 the energy, equivalence and model benches now allow 60 minutes. The first run at 50 ps with
-bypass was stopped by signoff at the old 20-minute limit, and its repeat had not finished when
-this note was written, so the kept step is not yet confirmed against the 0.1% bound. With the
-whole logic at 50 ps, each of the four runs that carry it in CI (energy, the two equivalence
-runs and the model bench's link) takes over 20 minutes, against about 7.5 minutes at 20 ns.
+bypass was stopped by signoff at the old 20-minute limit, and the figure above is its repeat.
+With the whole logic at 50 ps, each of the four runs that carry it in CI (energy, the two
+equivalence runs and the model bench's link) takes about 35 to 40 minutes beside other work,
+against about 7.5 minutes at 20 ns.
 
-The equivalence bench runs both decks at the link bench's step, one ngspice each. Its first
-run at ss_cold and VL 0.35 V (`signoff sim signoff/ellsi.toml equivalence --corner ss_cold --at
-vl=0.35` on 04bbf47) finished its link deck in about 2 minutes, but its energy deck had run
-for over 33 minutes without finishing when this note was written, so the bench has no figure
-yet. The ss_hot run at VL 0.60 V was not made.
+The equivalence bench runs both decks at the link bench's step, one ngspice each. At ss_cold
+and VL 0.35 V (`signoff sim signoff/ellsi.toml equivalence --corner ss_cold --at vl=0.35` on
+04bbf47) both decks counted no error, and the largest differences over the 127 bits were
+0.07 ps in line delay and 3.06 ps in dout delay, against the 20 ps bound. The run took 2157 s,
+nearly all of it the energy deck. The ss_hot run at VL 0.60 V was not made.
 
 Both planted circuit faults were run once on a copy of the project at 3711549 with the patch
 applied (and `make -B netlists` for the driver), one bench at one corner. With the launch
