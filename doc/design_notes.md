@@ -457,15 +457,20 @@ with a pin on din, d, clk_tx, clk_rx or dout and ties every net that a dropped c
 every output port, with its own sky130_fd_sc_hd__conb_1. The level of each tie comes from a
 logic run of the whole netlist on the kit's Verilog models in Icarus, with test_en and
 test_rst_n low and every other input walked through all its values twice. A net that moves or
-stays unknown in that run stops the generator. On the present synthesis the two netlists hold:
+stays unknown in that run stops the generator. With the first clock gates (a dlclkp_1 at each
+end, and a clock inverter ahead of the receiver's) the netlists held:
 
 | End | Kept cells | Tied nets, all low |
 |---|---|---|
 | ellsi_tx_logic | the test mux (mux2_1) and the clock gate (dlclkp_1), 2 of 10 | the generator's output into the mux |
 | ellsi_rx_logic | the clock inverter (clkinv_1) and the checker's flop on dout (dfrtp_1), 2 of 89 | the flop's gated clock, err[7:0], done and pass |
 
-The receiver's clock gate has no pin on a mission port (its clock is the inverter's output), so
-it is dropped and the flop's clock is tied low, the level the gate holds with test_en low.
+That receiver's clock gate had no pin on a mission port (its clock was the inverter's output),
+so it was dropped and the flop's clock tied low, the level the gate holds with test_en low.
+Since the clock gates became single kit gates (a later section), the transmitter keeps the
+mux and its and2_1 gate (2 of 10 cells, the generator's output tied low), and the receiver its
+nor2b_1 gate on clk_rx and the flop on dout (2 of 84 cells, err[7:0], done and pass tied low),
+so the gated clock now reaches the flop as it does in the whole netlist.
 
 Every error row's runs were made on the link bench at the old step (20 ns largest step,
 bypass), at 50 ps with bypass, and at 50 ps without bypass, the reference. Each run was one
