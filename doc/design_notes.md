@@ -339,6 +339,30 @@ resets at the bottom of the lane, and the latch rows carry four full-width met2 
 minimum pitch. That was not tried.
 
 
+### Energy split and the test logic's clock gates
+`make energy-split` runs the whole macro at tt and VL 0.40 V with each part on its own supply
+(benches/energy_split.sp): the receiver core from VDD, the launch flop with the driver's
+predriver from VDD, the line from VL, the reference from VL, and each end's whole test logic
+from VDD. On the first drawn core, at the link bench's old 20 ns step (commit ee11719), it gave:
+
+| Part | dlclkp_1 clock gates | One kit gate at each end |
+|---|---|---|
+| receiver core | 432.31 fJ | 431.89 fJ |
+| launch flop and predriver | 52.55 fJ | 52.36 fJ |
+| line from VL | 47.52 fJ | 47.51 fJ |
+| reference | 7.18 fJ | 7.18 fJ |
+| transmitter test logic | 16.67 fJ | 4.24 fJ |
+| receiver test logic | 29.88 fJ | 5.08 fJ |
+| total | 586.10 fJ | 548.25 fJ |
+
+The first column matches the plan's split. A latch-based clock gate toggles its own latch and
+clock buffers every cycle, and the receiver's sat behind a clock inverter that toggled too, so
+the stopped logic still cost 47 fJ a bit. Each gate is now one kit cell (an and2_1 of clk_tx
+and test_en, and a nor2b_1 of clk_rx and the inverted test_en), which moves only its own input
+in mission mode, and the stopped logic costs 9 fJ, mostly leakage. The logic bench passed on the
+new gates, and the flow bench gave no violation and 0.135 ns of hold slack at fast_cold
+(0.205 ns before, because the new gate adds less clock latency).
+
 ### Link energy before and after the test logic (R3)
 `signoff sim signoff/ellsi.toml link --corner tt --at vl=0.40` on the extracted core gave
 537.85 fJ per bit before the logic was in ellsi_tx and ellsi_rx, and 586.14 fJ with the gate
