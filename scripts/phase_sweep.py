@@ -48,7 +48,7 @@ CONFIRM = {"max_step": "20p", "bypass": "0"}
 
 # run bounds
 # The coarse step can count a stray error or two inside the window (a flop's D moving while its
-# clock is high), so a bracket may have to widen by several steps before its ends hold at 50 ps.
+# clock is high), so a bracket end may have to move by several steps before it holds at 50 ps.
 WIDEN_LIMIT = 10
 BISECT_LIMIT = 8
 SAMPLES = 20
@@ -281,6 +281,7 @@ class Edge:
     coarse_step: float = 1.0
     state: str = "check"
     unchecked: list = None
+    walking: str = None
     moves: int = 0
     steps: int = 0
     note: str = ""
@@ -297,13 +298,6 @@ class Edge:
     @property
     def width(self):
         return abs(self.failing - self.passing)
-
-    def inward(self, phase):
-        """One coarse step towards the fixed phase, stopping at it."""
-        moved = round(phase - self.outward * self.coarse_step, 3)
-        if (moved - FIXED_NS) * self.outward < 0:
-            return FIXED_NS
-        return moved
 
 
 def edges_of(found, coarse_step=1.0):
@@ -328,24 +322,72 @@ def wanted(edge):
     return []
 
 
+def walk(edge, start, direction, widen_limit):
+    """Coarse points from start, one step apart, towards the fixed phase (direction -1) or away
+    from it (+1), at most widen_limit of them and never past the fixed phase or half a period
+    beyond it."""
+    points = []
+    phase = start
+    for _ in range(widen_limit):
+        phase = round(phase + direction * edge.outward * edge.coarse_step, 3)
+        beyond = (phase - FIXED_NS) * edge.outward
+        if beyond <= 0:
+            points.append(FIXED_NS)
+            break
+        if beyond >= PERIOD_NS / 2:
+            break
+        points.append(phase)
+    return points
+
+
 def settle(edge, verdicts, widen_limit=WIDEN_LIMIT, bisect_limit=BISECT_LIMIT, resolution=RESOLUTION_NS):
-    """Move the edge on from the fine-step verdicts {phase: passed} of the points it asked for."""
-    if edge.state == "check":
-        # The nearest point known to fail or pass becomes the other end.
-        if edge.passing in edge.unchecked and not verdicts[edge.passing]:
-            if edge.moves >= widen_limit or picoseconds(edge.passing) == picoseconds(FIXED_NS):
-                edge.state, edge.note = "unresolved", f"no passing end within {widen_limit} steps"
-                return
-            edge.failing, edge.passing = edge.passing, edge.inward(edge.passing)
-            edge.moves, edge.unchecked = edge.moves + 1, [edge.passing]
+    """Move the edge on from the fine-step verdicts {phase: passed} of the points it asked for.
+
+    An end of the coarse bracket that does not hold at the fine step sends every coarse point
+    beyond it, in that direction, to the next round at once, rather than one a round. The window
+    is the run of passing points around the fixed phase, so the new failing end is the first of
+    them to fail, counting from the fixed phase.
+    """
+    if edge.state == "check" and edge.walking:
+        # each point's verdict, from the fixed phase outward, with the end walked from
+        points = sorted(edge.unchecked, key=lambda phase: (phase - FIXED_NS) * edge.outward)
+        passed = [verdicts[phase] for phase in points]
+        if edge.walking == "out":
+            points, passed = [edge.passing] + points, [True] + passed
+        else:
+            points, passed = points + [edge.failing], passed + [False]
+        first = passed.index(False) if False in passed else None
+        if first is None:
+            edge.moves += len(edge.unchecked)
+            edge.state, edge.note = "unresolved", f"no failing end within {widen_limit} steps"
             return
-        if edge.failing in edge.unchecked and verdicts[edge.failing]:
-            if edge.moves >= widen_limit:
+        if first == 0:
+            edge.moves += len(edge.unchecked)
+            edge.passing = points[0]
+            reached = picoseconds(points[0]) == picoseconds(FIXED_NS)
+            edge.state = "unresolved"
+            edge.note = ("no passing end before the fixed phase" if reached
+                         else f"no passing end within {widen_limit} steps")
+            return
+        edge.moves += first if edge.walking == "out" else len(points) - first
+        edge.passing, edge.failing = points[first - 1], points[first]
+        edge.walking, edge.unchecked, edge.state = None, [], "bisect"
+    elif edge.state == "check":
+        passing_holds = edge.passing not in edge.unchecked or verdicts[edge.passing]
+        failing_holds = edge.failing not in edge.unchecked or not verdicts[edge.failing]
+        if not passing_holds:
+            if picoseconds(edge.passing) == picoseconds(FIXED_NS):
+                edge.state, edge.note = "unresolved", "no passing end before the fixed phase"
+                return
+            edge.unchecked = walk(edge, edge.passing, -1, widen_limit)
+            edge.failing, edge.passing, edge.walking = edge.passing, edge.unchecked[0], "in"
+            return
+        if not failing_holds:
+            points = walk(edge, edge.failing, +1, widen_limit)
+            if not points:
                 edge.state, edge.note = "unresolved", f"no failing end within {widen_limit} steps"
                 return
-            edge.passing = edge.failing
-            edge.failing = round(edge.failing + edge.outward * edge.coarse_step, 3)
-            edge.moves, edge.unchecked = edge.moves + 1, [edge.failing]
+            edge.passing, edge.walking, edge.unchecked = edge.failing, "out", points
             return
         edge.state, edge.unchecked = "bisect", []
     elif edge.state == "bisect":

@@ -232,9 +232,12 @@ def test_widening_stops_at_the_fixed_phase():
 
 
 def test_stray_coarse_errors_widen_to_the_true_edge():
-    edges, _, _ = located((6.51, 7.51), (16.51, 17.51), truth(1.05, 17.27))
+    edges, runner, _ = located((6.51, 7.51), (16.51, 17.51), truth(1.05, 17.27))
     edge = edges["early"]
     assert edge.state == "located" and edge.moves == 6
+    assert (edge.failing, edge.passing) == (1.01, 1.11)
+    # the six points beyond 6.51 go in one round: a check, a walk and four bisection rounds
+    assert len(runner.calls) == 6
     assert (edge.failing, edge.passing) == (1.01, 1.11)
 
 
