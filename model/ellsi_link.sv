@@ -6,37 +6,37 @@
 // receiver compares the line with VL/2 plus its offset, and dout takes the decision a clock-to-output
 // time later and holds it, as the SR latch does. energy_j sums what VDD and VL of both ends deliver.
 //
-// Defaults are the typical figures at VL 0.40 V, from `signoff sim signoff/ellsi.toml model --corner tt`
-// (run folder /work/scratch/model/run1, work tree of commit cd9d07d, extracted receiver core, test
-// logic in mission mode). The comment on each group names the block deck that gives it.
+// Defaults are the typical figures at VL 0.40 V, from the block simulations of
+// `signoff sim signoff/ellsi.toml model --corner tt` at commit 0066c47 (the redrawn core, extracted,
+// test logic in mission mode). The comment on each group names the block deck that gives it.
 module ellsi_link #(
     // supplies and receiver offset, set per instance
     parameter real VL = 0.40,
     parameter real VDD = 1.8,
-    parameter real OFFSET_MV = -8.01,       // benches/offset.sp without mismatch
+    parameter real OFFSET_MV = -8.999,      // benches/offset.sp without mismatch
 
     // line at the receiver, from clk_tx at 50% (benches/model/transmit.sp)
-    parameter real RISE_DELAY_NS = 1.082,   // to 50% of the swing
-    parameter real RISE_SETTLE_NS = 2.253,  // to 90% of the swing
-    parameter real FALL_DELAY_NS = 1.297,
-    parameter real FALL_SETTLE_NS = 2.757,
+    parameter real RISE_DELAY_NS = 1.094,   // to 50% of the swing
+    parameter real RISE_SETTLE_NS = 2.265,  // to 90% of the swing
+    parameter real FALL_DELAY_NS = 1.299,
+    parameter real FALL_SETTLE_NS = 2.760,
 
     // clk_rx at 50% to dout at 50% (benches/model/receive.sp)
-    parameter real OUTPUT_RISE_NS = 1.231,
-    parameter real OUTPUT_FALL_NS = 1.206,
+    parameter real OUTPUT_RISE_NS = 1.303,
+    parameter real OUTPUT_FALL_NS = 1.301,
 
     // energy per event (transmit.sp for the line and clk_tx, receive.sp for dout and clk_rx)
-    parameter real LINE_PF = 1.1978,        // charge from VL per rising edge over VL
-    parameter real RISE_FJ = 76.3,          // TX end, d rising, less the line's charge from VL
-    parameter real FALL_FJ = 77.2,
-    parameter real OUTPUT_RISE_FJ = 38.1,   // RX end, dout rising, with the line change before it
-    parameter real OUTPUT_FALL_FJ = 45.0,
-    parameter real CLOCK_TX_FJ = 29.5,      // one clk_tx cycle with d held
-    parameter real CLOCK_RX_FJ = 439.6,     // one clk_rx cycle with the decision held
+    parameter real LINE_PF = 1.1975,        // charge from VL per rising edge over VL
+    parameter real RISE_FJ = 77.4,          // TX end, d rising, less the line's charge from VL
+    parameter real FALL_FJ = 78.6,
+    parameter real OUTPUT_RISE_FJ = 40.6,   // RX end, dout rising, with the line change before it
+    parameter real OUTPUT_FALL_FJ = 43.1,
+    parameter real CLOCK_TX_FJ = 17.3,      // one clk_tx cycle with d held
+    parameter real CLOCK_RX_FJ = 317.8,     // one clk_rx cycle with the decision held
 
     // static currents with the clocks stopped (transmit.sp and receive.sp)
     parameter real REFERENCE_KOHM = 443.6,  // VL over the current drawn from VL
-    parameter real LEAKAGE_UA = 0.0060      // from VDD, both ends
+    parameter real LEAKAGE_UA = 0.0053      // from VDD, both ends
 ) (
     input  logic clk_tx,
     input  logic d,

@@ -452,6 +452,15 @@ class Call:
     reused: bool
 
 
+def same_call(recorded, command):
+    """Whether two signoff commands ask for the same runs, told apart by nothing but -j."""
+    def runs(text):
+        words = shlex.split(text)
+        return [word for index, word in enumerate(words)
+                if word != "-j" and (index == 0 or words[index - 1] != "-j")]
+    return runs(recorded) == runs(command)
+
+
 class Runner:
     def __init__(self, out, reuse=False, jobs=JOBS):
         self.out, self.reuse, self.jobs = out, reuse, jobs
@@ -474,7 +483,8 @@ class Runner:
         # A sampled call also makes one plain run at each point.
         runs = len(phases) * len(vls) * (1 + (samples or 0))
         recorded = read_stamp(stamp) if self.reuse else None
-        if recorded and recorded[1] == command and os.path.exists(os.path.join(folder, "spec", "values.csv")):
+        # the number of runs at once changes no figure, so a call is reused whatever its -j
+        if recorded and same_call(recorded[1], command) and os.path.exists(os.path.join(folder, "spec", "values.csv")):
             print(f"{corner} {stage}: reusing {folder}, run at {recorded[0]}", flush=True)
             self.calls.append(Call(stage, corner, folder, runs, recorded[0], True))
             return folder

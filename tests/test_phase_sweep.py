@@ -444,3 +444,10 @@ def test_sample_without_a_figure_stops_the_edge(tmp_path):
     sampled = phase_sweep.sample_edges(runner, corner, "abc1234", 2)
     assert sampled["late"] == (None, [(17.21, 1)])
     assert sampled["early"] == (2.41, [(2.41, 0)])
+
+
+def test_reuse_ignores_only_the_job_count():
+    command = "signoff sim signoff/ellsi.toml link --corner tt --at vl=0.35,0.60 -j 2 --out build/phase/tt/coarse"
+    assert phase_sweep.same_call(command, command.replace("-j 2", "-j 8"))
+    assert not phase_sweep.same_call(command, command.replace("--corner tt", "--corner ss_cold"))
+    assert not phase_sweep.same_call(command, command.replace("vl=0.35,0.60", "vl=0.35"))
