@@ -85,7 +85,7 @@ def energy_points(folder, corner="tt"):
     path, rows = read_values(folder)
     energies, errors = {}, {}
     for row, where, value in rows:
-        if row != "energy_per_bit" and row != "errors" and not row.startswith("errors_"):
+        if row not in ("energy_per_bit", "errors", "energy_errors") and not row.startswith("errors_"):
             continue
         where_corner, vl = corner_and_vl(where, path)
         if where_corner != corner:

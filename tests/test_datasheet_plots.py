@@ -36,6 +36,16 @@ def test_energy_points_at_tt():
     assert points == [(0.3, 400.5, 3), (0.35, 420.25, 0), (0.4, 450.0, 0), (0.5, 500.75, 0), (0.6, 560.0, 0)]
 
 
+def test_energy_bench_error_row_counts(tmp_path):
+    run = copy(ENERGY, tmp_path)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("errors_typical,tt vl=0.3,3.0", "energy_errors,tt vl=0.3,3.0"))
+    assert datasheet_plots.energy_points(str(run))[0] == (0.3, 400.5, 3)
+    values.write_text(values.read_text().replace("energy_errors,tt vl=0.3,3.0", "energy_errors,tt vl=0.3,2.0"))
+    with pytest.raises(PlotError, match="disagree"):
+        datasheet_plots.energy_points(str(run))
+
+
 def test_other_corners_are_left_out():
     assert all(errors == 0 for vl, _, errors in datasheet_plots.energy_points(ENERGY) if vl == 0.35)
 

@@ -339,6 +339,19 @@ resets at the bottom of the lane, and the latch rows carry four full-width met2 
 minimum pitch. That was not tried.
 
 
+### Energy per bit against the 400 fJ goal
+The goal for the redrawn core was 400 fJ a bit or less for the whole macro at tt and VL 0.40 V.
+After the four attempts on the core above and the single-gate clock gates of the test logic
+(the next section), the whole macro takes 451.21 fJ (`make energy-corners`, 20 ns largest step,
+circuits of commit 0066c47), so the goal is missed by about 51 fJ. The CI run of the final
+commit gives the energy bench's own figure at its 50 ps step in the README. What is left is
+mostly the receiver core, near 330 fJ a bit: the offset rows hold the input and latch pairs at
+their present area, clock_to_output (3.18 ns at ss_cold, against the 4 ns we keep as margin)
+holds the tail and clock buffer, and about 57 fF of extracted wiring on the nets that switch
+every cycle is half of what the core charges. Shorter xp and xn routes inside the lane are the
+next step, and they were not tried. The line (48 fJ), the launch flop and predriver (52 fJ) and
+the reference (7 fJ) are within their budgets.
+
 ### Energy split and the test logic's clock gates
 `make energy-split` runs the whole macro at tt and VL 0.40 V with each part on its own supply
 (benches/energy_split.sp): the receiver core from VDD, the launch flop with the driver's
