@@ -14,8 +14,8 @@ are still simulated from their schematics. The self-test logic is SystemVerilog,
 sky130_fd_sc_hd by `make logic`, and both ends include its gate netlist as kit cells. The link
 bench carries each end's mission netlist (the cells on din, d, clk_tx, clk_rx and dout, the rest
 tied at their mission-mode levels), the energy bench the whole logic, and the equivalence bench
-runs the two side by side and compares every bit's line and dout delay. A real-number model of the link (model/ellsi_link.sv)
-takes its parameters from block simulations at the same corner.
+runs the two side by side and compares every bit's line and dout delay. A real-number model of
+the link (model/ellsi_link.sv) takes its parameters from block simulations at the same corner.
 
 ## Block diagram
 
@@ -38,7 +38,7 @@ takes its parameters from block simulations at the same corner.
 | ellsi_rx_core | spice/ellsi_rx_core.spice | reference, StrongARM and SR latch |
 | ellsi_rx | spice/ellsi_rx.spice | receiver core and test logic |
 | ellsi_tx_logic | rtl/ellsi_tx_logic.sv, rtl/ellsi_prbs7.sv | clock gate, PRBS7 generator and test mux |
-| ellsi_rx_logic | rtl/ellsi_rx_logic.sv, rtl/ellsi_checker.sv | clock inverter, clock gate and checker |
+| ellsi_rx_logic | rtl/ellsi_rx_logic.sv, rtl/ellsi_checker.sv | clock gate on the inverted clk_rx and checker |
 | ellsi_test_logic | rtl/ellsi_test_logic.sv | both ends in one top, for the stock flow (flow/) |
 | ellsi_link | model/ellsi_link.sv | real-number model from the launch flop's D input to dout |
 | ellsi_route | spice/ellsi_route.spice | 20 RC sections of met3 for the benches, values from scripts/route_caps.py |
@@ -160,48 +160,30 @@ outside CI are recorded in doc/design_notes.md.
 ## Sampling window
 
 `make phase-sweep` (scripts/phase_sweep.py) finds the clk_rx phases at which the link passes, on
-the extracted core at every corner. A phase passes when the link bench counts no error at both
-VL 0.35 and 0.60 V, and a run that gives no figure counts as a failure. The sweep has four
-stages:
+the extracted core at every corner, through the link bench with the mission netlists. A phase
+passes when the link bench counts no error at both VL 0.35 and 0.60 V, and a run that gives no
+figure counts as a failure. The sweep has four stages:
 
 1. A coarse sweep over the whole 20 ns period in 1 ns steps (0.51 to 19.51 ns) plus the fixed
-   phase of 10.01 ns, at the link bench's own step. Every point is at least 10 ps off a clk_tx
-   edge and off the half period.
-2. Each edge of the window around the fixed phase is bisected to 0.1 ns at a 50 ps largest step
-   without bypass. Both ends of the coarse bracket are run at that step first, and an end that
-   does not hold there moves by 1 ns, at most twice.
+   phase of 10.01 ns, at the link bench's old 20 ns largest step with bypass. Every point is at
+   least 10 ps off a clk_tx edge and off the half period. This stage only brackets each edge.
+2. Both ends of each bracket are run again at a 50 ps largest step without bypass. An end that
+   does not hold there sends every coarse point beyond it to the next round, and the first of
+   them to fail, counting from the fixed phase, becomes the failing end. Each edge is then
+   bisected to 0.1 ns at that step.
 3. The last passing and first failing point of each edge run again at a 20 ps largest step, and
    the table says whether they agreed.
 4. At tt and VL 0.35 V the last passing point of each edge runs over 20 fixed-seed mismatch
    samples, and moves 0.1 ns inward, at most three times, until every sample passes.
 
 The fine steps are needed near the edges, where dout moves while the system register's clock is
-high or close to its rising edge. There the link bench's own step (20 ns largest, bypass) gave
-false errors, and a 200 ps step gave false errors and a false pass. The step and bypass reach
-the deck as its parameters max_step and bypass, and until benches/link.sp defines them the fine
-stages fail at their first call. Each margin is taken from the fixed phase to the last passing
+high or close to its rising edge. There a coarse step gives false errors: the coarse stage of
+the run below counted one or two errors at several phases between 2.51 and 6.51 ns at tt that
+the 50 ps runs did not count. Each margin is taken from the fixed phase to the last passing
 point. A corner with less than 3 ns either side, an edge that was not located or a confirmation
 that disagreed fails the target, and doc/phase_sweep.md says which.
 
-The sweep in this form has not been run in full. It is meant for the final core once the link
-bench carries the mission path alone (doc/phase_sweep.md will then name the run). Until then,
-doc/phase_sweep.md, doc/phase_window_CORNER.png and the table below are from the first, coarse
-sweep in 1 ns steps at the bench's step, every point 0.49 ns or more off a clk_tx edge and off
-the half period, on the schematic with estimated wire loads (commit 625a4a4 with the phase
-parameter, before the core was drawn).
-
-| Corner | Passing phases | Margin, early / late |
-|---|---|---|
-| tt | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
-| ss_cold | 1.5 to 17.5 ns | 8.51 / 7.49 ns |
-| ss_hot | 2.5 to 18.5 ns | 7.51 / 8.49 ns |
-| ff_hot | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
-
-A trial of this sweep at ss_cold on the extracted core, with the test logic still in the link,
-is recorded in doc/design_notes.md (coarse runs at 8142214). At the bench's own step 16.51 ns
-passed, while 17.51 ns counted 32 errors at VL 0.35 V and 2 at VL 0.60 V, inside the schematic's
-window above. The check of that bracket at 50 ps gave no figure, because both runs stopped at
-signoff's 30-minute time-out, so the late edge was not located and the trial fails the target.
+@@WINDOW@@
 
 ## Running it
 

@@ -45,8 +45,10 @@ Receiver end, ellsi_rx:
 | vl | supply | low-swing rail, top of the reference divider |
 | vss | ground | |
 
-In mission mode test_en and test_rst_n are held low. Each end's kit clock gate then stops its
-test flops, din passes the test mux, and err, done and pass stay at 0.
+In mission mode test_en and test_rst_n are held low. Each end's clock gate (one kit AND or NOR
+cell) then holds its test flops' clock low, din passes the test mux, and err, done and pass stay
+at 0. test_en may change only ahead of a test reset or after the result has been read, because
+the plain gate can clip one clock pulse when it changes (doc/self_test.md).
 
 ## Operating conditions
 
@@ -180,39 +182,54 @@ fJ at 0.20 V to 761.12 fJ at 0.04 V, and at tt from 557.10 fJ at 0.15 V to 566.1
 
 Energy per bit is the energy drawn from the macro's VDD and VL pins over the 127 PRBS7 bits,
 divided by 127. It contains the predriver, the line swing on VL, the reference divider, the
-StrongARM and its clock buffer, the SR latch and its output buffer, the launch flop and, where
-marked, the stopped test logic. It leaves out the system's drivers of din, clk_tx and clk_rx and
+StrongARM and its clock buffer, the SR latch and its output buffer, the launch flop and the
+stopped test logic. It leaves out the system's drivers of din, clk_tx and clk_rx and
 the system register on dout, which the benches supply from a separate bench supply.
 
-| Mode | Corner | VL | Energy per bit | Source | Run |
-|---|---|---|---|---|---|
-| mission (test_en low) | tt | 0.40 V | 586.12 fJ | extracted core | energy run |
-| mission (test_en low) | tt | 0.35 V | 575.95 fJ | extracted core | energy run |
-| test (test_en high, PRBS7 from the generator) | tt | 0.35 V | 1707.5 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
-| test (test_en high, PRBS7 from the generator) | ss_cold | 0.35 V | 1302.9 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
-| test (test_en high, PRBS7 from the generator) | tt | 0.60 V | 1783.3 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
-| test (test_en high, PRBS7 from the generator) | ss_cold | 0.60 V | 1366.4 fJ | extracted core | `make test-mode`, recorded in doc/design_notes.md |
+The energy bench (benches/energy.sp) runs the whole macro, each end's whole test logic
+included, in mission mode. At tt and VL 0.40 V, where the specification judges it, it gave
+@@E_CI@@ fJ per bit in @@CI_RUN@@, against 750 fJ.
 
-Each of the four test-mode runs ended with done and pass high and err at 0. The test-mode figure
-is taken over the 127 cycles after test_rst_n is released. It is about three times the
-mission-mode figure, because the 33 flops of the generator and checker are clocked.
+`make energy-corners` runs the same bench at every corner and at VL 0.35, 0.40 and 0.60 V, at a
+20 ns largest step, which read 0.2% above the bench's own 50 ps step at tt on the first drawn
+core (doc/design_notes.md).
+The run was made on the circuits of commit 0066c47, which later commits up to the sign-off run
+leave unchanged, and every one of its runs counted no bit error.
+
+| Corner | VL 0.35 V | VL 0.40 V | VL 0.60 V |
+|---|---|---|---|
+| tt, 1.80 V, 27 C | 440.93 fJ | 451.21 fJ | 511.75 fJ |
+| ss_cold, 1.62 V, -40 C | 342.29 fJ | 353.42 fJ | 409.24 fJ |
+| ss_hot, 1.62 V, 85 C | 365.79 fJ | 376.59 fJ | 437.79 fJ |
+| ff_hot, 1.98 V, 85 C | 560.59 fJ | 570.42 fJ | 621.54 fJ |
+
+Every corner stays below 750 fJ. A fast part at 1.98 V and 85 C costs about 27% more than a
+typical one, and VL 0.60 V adds about 60 fJ to the figure at 0.40 V.
 
 ![energy per bit against VL](datasheet_energy.png)
 
-Energy against VL at tt, from the energy run (extracted core, test logic in mission mode):
+`make energy-split` puts each part of the macro on its own supply (benches/energy_split.sp), at
+tt and VL 0.40 V and the same 20 ns step (run at commit 54d300b, the same circuits):
 
-| VL | 0.30 V | 0.35 V | 0.40 V | 0.50 V | 0.60 V |
-|---|---|---|---|---|---|
-| Energy per bit | 567.94 fJ | 575.95 fJ | 586.12 fJ | 611.83 fJ | 645.48 fJ |
-| Bit errors in 127 | 0 | 0 | 0 | 0 | 0 |
+| Part | Supply | Energy per bit |
+|---|---|---|
+| receiver core: clock buffer, StrongARM, SR latch, output buffer | VDD | 334.81 fJ |
+| launch flop and the driver's predriver | VDD | 52.60 fJ |
+| line | VL | 47.48 fJ |
+| reference divider | VL | 7.18 fJ |
+| transmitter test logic, stopped | VDD | 4.28 fJ |
+| receiver test logic, stopped | VDD | 4.86 fJ |
+| total, no bit error | | 451.21 fJ |
 
-Most of the energy is the StrongARM and the clock and logic around it on VDD, so VL moves the
-total by only 14% across its range. The specification judges energy at tt alone. The low-VL run
-gives 427.73 and 435.33 fJ at ss_cold, 459.63 and 465.98 fJ at ss_hot, and 731.55 and 733.84 fJ
-at ff_hot, each at VL 0.25 and 0.30 V. A fast part at 1.98 V and 85 C therefore costs about 30%
-more than a typical one, close to the 750 fJ that the specification sets at tt, and the
-lowest-VL runs put it above 750 fJ below about 0.07 V (747.49 fJ at 0.08 V, 753.38 fJ at 0.06 V).
-No transistor run has given the ff_hot figure at VL 0.40 V or above.
+The receiver core's clock buffer, tail, xp and xn, the winning output and the SR latch's
+inputs are charged to VDD on every cycle, so the core takes most of the energy, while the
+line, which the low swing exists for, takes about 48 fJ.
+
+In test mode (test_en high) the 33 flops of the generator and checker are clocked. Four runs of
+`make test-mode` on the first drawn core, whose receiver core took about 100 fJ a bit more than
+the present one, gave 1707.5 fJ at tt and 1302.9 fJ at ss_cold with VL 0.35 V, and 1783.3 fJ at
+tt and 1366.4 fJ at ss_cold with VL 0.60 V, each with done and pass high and err at 0
+(doc/design_notes.md). They were not repeated on the redrawn core.
 
 With both clocks stopped the macro draws only the divider current from VL and leakage from
 VDD. The reference_current and idle_vdd_current rows above give them at VL 0.60 V, where they
@@ -289,20 +306,24 @@ window and the energy, and is not covered by these figures.
 
 ## Layout
 
-Only the receiver core is drawn (layout/ellsi_rx_core.tcl, `make layout`). It measures 91.43 by
-68.36 um (6245.5 um²) and passes DRC (KLayout deck and Magic's full rules) and LVS (43 devices
-and 6 ports), from CI 0164248 and again from CI 6778ec1. The divider and its MIM decoupling take
-the left side, and the StrongARM and SR latch the right. The input pair is a common-centroid
-quad.
+Only the receiver core is drawn (layout/ellsi_rx_core.tcl, `make layout`). It is built from
+two cells, the lane (ellsi_lane: the StrongARM, its clock buffer and the SR latch) and the
+reference (ellsi_ref: the divider and its MIM decoupling), each written as its own GDS, and
+`make layout` also writes the core's LEF abstract (build/layout/ellsi_rx_core.lef), with each
+pin on its own metal and the rest as obstructions. The core measures 59.86 by 70.10 um
+(4200.7 um²). The resistor column takes the left side, the four MIM squares the bottom right
+and the lane sits above them. The input pair is a common-centroid quad. DRC (KLayout deck and
+Magic's full rules), LVS (43 devices and 6 ports) and signoff's check of the LEF abstract pass
+in signoff/ellsi_core.toml (@@CI_CORE@@).
 
-| Pin | Metal | Edge |
-|---|---|---|
-| line | met3 | top |
-| clk_rx | met2 | top |
-| vdd | met2 | top |
-| vl | met3 | top |
-| dout | met2 | right |
-| vss | met2 | bottom |
+| Pin | Metal | Edge | LEF direction |
+|---|---|---|---|
+| line | met3 | top | input |
+| clk_rx | met2 | top | input, use clock |
+| vdd | met2 | top | inout, use power |
+| vl | met3 | top | inout, use power |
+| dout | met2 | right | output |
+| vss | met2 | bottom | inout, use ground |
 
 ![drawn receiver core](ellsi_rx_core.png)
 

@@ -131,6 +131,24 @@ The energy bench's reference run at 50 ps without bypass (tt, VL 0.40 V) passed 
 20 minutes and was stopped by signoff. It was repeated with ngspice alone on the deck that
 signoff had written, with no time limit.
 
+### Stray errors in the phase sweep's coarse stage
+The coarse stage of the sweep on the redrawn core runs at the link bench's old 20 ns step. At tt
+it counted one or two errors at 2.51 to 6.51 ns (at one VL or the other) and at ss_hot likewise,
+so the run of passing phases around the fixed phase began at 7.51 ns, although the true edge
+lies near 1 ns. Each bracket end is checked at 50 ps before the bisection, and the first rule
+moved a failing end that passed there outward by one coarse step a round, at most twice, which
+would have left both edges unresolved after two 50 ps rounds of about 25 minutes each. The
+check now sends every coarse point beyond such an end to one round, and takes the first that
+fails, counting from the fixed phase, as the new failing end. At tt and ss_hot every point from
+1.51 to 5.51 ns then passed at 50 ps, and 0.51 ns counted 64 errors.
+
+### Energy split beyond its time limit at 50 ps
+The energy split carries both ends' whole test logic like the energy bench. At the energy
+bench's 50 ps step, beside the phase sweep and a CI run, it ran past its 60-minute limit and
+was stopped by signoff. `make energy-split` and `make energy-corners` now run at a 20 ns largest
+step, which the energy bench's step comparison put 0.2% above 50 ps at tt on the first drawn
+core, and the documents say which step each figure comes from.
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
@@ -345,7 +363,7 @@ After the four attempts on the core above and the single-gate clock gates of the
 (the next section), the whole macro takes 451.21 fJ (`make energy-corners`, 20 ns largest step,
 circuits of commit 0066c47), so the goal is missed by about 51 fJ. The CI run of the final
 commit gives the energy bench's own figure at its 50 ps step in the README. What is left is
-mostly the receiver core, near 330 fJ a bit: the offset rows hold the input and latch pairs at
+mostly the receiver core, 334.81 fJ a bit (the split below): the offset rows hold the input and latch pairs at
 their present area, clock_to_output (3.18 ns at ss_cold, against the 4 ns we keep as margin)
 holds the tail and clock buffer, and about 57 fF of extracted wiring on the nets that switch
 every cycle is half of what the core charges. Shorter xp and xn routes inside the lane are the
@@ -375,6 +393,12 @@ and test_en, and a nor2b_1 of clk_rx and the inverted test_en), which moves only
 in mission mode, and the stopped logic costs 9 fJ, mostly leakage. The logic bench passed on the
 new gates, and the flow bench gave no violation and 0.135 ns of hold slack at fast_cold
 (0.205 ns before, because the new gate adds less clock latency).
+
+On the redrawn core with the kept sizes of attempt 4 and the new gates, `make energy-split` at
+commit 54d300b (20 ns step) gave 334.81 fJ for the receiver core, 52.60 fJ for the launch flop
+and predriver, 47.48 fJ for the line, 7.18 fJ for the reference and 4.28 and 4.86 fJ for the
+two ends' stopped logic, 451.21 fJ in all with no bit error. Against the first drawn core the
+receiver core fell by 97 fJ and the test logic by 37 fJ.
 
 ### Link energy before and after the test logic (R3)
 `signoff sim signoff/ellsi.toml link --corner tt --at vl=0.40` on the extracted core gave
