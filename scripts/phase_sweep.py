@@ -44,7 +44,10 @@ MARGIN_NS = 3.0
 # largest step with bypass, about five times faster than the bench's own 50 ps.
 COARSE = {"max_step": "20n", "bypass": "1"}
 FINE = {"max_step": "50p", "bypass": "0"}
-CONFIRM = {"max_step": "20p", "bypass": "0"}
+# At a 20 ps (or 100 ps) largest step ngspice stops with "timestep too small" at the first
+# clk_tx source edge (2.11995 us) of every run, so the confirmation runs at 25 ps, which lands
+# on that edge as 50 ps does.
+CONFIRM = {"max_step": "25p", "bypass": "0"}
 
 # run bounds
 # The coarse step can count a stray error or two inside the window (a flop's D moving while its
@@ -636,7 +639,7 @@ def shortfalls(corners, sampled=None, sample_corner=SAMPLE_CORNER):
         elif min(early, late) < MARGIN_NS:
             found.append((corner.name, f"margin {min(early, late):.2f} ns, under {MARGIN_NS:g} ns"))
         elif any(agreed(edge) is not True for edge in corner.edges):
-            found.append((corner.name, "a confirmation at 20 ps was not run or disagreed"))
+            found.append((corner.name, f"a confirmation at {step_text(CONFIRM)} was not run or disagreed"))
         elif sorted(corner.fine_vls) != sorted(VLS):
             found.append((corner.name, f"edges located at VL {', '.join(f'{vl:.2f}' for vl in corner.fine_vls)} V alone"))
     if sampled is not None:
@@ -688,7 +691,7 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
         f"{checked} runs were read back and each simulated the extracted {CORE}. Runs: {runner.out}/CORNER.",
         "",
         "| Corner | Coarse window (ns) | Early edge, pass / fail (ns) | Late edge, pass / fail (ns) "
-        "| Early margin (ns) | Late margin (ns) | Confirmed at 20 ps | 3 ns each side |",
+        f"| Early margin (ns) | Late margin (ns) | Confirmed at {step_text(CONFIRM)} | 3 ns each side |",
         "|---|---|---|---|---|---|---|---|",
     ]
     failing = dict(shortfalls(corners))
@@ -902,7 +905,7 @@ def main(argv=None):
             confirm_edges(runner, corner, commit)
             for edge in corner.edges:
                 if edge.confirmed:
-                    print(f"{corner.name} {edge.side}: confirmation at 20 ps "
+                    print(f"{corner.name} {edge.side}: confirmation at {step_text(CONFIRM)} "
                           f"{'agreed' if agreed(edge) else 'disagreed'}", flush=True)
         print(f"confirm: {runner.runs('confirm')} runs", flush=True)
     sampled = None

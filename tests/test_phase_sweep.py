@@ -301,7 +301,7 @@ def test_confirmation_that_disagrees_is_reported(at_confirm, tmp_path):
     corner, runner = confirmed_corner(at_confirm)
     sides = {edge.side: phase_sweep.agreed(edge) for edge in corner.edges}
     assert sides == {"early": True, "late": False}
-    assert phase_sweep.shortfalls([corner]) == [("ss_cold", "a confirmation at 20 ps was not run or disagreed")]
+    assert phase_sweep.shortfalls([corner]) == [("ss_cold", "a confirmation at 25 ps was not run or disagreed")]
     path = tmp_path / "phase_sweep.md"
     phase_sweep.write_table(path, [corner], runner, "make phase-sweep", "extracted", 12)
     text = path.read_text()
@@ -407,7 +407,7 @@ def test_table_names_its_runs_and_keeps_the_errors_layout(tmp_path):
     assert "| 2.41 / 2.31 | 17.21 / 17.31 | 7.60 | 7.20 | early agreed, late agreed | yes |" in row
     assert "| 12.5 | 0 | - |" in lines
     assert "| 6.5 | - | 0 |" in lines
-    assert "| confirm | 20 ps | off | 8 | 0 |" in lines
+    assert "| confirm | 25 ps | off | 8 | 0 |" in lines
 
 
 def test_table_reports_a_failing_fixed_phase(tmp_path):
