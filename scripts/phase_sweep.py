@@ -762,8 +762,9 @@ def write_table(path, corners, runner, command, netlist, checked, sampled=None, 
                          + " | ".join(cell(counts[vl]) if vl in counts else "not run" for vl in VLS) + " |")
 
     phases = sorted({phase for corner in corners for _, phase in corner.coarse})
-    lines += ["", "## Coarse sweep", "", f"Netlist: {netlist}. Errors in 127 bits at each phase at the link "
-              "bench's own step. A dash is a run that gave no figure, counted as a failure.", ""]
+    lines += ["", "## Coarse sweep", "", f"Netlist: {netlist}. Errors in 127 bits at each phase at a "
+              f"{step_text(COARSE)} largest step with bypass. A dash is a run that gave no figure, counted as a "
+              "failure.", ""]
     header = ["Phase (ns)"] + [f"{corner.name} {vl:.2f} V" for corner in corners for vl in VLS]
     lines.append("| " + " | ".join(header) + " |")
     lines.append("|" + "---|" * len(header))
