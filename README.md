@@ -72,13 +72,13 @@ and the divider's midpoint, and the line down from the top edge to the lane.
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, outside CI |
+| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, and the CI run of 2ad5399 |
 | wiring capacitance, extracted (C only) | 280.3 fF in all | the same run |
 | wiring capacitance by net | 147.5 fF vref to vss, mostly around the MIM squares, 55.6 fF vdd to vss, 10.1 and 10.0 fF on outp and outn, 9.0 fF on each of xn and xp, 8.8 fF on clkb | summed from build/extracted/ellsi_rx_core.spice of `signoff extract signoff/ellsi_core.toml ellsi_rx_core` on the same GDS |
 | DRC (KLayout deck and Magic's full rules) | no error | the same run |
 | LVS | 43 devices and 6 ports match | the same run |
 | LEF abstract | pins on their own metal, the rest as obstructions, passes signoff's lef check | the same run |
-| clock to output, core configuration | 3.215 ns at ss_cold | the same run |
+| clock to output, core configuration | 3.215 ns at ss_cold | the same runs |
 | planted fault (outputs crossed into the SR latch) | caught by LVS | the same run |
 
 The lane measures 31.4 by 25.3 um, and the MIM array with its top-plate bar 44.6 um in height,
@@ -87,8 +87,8 @@ empty.
 
 The clock buffer, the tail, the latch PMOS pair and the SR latch's inverters were made smaller
 for energy after the redraw, in four recorded attempts (doc/design_notes.md, "Energy attempts
-on the redrawn core"). The figures above are those of the kept attempt. The Results table below
-still gives the CI runs of the earlier core.
+on the redrawn core"). The figures above are those of the kept attempt, and so are those of the
+Results table below.
 
 | Pin | Core (ellsi_rx_core) | Lane (ellsi_lane) |
 |---|---|---|
@@ -105,57 +105,80 @@ vl and vss inout pins of use power and ground.
 
 ## Results
 
-Every row of the specification, from `signoff run` on both configurations in one run of CI on a
-clean clone. The schematic column is the CI run of af9962b, before the core was drawn (schematic
-with estimated wire loads). The extracted column is the CI run of 0164248, with the extracted
-core and no test logic. The last column is the CI run of 6778ec1, with the extracted core and
-the synthesised test logic of both ends on transistors, held in mission mode, in every link and
-idle run; it is the run that signs the macro off. Each figure is the worst over the row's
-corners, VL values and mismatch samples.
+Every row of the specification and every row of our own, from `signoff run` on both
+configurations in one run of CI (.ci/run, empty HOME) on a clean clone. The last sign-off
+column is the CI run of 6778ec1, on the first drawn core with the latch-based clock gates; the
+new column is the CI run of 2ad5399, on the redrawn core with the sizes of the fourth energy
+attempt and single-gate clock gates, with the link bench on the mission netlists and the energy
+bench on the whole test logic. Both simulate the extracted core with the synthesised test logic
+on transistors in mission mode. Each figure is the worst over the row's corners, VL values and
+mismatch samples, and the margin is that of the new run.
 
 signoff prints the link configuration's figures as "on the schematic", because the driver, the
-launch flop and the kit cells in each run are schematics. The run logs were read to confirm that
-every one of those runs simulated the Magic-extracted ellsi_rx_core and no schematic of its
-leaf cells, and `make signoff` repeats that check in CI (scripts/check_extracted.py, 218 runs
-of 6778ec1).
+launch flop and the kit cells in each run are schematics. `make signoff` reads every run's
+netlist to confirm that it simulated the Magic-extracted ellsi_rx_core and no schematic of its
+leaf cells (scripts/check_extracted.py, 220 runs in the CI run of 2ad5399).
 
-| Row | Limit | Schematic | Extracted | Extracted, with test logic | Margin (last run) | Where | Status |
-|---|---|---|---|---|---|---|---|
-| errors_typical | at most 0 bits | 0 | 0 | 0 | | tt, VL 0.35 V | met |
-| errors | at most 0 bits | 0 | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
-| errors_vl030 | at most 0 bits | 0 | 0 | 0 | | tt, VL 0.30 V | met |
-| errors_vl025 (stretch) | at most 0 bits | 0 | 0 | 0 | | tt, VL 0.25 V | met |
-| offset_sigma | at most 12 mV | 8.82 mV | 8.79 mV | 8.79 mV | 3.21 mV | tt, 100 samples | met |
-| offset_sigma_stretch (stretch) | at most 8 mV | 8.82 mV | 8.79 mV | 8.79 mV | -0.79 mV | tt, 100 samples | missed after three attempts, listed in signoff/pending |
-| decision | at most 0 decisions | 0 | 0 | 0 | | ss_cold, 100 samples | met |
-| clock_to_output (link configuration) | at most 5 ns | 1.73 ns | 3.075 ns | 3.075 ns | 1.93 ns | ss_cold | met |
-| clock_to_output (core configuration) | at most 5 ns | | 3.095 ns | 3.095 ns | 1.91 ns | ss_cold | met |
-| energy_per_bit | at most 750 fJ | 337.9 fJ | 537.9 fJ | 586.1 fJ | 164 fJ | tt, VL 0.40 V | met |
-| reference_current | at most 2 uA | 1.48 uA | 1.478 uA | 1.478 uA | 0.52 uA | ff_hot, VL 0.60 V | met |
-| idle_vdd_current | at most 1 uA | 0.18 uA | 0.186 uA | 0.200 uA | 0.80 uA | ff_hot, VL 0.60 V | met |
-| model_energy | at most 15 % | | | 0.294 % | 14.7 % | tt, VL 0.40 V, the model against the extracted link | met |
-| logic_bench | at most 0 checks | | | 0 | | RTL around the model and gate netlists in Icarus, no corner | met |
-| flow_violations | at most 0 violations | | | 0 | | stock flow, no corner | met |
-| flow_slack | at least 0 ns | | | 0.205 ns | 0.205 ns | hold at fast_cold | met |
+| Row | Limit | CI 6778ec1 | CI 2ad5399 | Margin | Where | Status |
+|---|---|---|---|---|---|---|
+| errors_typical | at most 0 bits | 0 | 0 | | tt, VL 0.35 V | met |
+| errors | at most 0 bits | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
+| errors_vl030 | at most 0 bits | 0 | 0 | | tt, VL 0.30 V | met |
+| errors_vl025 (stretch) | at most 0 bits | 0 | 0 | | tt, VL 0.25 V | met |
+| offset_sigma | at most 12 mV | 8.79 mV | 10.18 mV | 1.82 mV | tt, 100 samples | met |
+| offset_sigma_stretch (stretch) | at most 8 mV | 8.79 mV | 10.18 mV | -2.18 mV | tt, 100 samples | missed, listed in signoff/pending |
+| decision | at most 0 decisions | 0 | 0 | | ss_cold, 100 samples | met |
+| clock_to_output (link configuration) | at most 5 ns | 3.075 ns | 3.181 ns | 1.82 ns | ss_cold | met |
+| clock_to_output (core configuration) | at most 5 ns | 3.095 ns | 3.215 ns | 1.79 ns | ss_cold | met |
+| energy_per_bit | at most 750 fJ | 586.1 fJ | 450.93 fJ | 299 fJ | tt, VL 0.40 V, energy bench | met |
+| reference_current | at most 2 uA | 1.478 uA | 1.478 uA | 0.52 uA | ff_hot, VL 0.60 V | met |
+| idle_vdd_current | at most 1 uA | 0.200 uA | 0.112 uA | 0.89 uA | ff_hot, VL 0.60 V | met |
+| model_energy | at most 15 % | 0.294 % | 0.059 % | 14.9 % | tt, VL 0.40 V, the model against the whole macro | met |
+| logic_bench | at most 0 checks | 0 | 0 | | RTL around the model and gate netlists in Icarus, no corner | met |
+| flow_violations | at most 0 violations | 0 | 0 | | stock flow, no corner | met |
+| flow_slack | at least 0 ns | 0.205 ns | 0.135 ns | 0.135 ns | hold at fast_cold | met |
+| energy_errors (ours) | at most 0 bits | | 0 | | tt, VL 0.40 V, whole macro | met |
+| equivalence_delay_ss_cold (ours) | at most 20 ps | | 0.27 ps | 19.7 ps | ss_cold, VL 0.35 V | met |
+| equivalence_errors_ss_cold (ours) | at most 0 bits | | 0 | | ss_cold, VL 0.35 V, both decks 0 | met |
+| equivalence_delay_ss_hot (ours) | at most 20 ps | | 0.13 ps | 19.9 ps | ss_hot, VL 0.60 V | met |
+| equivalence_errors_ss_hot (ours) | at most 0 bits | | 0 | | ss_hot, VL 0.60 V, both decks 0 | met |
+| drawn core: DRC, LVS, LEF | clean, match, pass | clean, match | clean, 43 devices and 6 ports match, pass | | signoff/ellsi_core.toml | met |
 
-The two clock_to_output figures come from two extractions of the same GDS, one per
-configuration. The core is slower and costs more energy than its schematic did, because outp,
-outn, xp and xn carry three to five times the estimated wire load and the pairs were doubled for
-the offset (doc/design_notes.md). The test logic adds about 48 fJ a bit in mission mode, from
-the two clock gates, the clock inverter and the leakage of its transistors. The model bench
-gives the model's parameters as figures too (the run of 6778ec1 gave an offset of -8.01 mV, a
-line of 1.198 pF settling in 2.25 ns rising and 2.76 ns falling, 76.3 and 77.2 fJ per line rise
-and fall, and 439.6 fJ per clk_rx cycle).
+The core's clock to output rose by about 0.1 ns, because its tail and clock buffer were made
+smaller for energy, and its offset sigma rose from 8.79 to 10.18 mV, because the latch PMOS pair
+was halved. The equivalence bench shows that the mission netlists leave every bit's line and
+dout delay within 0.3 ps of the whole logic. The model bench's parameters in the run of
+2ad5399 were an offset of -9.00 mV, a line of 1.198 pF settling in 2.27 ns rising and 2.76 ns
+falling, 77.4 and 78.6 fJ per line rise and fall, 17.3 fJ per clk_tx cycle and 317.8 fJ per
+clk_rx cycle. The StrongARM's kick on the line end, which the decide bench now prints, was
+9.28 mV at ss_cold and 13.86 mV at ss_hot.
 
-The four planted faults are caught in the run of 6778ec1: the launch flop's CLK and D swapped
-in spice/ellsi_tx.spice fails errors_typical (64 errors), the driver's pull-up drain moved
-from VL to VDD in xschem/ellsi_driver.sch fails energy_per_bit (1085.23 fJ), the checker's
-warm-up one register short in rtl/ellsi_checker.sv fails logic_bench (15 failed checks), and
-the StrongARM outputs sent to the wrong SR latch inputs in layout/ellsi_sa.tcl fails LVS.
+The four planted faults are caught in the CI run of 2ad5399: the launch flop's CLK and D
+swapped in spice/ellsi_tx.spice fails errors_typical on the link bench (64 errors), the driver's
+pull-up drain moved from VL to VDD in xschem/ellsi_driver.sch fails energy_per_bit on the energy
+bench (953.25 fJ), the checker's warm-up one register short in rtl/ellsi_checker.sv fails
+logic_bench (15 failed checks), and the StrongARM outputs sent to the wrong SR latch inputs in
+layout/ellsi_sa.tcl fails LVS.
 
-signoff/pending holds only the stretch row on offset sigma, missed after three recorded
-attempts, and a row of the project's own for the "on the schematic" label above. Design runs
-outside CI are recorded in doc/design_notes.md.
+signoff/pending holds only the stretch row on offset sigma and a row of our own for the "on
+the schematic" label above. Design runs outside CI are recorded in doc/design_notes.md.
+
+## Energy
+
+At tt and VL 0.40 V the whole macro takes 450.93 fJ a bit (CI of 2ad5399), against 586.1 fJ
+on the first drawn core and 750 fJ in the specification. `make energy-split` gives the parts
+(20 ns largest step, commit 54d300b): the receiver core 334.81 fJ, the launch flop and
+predriver 52.60 fJ, the line 47.48 fJ, the reference 7.18 fJ and the stopped test logic of the
+two ends 4.28 and 4.86 fJ, 451.21 fJ in all. `make energy-corners` gives 342 to 622 fJ over
+every corner and VL 0.35 to 0.60 V, the most at ff_hot and VL 0.60 V, with the table in
+doc/datasheet.md.
+
+The goal for this core was 400 fJ or less. Four recorded attempts on the receiver core's sizes
+and the single-gate clock gates took it from 586 to 451 fJ, and it stops there: the receiver
+core is still 335 fJ against its 200 fJ budget, because the offset rows bound the pairs,
+clock_to_output bounds the tail, and about 57 fF of wiring on the nets that switch every cycle
+is half of its load. doc/design_notes.md records each attempt with its energy, offset sigma,
+clock to output and line kick.
 
 ## Sampling window
 
@@ -202,24 +225,33 @@ make test    # the tests and the whole sign-off
 `make link` builds the netlists and the layout and runs the main job. `make test` runs the
 measurement tests, prints signoff/pending and runs `signoff run` on every configuration in
 signoff/ (signoff/ellsi.toml for the link, signoff/ellsi_core.toml for the drawn core), and
-fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing and calls
-`make test`. On this 8-core machine the whole of CI took 526 s on a clean clone of 90457b0,
-515 s on one of 0164248 and 549 s on one of 92f3cab, before the test logic. With the test logic
-on transistors a link run takes about six minutes, and CI took 2224 s on a clean clone of
-32b9687, 1806 s on one of a679728, 1689 s on one of 6778ec1 (doc/design_notes.md says what
-changed between them) and 1494 s on one of ddfc504, which gave the same figures as 6778ec1,
-against an aim of 30 minutes. Later commits change only documents.
+fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing, calls
+`make test` and prints its wall time and core-minutes (the user and system time of every
+process it waited for).
+
+Before the test logic, the whole of CI took about 9 minutes on this 8-core machine (526 s on a
+clean clone of 90457b0). With the whole test logic in every link run it took 1494 s on one of
+ddfc504. The CI run of 2ad5399 took 6566 s and 311 core-minutes (user and system time of
+.ci/run, from the shell's time), against an aim of 15 minutes and 60 core-minutes, and it ran
+beside the phase sweep, at a lower priority, which took about two of the eight cores. Its spec
+check took 3972 s and its faults 2557 s. Most of that is five runs of the whole macro at a 50 ps
+step (the energy bench, the equivalence bench's two whole-logic decks, the model bench's link
+and the pull-up fault's rerun of the energy bench), each 44 to 48 CPU-minutes, of which the
+fault's run starts only after the spec check. The link bench's eleven runs on the mission
+netlists took about 2 minutes each. @@ENERGYSTEP@@
 
 | Target | What it does | In CI |
 |---|---|---|
 | make logic | synthesises each end's test logic, build/logic/*.v, the kit-cell subcircuits *.spice and the link bench's mission netlists *_mission.spice | yes |
 | make layout | draws the core, build/layout/ellsi_rx_core.mag, .gds and .lef, and ellsi_lane and ellsi_ref as their own .mag and .gds | yes |
 | make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
-| make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (about 340 runs and 6 CPU-hours once the link carries the mission path alone, an estimate in doc/design_notes.md; the script prints its bound, at most 560 runs) | no |
+| make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (@@SWEEPRUNS@@) | no |
 | make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
 | make test-mode | the self-test on transistors as the tester runs it, at tt and ss_cold, VL 0.35 and 0.60 V (about 20 minutes a run) | no |
 | make model-record | errors against VL at every corner from the model, 100 x 127 bits with 12 mV sigma of offset, doc/model_record.md (about 50 minutes on 2 cores) | no |
 | make noise | the StrongARM's input noise, an estimate from .noise, at every corner | no |
+| make energy-split | the whole macro at tt and VL 0.40 V with each part on its own supply (benches/energy_split.sp) | no |
+| make energy-corners | the energy bench at every corner and at VL 0.35, 0.40 and 0.60 V, twelve runs | no |
 | make datasheet-plots | the datasheet's plots from named runs | no |
 
 ## Documents

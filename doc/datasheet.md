@@ -110,57 +110,44 @@ taken from doc/phase_sweep.md once `make phase-sweep` has located its edges on t
 
 The table gives every row of the specification with its figure over the corners where it is
 judged. Typ is the figure at tt (1.80 V, 27 C), and Min and Max span the row's corners, VL values
-and samples. A row that is one figure at tt alone (a sigma, or the energy) has only Typ. The
-runs are these:
+and samples. A row that is one figure at tt alone (a sigma, or the energy) has only Typ. Every
+figure comes from CI 2ad5399, `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in
+CI on a clean clone of commit 2ad5399: the redrawn core, extracted, with the self-test logic of
+both ends synthesised on transistors in mission mode. The link bench there carries each end's
+mission netlist and the energy bench each end's whole logic.
 
-| Run | Command | Content |
-|---|---|---|
-| CI 6778ec1 | `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in CI on a clean clone of commit 6778ec1 | extracted core, self-test logic in mission mode; the sign-off |
-| CI 0164248 | the same, on commit 0164248 | extracted core, before the self-test logic was added |
-| energy run | `signoff sim signoff/ellsi.toml link --corner tt --at vl=0.30,0.35,0.40,0.50,0.60` | extracted core, self-test logic in mission mode |
-| low-VL run | `signoff sim signoff/ellsi.toml link --corner ss_cold,ss_hot,ff_hot --at vl=0.25,0.30` | extracted core, self-test logic in mission mode |
-| lowest-VL runs | `signoff sim signoff/ellsi.toml link --corner C --at vl=...`, one corner at a time | extracted core, self-test logic in mission mode |
-| idle run | `signoff sim signoff/ellsi.toml idle --corner tt,ss_cold,ss_hot,ff_hot --at vl=0.60` | extracted core, self-test logic in mission mode |
-| offset run | `signoff sim signoff/ellsi.toml offset --corner tt` | extracted core alone, 100 fixed-seed samples |
-| noise run | `make noise` (`signoff sim benches/noise.toml noise` at every corner), and the same bench at tt and ff_hot with `--at vl=0.30,0.60` | schematic StrongARM, .noise estimate |
+| Row | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|
+| errors_typical, tt, VL 0.35 V | 0 | 0 | 0 | at most 0 bits | extracted core |
+| errors, every corner, VL 0.35 and 0.60 V | 0 | 0 | 0 | at most 0 bits | extracted core |
+| errors_vl030, tt, VL 0.30 V | 0 | 0 | 0 | at most 0 bits | extracted core |
+| errors_vl025 (stretch), tt, VL 0.25 V | 0 | 0 | 0 | at most 0 bits | extracted core |
+| offset_sigma, tt, 100 samples | | 10.18 mV | | at most 12 mV | extracted core |
+| offset_sigma_stretch (stretch) | | 10.18 mV | | at most 8 mV, missed | extracted core |
+| decision, ss_cold, 100 samples, VL 0.35 and 0.60 V | 0 | not run at tt | 0 | at most 0 wrong decisions | extracted core |
+| clock_to_output, ss_cold and ss_hot (link configuration) | 2.19 ns | not run at tt | 3.18 ns | at most 5 ns | extracted core |
+| clock_to_output, ss_cold and ss_hot (core configuration) | 2.22 ns | not run at tt | 3.22 ns | at most 5 ns | extracted core |
+| energy_per_bit, tt, VL 0.40 V, test logic in mission mode | | 450.93 fJ | | at most 750 fJ | extracted core |
+| reference_current, VL 0.60 V | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | extracted core |
+| idle_vdd_current, VL 0.60 V, test logic in mission mode | 0.005 uA | 0.006 uA | 0.112 uA | at most 1 uA | extracted core |
+| model_energy, tt, VL 0.40 V | | 0.059 % | | at most 15 % | model against the whole macro with the extracted core |
+| logic_bench | | 0 | | at most 0 failed checks | logic simulation (Icarus) of the RTL around the model, reset test on RTL and gates |
+| flow_violations | | 0 | | at most 0 violations | stock flow on sky130_fd_sc_hd |
+| flow_slack, slow and fast corners, 5% derate | | 0.135 ns | | at least 0 ns | stock flow on sky130_fd_sc_hd, hold at ff_n40C_1v95 |
 
-The energy, low-VL, idle, offset and noise runs were made on the tree that first added the
-self-test logic to ellsi_tx and ellsi_rx (parent commit cd9d07d), whose link bench still held
-its step to 1 ns and had no device bypass. The lowest-VL runs at tt down to 0.10 V were made on
-commit a679728, with the 20 ns step but no bypass, and the others on 6778ec1. The bench's
-comment records what each change moved: at tt and VL 0.40 V the energy went from 586.12 fJ in
-the energy run to 586.10 fJ in CI 6778ec1.
-
-| Row | Min | Typ | Max | Limit | Source | Run |
-|---|---|---|---|---|---|---|
-| errors_typical, tt, VL 0.35 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 6778ec1 |
-| errors, every corner, VL 0.35 and 0.60 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 6778ec1 |
-| errors_vl030, tt, VL 0.30 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 6778ec1 |
-| errors_vl025 (stretch), tt, VL 0.25 V | 0 | 0 | 0 | at most 0 bits | extracted core | CI 6778ec1 |
-| offset_sigma, tt, 100 samples | | 8.79 mV | | at most 12 mV | extracted core | CI 6778ec1 |
-| offset_sigma_stretch (stretch) | | 8.79 mV | | at most 8 mV, missed | extracted core | CI 6778ec1 |
-| decision, ss_cold, 100 samples, VL 0.35 and 0.60 V | 0 | not run at tt | 0 | at most 0 wrong decisions | extracted core | CI 6778ec1 |
-| clock_to_output, ss_cold and ss_hot (link configuration) | 2.08 ns | not run at tt | 3.08 ns | at most 5 ns | extracted core | CI 6778ec1 |
-| clock_to_output, ss_cold and ss_hot (core configuration) | 2.10 ns | not run at tt | 3.10 ns | at most 5 ns | extracted core | CI 6778ec1 |
-| energy_per_bit, tt, VL 0.40 V, without test logic | | 537.85 fJ | | at most 750 fJ | extracted core | CI 0164248 |
-| energy_per_bit, tt, VL 0.40 V, test logic in mission mode | | 586.10 fJ | | at most 750 fJ | extracted core | CI 6778ec1 |
-| reference_current, VL 0.60 V | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | extracted core | CI 6778ec1 |
-| idle_vdd_current, VL 0.60 V, without test logic | 0.003 uA | 0.007 uA | 0.186 uA | at most 1 uA | extracted core | CI 0164248 |
-| idle_vdd_current, VL 0.60 V, test logic in mission mode | 0.005 uA | 0.008 uA | 0.200 uA | at most 1 uA | extracted core | CI 6778ec1 |
-| model_energy, tt, VL 0.40 V | | 0.29 % | | at most 15 % | model against the transistor link with the extracted core | CI 6778ec1 |
-| logic_bench | | 0 | | at most 0 failed checks | logic simulation (Icarus) of the RTL around the model, reset test on RTL and gates | CI 6778ec1 |
-| flow_violations | | 0 | | at most 0 violations | stock flow on sky130_fd_sc_hd | CI 6778ec1 |
-| flow_slack, slow and fast corners, 5% derate | | 0.205 ns | | at least 0 ns | stock flow on sky130_fd_sc_hd, hold at ff_n40C_1v95 | CI 6778ec1 |
-
-The stretch row on offset sigma is missed after three recorded attempts (doc/design_notes.md)
-and gates nothing. The flow row's slack is the worst of setup and hold over the flow's four
-timing corners; setup has more than 5 ns of slack at 50 MHz everywhere.
+The stretch row on offset sigma is missed on the kept core (doc/design_notes.md) and gates
+nothing. One energy attempt met it at 7.70 mV for 68 fJ a bit more, and was not kept. The flow
+row's slack is the worst of setup and hold over the flow's four timing corners; setup has more
+than 5 ns of slack at 50 MHz everywhere.
 
 ### Lowest VL with no error
 
 The lowest-VL runs lowered VL in steps of 0.05 V, then 0.02 V, at each corner until a run
 counted errors or VL reached 0.04 V. Each run is the link bench (127 PRBS7 bits after the
-preamble) with no mismatch.
+preamble) with no mismatch, `signoff sim signoff/ellsi.toml link --corner C --at vl=...` one
+corner at a time. They were made on the first drawn core, when the link bench still carried the
+whole test logic (commits a679728 and 6778ec1), and have not been repeated on the redrawn core,
+whose clock to output at ss_cold is 0.1 ns longer.
 
 | Corner | Lowest VL with no error | Errors below it | Runs |
 |---|---|---|---|
@@ -173,10 +160,12 @@ These runs hold the nominal receiver, so its offset is only the systematic part 
 the model bench's offset deck). A real part adds its own mismatch, 8.79 mV sigma at tt, so the
 usable floor is set by the offset spread: a swing of VL has VL/2 of input either side of the
 threshold, and the model record (doc/model_record.md) counted no error from VL 0.25 to 0.60 V at
-every corner over 100 parts with 12 mV sigma of offset. Below 0.25 V that record was not run.
-Energy per bit rises again at the lowest VL. The likely cause, not separated by a run, is the
-PMOS input pair turning harder on when the line sits near ground: at ff_hot it went from 731.63
-fJ at 0.20 V to 761.12 fJ at 0.04 V, and at tt from 557.10 fJ at 0.15 V to 566.10 fJ at 0.04 V.
+every corner over 100 parts with 12 mV sigma of offset (on the first core's model parameters).
+Below 0.25 V that record was not run.
+On that core energy per bit rose again at the lowest VL. The likely cause, not separated by a
+run, is the PMOS input pair turning harder on when the line sits near ground: at ff_hot it went
+from 731.63 fJ at 0.20 V to 761.12 fJ at 0.04 V, and at tt from 557.10 fJ at 0.15 V to 566.10 fJ
+at 0.04 V.
 
 ## Energy and static current
 
@@ -188,7 +177,7 @@ the system register on dout, which the benches supply from a separate bench supp
 
 The energy bench (benches/energy.sp) runs the whole macro, each end's whole test logic
 included, in mission mode. At tt and VL 0.40 V, where the specification judges it, it gave
-@@E_CI@@ fJ per bit in @@CI_RUN@@, against 750 fJ.
+450.93 fJ per bit in CI 2ad5399, against 750 fJ.
 
 `make energy-corners` runs the same bench at every corner and at VL 0.35, 0.40 and 0.60 V, at a
 20 ns largest step, which read 0.2% above the bench's own 50 ps step at tt on the first drawn
@@ -244,16 +233,14 @@ offset bench on the extracted core:
 
 | Figure | Value | Run |
 |---|---|---|
-| mean | -7.11 mV | offset run, CI 0164248, CI 6778ec1 |
-| sigma (n - 1) | 8.79 mV | offset run, CI 0164248, CI 6778ec1 |
-| least and greatest sample | -25.01 and 13.99 mV | offset run, CI 0164248, CI 6778ec1 |
+| mean | -8.29 mV | CI 2ad5399 |
+| sigma (n - 1) | 10.18 mV | CI 2ad5399 |
+| least and greatest sample | -32.50 and 12.00 mV | CI 2ad5399 |
 
 ![offset histogram](datasheet_offset.png)
 
-The offset run is `signoff sim signoff/ellsi.toml offset --corner tt` on the same tree as the
-energy run. The offset bench holds only ellsi_rx_core, so it gives the same 100 samples as CI
-0164248 and CI 6778ec1, whose 100 sample logs were read for the table. The mean of about -7 mV
-is systematic. The design notes trace it to the StrongARM's kick on the line end, which the
+The 100 sample logs of the offset bench in CI 2ad5399 were read for the table. The mean of
+about -8 mV is systematic. The design notes trace it to the StrongARM's kick on the line end, which the
 bench sees through the route as the link does.
 
 The input-referred noise is an estimate from .noise, because ngspice has no periodic noise
@@ -268,6 +255,11 @@ clkb falling to the first output reaching 0.4 V, near where the latch NMOS turns
 The decision averages the input over its integration time T, so the noise is integrated from
 1/(127 x 20 ns) = 394 kHz up to the noise bandwidth of that average, 1/(2T). Noise slower than
 one PRBS7 pattern acts as a shift of the trip point over the whole pattern and is left out.
+
+The noise run is `make noise` (`signoff sim benches/noise.toml noise` at every corner), and the
+same bench at tt and ff_hot with `--at vl=0.30,0.60`, made on the first drawn core's StrongARM
+sizes (parent commit cd9d07d). It was not repeated after the energy attempts, which halved the
+latch PMOS and made the tail and clock buffer smaller.
 
 | Corner | Integration time | Noise bandwidth | Input noise | Run |
 |---|---|---|---|---|
@@ -314,7 +306,7 @@ pin on its own metal and the rest as obstructions. The core measures 59.86 by 70
 (4200.7 um²). The resistor column takes the left side, the four MIM squares the bottom right
 and the lane sits above them. The input pair is a common-centroid quad. DRC (KLayout deck and
 Magic's full rules), LVS (43 devices and 6 ports) and signoff's check of the LEF abstract pass
-in signoff/ellsi_core.toml (@@CI_CORE@@).
+in signoff/ellsi_core.toml (CI 2ad5399).
 
 | Pin | Metal | Edge | LEF direction |
 |---|---|---|---|

@@ -142,6 +142,15 @@ check now sends every coarse point beyond such an end to one round, and takes th
 fails, counting from the fixed phase, as the new failing end. At tt and ss_hot every point from
 1.51 to 5.51 ns then passed at 50 ps, and 0.51 ns counted 64 errors.
 
+### Confirmation runs stopped at the first clock edge at 20 ps
+The phase sweep first confirmed each edge at a 20 ps largest step without bypass. Every one of
+those runs, at every corner and phase, stopped with "timestep too small" at 2.11995 us, where
+the clk_tx source's first edge begins, as the 100 ps runs of the step comparison had. Both 20
+and 100 ps leave the last quiet step before that breakpoint a fraction of a step short of it,
+while 50 ps lands on it, and we take that to be the cause; it was not traced in ngspice. The
+confirmation now runs at 25 ps, which lands on the edge as 50 ps does, and the sweep's table
+names the step.
+
 ### Energy split beyond its time limit at 50 ps
 The energy split carries both ends' whole test logic like the energy bench. At the energy
 bench's 50 ps step, beside the phase sweep and a CI run, it ran past its 60-minute limit and
