@@ -146,15 +146,14 @@ datasheet-plots:
 noise: netlists
 	signoff sim benches/noise.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/noise
 
-# Energy per bit of each part of the macro at tt and VL 0.40 V, outside CI, at the 20 ns largest
-# step of energy-corners below. At the energy bench's own 50 ps step the run takes about an hour.
+# Energy per bit of each part of the macro at tt and VL 0.40 V, outside CI, at the energy bench's
+# 20 ns largest step.
 energy-split: all
 	signoff sim benches/energy_split.toml energy_split --corner tt --at vl=0.40 --at max_step=20n \
 		--out build/energy_split
 
-# The whole macro at every corner and at VL 0.35, 0.40 and 0.60 V, outside CI. A 20 ns largest
-# step keeps the twelve runs to minutes each; at tt and VL 0.40 V it read 0.2% above the energy
-# bench's own 50 ps step (doc/design_notes.md).
+# The whole macro at every corner and at VL 0.35, 0.40 and 0.60 V, outside CI, at the energy
+# bench's 20 ns largest step (doc/design_notes.md).
 energy-corners: all
 	signoff sim signoff/ellsi.toml energy --corner tt,ss_cold,ss_hot,ff_hot --at vl=0.35,0.40,0.60 \
 		--at max_step=20n -j 3 --out build/energy_corners

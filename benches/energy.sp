@@ -3,9 +3,10 @@
 .include $ROOT/build/logic/ellsi_tx_logic.spice
 .include $ROOT/build/logic/ellsi_rx_logic.spice
 
-* At the old 20 ns step the energy read 0.2% above a 50 ps run, so this deck runs at 50 ps too.
-* Bypass spares the stopped logic (doc/design_notes.md).
-.param max_step = 50p
+* With the single-gate clock gates the 20 ns step reads 0.08% above a 50 ps run without bypass,
+* at tt and VL 0.40 V with the same errors, and takes minutes where 50 ps takes about 45
+* (doc/design_notes.md). The equivalence bench runs this deck at the link bench's 50 ps.
+.param max_step = 20n
 .param bypass = 1
 
 .include $ROOT/benches/link_common.inc

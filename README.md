@@ -238,7 +238,10 @@ check took 3972 s and its faults 2557 s. Most of that is five runs of the whole 
 step (the energy bench, the equivalence bench's two whole-logic decks, the model bench's link
 and the pull-up fault's rerun of the energy bench), each 44 to 48 CPU-minutes, of which the
 fault's run starts only after the spec check. The link bench's eleven runs on the mission
-netlists took about 2 minutes each. @@ENERGYSTEP@@
+netlists took about 2 minutes each. After that run the energy bench went back to a 20 ns step,
+which reads 0.084% above a 50 ps run without bypass on this core (doc/design_notes.md), so its
+own run, the model bench's link and the fault's rerun take minutes, and only the equivalence
+bench's two whole-logic decks keep 50 ps. That commit's CI time is not measured here.
 
 | Target | What it does | In CI |
 |---|---|---|

@@ -379,6 +379,24 @@ every cycle is half of what the core charges. Shorter xp and xn routes inside th
 next step, and they were not tried. The line (48 fJ), the launch flop and predriver (52 fJ) and
 the reference (7 fJ) are within their budgets.
 
+### Time step of the energy bench on the redrawn core
+The energy bench first ran at a 50 ps largest step with bypass, because on the first drawn core
+with the latch-based clock gates the 20 ns step read 0.2% above 50 ps. Each of its runs then
+took 44 to 48 CPU-minutes, and CI on a clean clone of 2ad5399 took 6566 s, most of it five such
+runs, one of them the pull-up fault's, which starts after the spec check. On the redrawn core
+with the single-gate clock gates the same comparison at tt and VL 0.40 V (circuits of 2ad5399,
+`signoff sim signoff/ellsi.toml energy --corner tt --at vl=0.40` with the step and bypass set on
+the command line) gave:
+
+| Step | Errors | Energy | Against the reference | Run |
+|---|---|---|---|---|
+| 50 ps, no bypass (reference) | 0 | 450.83 fJ | | `--at max_step=50p --at bypass=0` on the tree of 2d42da8 |
+| 50 ps, bypass | 0 | 450.93 fJ | +0.022% | the energy bench in the CI run of 2ad5399 |
+| 20 ns, bypass | 0 | 451.21 fJ | +0.084% | `make energy-corners` at tt, circuits of 0066c47 |
+
+The 20 ns step is within 0.1% with the same errors, so the energy bench runs at 20 ns again.
+The equivalence bench still runs both decks at the link bench's 50 ps step.
+
 ### Energy split and the test logic's clock gates
 `make energy-split` runs the whole macro at tt and VL 0.40 V with each part on its own supply
 (benches/energy_split.sp): the receiver core from VDD, the launch flop with the driver's
