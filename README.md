@@ -194,8 +194,9 @@ figure counts as a failure. The sweep has four stages:
    does not hold there sends every coarse point beyond it to the next round, and the first of
    them to fail, counting from the fixed phase, becomes the failing end. Each edge is then
    bisected to 0.1 ns at that step.
-3. The last passing and first failing point of each edge run again at a 20 ps largest step, and
-   the table says whether they agreed.
+3. The last passing and first failing point of each edge run again at a 25 ps largest step, and
+   the table says whether they agreed. At 20 ps ngspice stops at the first clk_tx edge of every
+   run (doc/design_notes.md).
 4. At tt and VL 0.35 V the last passing point of each edge runs over 20 fixed-seed mismatch
    samples, and moves 0.1 ns inward, at most three times, until every sample passes.
 
@@ -206,7 +207,32 @@ the 50 ps runs did not count. Each margin is taken from the fixed phase to the l
 point. A corner with less than 3 ns either side, an edge that was not located or a confirmation
 that disagreed fails the target, and doc/phase_sweep.md says which.
 
-@@WINDOW@@
+The table below is from the sweep recorded in doc/phase_sweep.md, on the extracted redrawn core
+with the mission netlists (runs at the commits that the table names, all with the circuits of
+2ad5399). Each edge lies between its last passing and first failing point, 0.1 ns apart.
+
+| Corner | Window, last passing points | First failing points | Margin, early / late |
+|---|---|---|---|
+| tt | 1.01 to 18.51 ns | 0.91 and 18.61 ns | 9.00 / 8.50 ns |
+| ss_cold | 1.01 to 17.01 ns | 0.91 and 17.11 ns | 9.00 / 7.00 ns |
+| ss_hot | 1.51 to 17.81 ns | 1.41 and 17.91 ns | 8.50 / 7.80 ns |
+| ff_hot | 0.81 to 19.01 ns | 0.71 and 19.11 ns | 9.20 / 9.00 ns |
+
+Every last passing and first failing point ran again at 25 ps and agreed. The fixed phase of 10.01 ns sits at least 7 ns inside every edge, so nothing
+needed mending. The early edge is where the decision meets the new bit's line just as it
+crosses VL/2, which the line end does 1.1 to 1.3 ns after clk_tx (the model bench's line
+delays); clk_rx reaches the StrongARM through its own buffers, so the edge sits a little
+earlier. The first failing points count 32 errors, as many as the pattern has transitions of
+one direction. The late edge is where
+dout no longer reaches the system register before the next clk_tx edge. The case that the first
+sweep's window missed, ss_cold at 17.51 ns, fails here as well (64 errors at VL 0.35 V and 32 at
+0.60 V at 50 ps), 0.4 ns beyond the last passing point.
+
+At tt and VL 0.35 V the last passing point of each edge ran again over 20 fixed-seed mismatch
+samples at 50 ps. At 18.51 ns every sample passed. At 1.01 ns two of the 20 counted 32 errors,
+so the sampled window starts later than the nominal one; the run of the next point inward,
+1.11 ns, had not finished when this was written, and doc/phase_sweep.md, generated without the
+samples stage, does not hold it.
 
 ## Running it
 
@@ -248,7 +274,7 @@ bench's two whole-logic decks keep 50 ps. That commit's CI time is not measured 
 | make logic | synthesises each end's test logic, build/logic/*.v, the kit-cell subcircuits *.spice and the link bench's mission netlists *_mission.spice | yes |
 | make layout | draws the core, build/layout/ellsi_rx_core.mag, .gds and .lef, and ellsi_lane and ellsi_ref as their own .mag and .gds | yes |
 | make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
-| make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (@@SWEEPRUNS@@) | no |
+| make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (306 runs without the mismatch samples, 63 with them; about two and a half hours on 8 cores beside a CI run) | no |
 | make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
 | make test-mode | the self-test on transistors as the tester runs it, at tt and ss_cold, VL 0.35 and 0.60 V (about 20 minutes a run) | no |
 | make model-record | errors against VL at every corner from the model, 100 x 127 bits with 12 mV sigma of offset, doc/model_record.md (about 50 minutes on 2 cores) | no |

@@ -81,30 +81,28 @@ with 60 mV of input either side of VL/2.
 
 ### Sampling window
 
-`make phase-sweep` moved the clk_rx edge over the whole 20 ns period at every corner and at VL
-0.35 and 0.60 V, and a phase passes when both VL values count no error in 127 bits. The window
-below comes from doc/phase_sweep.md, which that sweep generated on the schematic with estimated
-wire loads (commit 625a4a4, before the core was drawn). The nominal phase of clk_rx is 10.01 ns
-after clk_tx, and each margin runs from there to the last passing point, so the true edge lies
-up to 1 ns further out.
+`make phase-sweep` moves the clk_rx edge over the whole 20 ns period at every corner and at VL
+0.35 and 0.60 V, on the extracted core, and a phase passes when both VL values count no error in
+127 bits. Each edge is located to 0.1 ns at a 50 ps largest step and confirmed at 25 ps
+(doc/phase_sweep.md, which names the runs). The nominal phase of clk_rx is 10.01 ns after
+clk_tx, and each margin runs from there to the last passing point.
 
-| Corner | Passing phases | Margin, early / late |
+| Corner | Window, last passing points | Margin, early / late |
 |---|---|---|
-| tt | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
-| ss_cold | 1.5 to 17.5 ns | 8.51 / 7.49 ns |
-| ss_hot | 2.5 to 18.5 ns | 7.51 / 8.49 ns |
-| ff_hot | 1.5 to 18.5 ns | 8.51 / 8.49 ns |
+| tt | 1.01 to 18.51 ns | 9.00 / 8.50 ns |
+| ss_cold | 1.01 to 17.01 ns | 9.00 / 7.00 ns |
+| ss_hot | 1.51 to 17.81 ns | 8.50 / 7.80 ns |
+| ff_hot | 0.81 to 19.01 ns | 9.20 / 9.00 ns |
 
-![sampling window](datasheet_window.png)
+![sampling window at ss_cold](phase_window_ss_cold.png)
 
-The window opens once the line has settled through the route and closes when dout no longer
-reaches the system register in time. The whole sweep has not been repeated on the extracted
-core. A trial at ss_cold on it (doc/design_notes.md, coarse runs at 8142214) passed 16.51 ns and
-counted 32 errors at VL 0.35 V and 2 at VL 0.60 V at 17.51 ns, both at the link bench's own step,
-so the table's late edge at ss_cold does not hold for the extracted core. Its clock to output at
-ss_cold is 3.08 ns against 1.73 ns on the schematic, and we expect the late edge there to move
-earlier by about 1.3 ns, which would still leave about 6 ns of late margin. The window will be
-taken from doc/phase_sweep.md once `make phase-sweep` has located its edges on the final core.
+The window opens once the new bit's line end has crossed VL/2 at the decision and closes when
+dout no longer reaches the system register before the next clk_tx edge. The late edge is
+earliest at ss_cold, where clock to output is longest. At tt and VL 0.35 V the last passing point of each edge ran again over 20 fixed-seed mismatch
+samples at 50 ps. At 18.51 ns every sample passed. At 1.01 ns two of the 20 counted 32 errors,
+so the sampled window starts later than the nominal one; the run of the next point inward,
+1.11 ns, had not finished when this was written, and doc/phase_sweep.md, generated without the
+samples stage, does not hold it.
 
 ## Specification
 
@@ -180,8 +178,8 @@ included, in mission mode. At tt and VL 0.40 V, where the specification judges i
 450.93 fJ per bit in CI 2ad5399, against 750 fJ.
 
 `make energy-corners` runs the same bench at every corner and at VL 0.35, 0.40 and 0.60 V, at a
-20 ns largest step, which read 0.2% above the bench's own 50 ps step at tt on the first drawn
-core (doc/design_notes.md).
+20 ns largest step, the bench's own, which reads 0.084% above a 50 ps run without bypass at tt
+(doc/design_notes.md).
 The run was made on the circuits of commit 0066c47, which later commits up to the sign-off run
 leave unchanged, and every one of its runs counted no bit error.
 
