@@ -230,9 +230,8 @@ sweep's window missed, ss_cold at 17.51 ns, fails here as well (64 errors at VL 
 
 At tt and VL 0.35 V the last passing point of each edge ran again over 20 fixed-seed mismatch
 samples at 50 ps. At 18.51 ns every sample passed. At 1.01 ns two of the 20 counted 32 errors,
-so the sampled window starts later than the nominal one; the run of the next point inward,
-1.11 ns, had not finished when this was written, and doc/phase_sweep.md, generated without the
-samples stage, does not hold it.
+and at 1.11 ns every sample passed, so the window that all 20 samples pass at tt is 1.11 to
+18.51 ns, with margins of 8.90 and 8.50 ns.
 
 ## Running it
 
