@@ -139,7 +139,7 @@ datasheet-plots:
 	@test -n "$(ENERGY_RUN)" || { echo "datasheet-plots: give ENERGY_RUN, an energy run at tt over VL" >&2; exit 1; }
 	@test -n "$(PLOT_SOURCE)" || { echo "datasheet-plots: give PLOT_SOURCE, the runs' commands and commit" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/datasheet_plots.py --energy $(ENERGY_RUN) --offset $(OFFSET_RUN) --phase doc/phase_sweep.md \
+	$(PYTHON) scripts/datasheet_plots.py --energy $(ENERGY_RUN) --offset $(OFFSET_RUN) \
 		--out doc --source "$(PLOT_SOURCE)"
 
 # input-referred noise of the StrongARM from .noise at every corner, outside CI

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's plots of energy against VL, the sampling window and the offset, from recorded runs."""
+"""The datasheet's plots of energy against VL and of the offset, from recorded runs."""
 
 import argparse
 import csv
@@ -14,7 +14,6 @@ import phase_sweep  # noqa: E402
 
 GENERATOR = "scripts/datasheet_plots.py (make datasheet-plots)"
 ENERGY_PNG = "datasheet_energy.png"
-WINDOW_PNG = "datasheet_window.png"
 OFFSET_PNG = "datasheet_offset.png"
 ENERGY_LIMIT_FJ = 750
 ENERGY_LIMIT_VL = 0.40
@@ -121,68 +120,6 @@ def lowest_clean_vl(points):
     return lowest
 
 
-# sampling window
-
-def table_cells(line):
-    return [cell.strip() for cell in line.strip().strip("|").split("|")]
-
-
-def read_phase_table(path):
-    """(netlist, {corner: {(vl, phase_ns): errors or None}}) from the phase sweep's table."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
-    start = next((index for index, line in enumerate(lines) if line.startswith("| Phase (ns) |")), None)
-    if start is None or start + 2 > len(lines):
-        raise PlotError(f"{path} has no table of errors against phase")
-
-    columns = []
-    for name in table_cells(lines[start])[1:]:
-        match = re.fullmatch(r"(\w+) (\d+\.\d+) V", name)
-        if not match:
-            raise PlotError(f"{path}: unreadable column {name!r}")
-        columns.append((match.group(1), float(match.group(2))))
-    if not columns or not set(lines[start + 1]) <= set("|-"):
-        raise PlotError(f"{path}: the table of errors has no columns")
-
-    results = {corner: {} for corner, _ in columns}
-    for line in lines[start + 2:]:
-        if not line.startswith("|"):
-            break
-        cells = table_cells(line)
-        if len(cells) != len(columns) + 1:
-            raise PlotError(f"{path}: row {line!r} has {len(cells)} cells, the header {len(columns) + 1}")
-        try:
-            phase = float(cells[0])
-        except ValueError:
-            raise PlotError(f"{path}: unreadable phase {cells[0]!r}") from None
-        for (corner, vl), text in zip(columns, cells[1:]):
-            if text != "-" and not text.isdigit():
-                raise PlotError(f"{path}: unreadable error count {text!r} at {phase:g} ns")
-            results[corner][(vl, phase)] = None if text == "-" else int(text)
-    if not all(results.values()):
-        raise PlotError(f"{path}: the table of errors has no rows")
-
-    netlist = next((match.group(1) for match in (re.match(r"Netlist: ([^.]+)\.", line) for line in lines)
-                    if match), "netlist not recorded")
-    return netlist, results
-
-
-def windows(results):
-    """{corner: phase_sweep.Window or None} from the table's errors, by phase_sweep's own rules."""
-    found = {}
-    for corner, errors in results.items():
-        vls = sorted({vl for vl, _ in errors})
-        phases = sorted({phase for _, phase in errors})
-        try:
-            found[corner] = phase_sweep.window(phase_sweep.passing(errors, vls, phases))
-        except phase_sweep.SweepError as error:
-            raise PlotError(f"{corner}: {error}") from None
-    return found
-
-
 # offset
 
 SAMPLE_FOLDER = re.compile(r"(\w+)_sample_(\d+)")
@@ -274,36 +211,6 @@ def plot_energy(path, points, source):
     save(pyplot, figure, path, source)
 
 
-def plot_window(path, netlist, results, found, source):
-    pyplot, figure, axes = figure_and_axes()
-    corners = list(results)
-    for row, corner in enumerate(corners):
-        window = found[corner]
-        if window is not None:
-            axes.barh(row, window.late - window.early, left=window.early, height=0.5, color="tab:green",
-                      alpha=0.3, label="window" if row == 0 else None)
-        errors = results[corner]
-        for phase in sorted({phase for _, phase in errors}):
-            counts = [errors[key] for key in errors if key[1] == phase]
-            if None in counts:
-                marker, colour = "x", "0.4"
-            elif any(counts):
-                marker, colour = "s", "tab:red"
-            else:
-                marker, colour = "o", "tab:green"
-            axes.plot(phase, row, marker, color=colour, markersize=4)
-    axes.plot([], [], "o", color="tab:green", markersize=4, label="no error at either VL")
-    axes.plot([], [], "s", color="tab:red", markersize=4, label="errors")
-    axes.axvline(phase_sweep.FIXED_NS, color="black", linestyle="--", linewidth=0.8, label="fixed phase")
-    axes.set_yticks(range(len(corners)), corners)
-    axes.set_ylim(len(corners) - 0.4, -0.9)
-    axes.set_xlim(0, phase_sweep.PERIOD_NS)
-    axes.set_xlabel("clk_rx phase after clk_tx (ns)", fontsize=8)
-    axes.set_title(f"Sampling window, VL 0.35 and 0.60 V, {netlist}", fontsize=9)
-    axes.legend(fontsize=7, loc="upper center", ncol=4)
-    save(pyplot, figure, path, source)
-
-
 def plot_offset(path, corner, samples, source):
     mean, sigma = mean_and_sigma(samples)
     pyplot, figure, axes = figure_and_axes()
@@ -329,7 +236,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--energy", required=True, help="run folder of the link bench at tt over VL")
     parser.add_argument("--offset", required=True, help="run folder holding the offset bench's samples")
-    parser.add_argument("--phase", default="doc/phase_sweep.md", help="the phase sweep's table")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     parser.add_argument("--source", required=True,
                         help="the commands and commit of the runs, written into each PNG's text")
@@ -337,8 +243,6 @@ def main(argv=None):
 
     # Every input is read before any PNG is written, so a bad run leaves the old plots alone.
     points = energy_points(arguments.energy)
-    netlist, results = read_phase_table(arguments.phase)
-    found = windows(results)
     corner, samples = offset_samples(arguments.offset)
     mean, sigma = mean_and_sigma(samples)
 
@@ -346,15 +250,10 @@ def main(argv=None):
         print(f"energy tt VL {vl:.2f} V: {energy:.2f} fJ, {errors} errors")
     lowest = lowest_clean_vl(points)
     print("lowest VL with no error at tt: " + (f"{lowest:.2f} V" if lowest is not None else "none"))
-    for name, window in found.items():
-        print(f"window {name}: " + (f"{window.early:g} to {window.late:g} ns, margins "
-                                    f"{window.margin_early:.2f} / {window.margin_late:.2f} ns"
-                                    if window else "fixed phase fails"))
     print(f"offset {corner}: {len(samples)} samples, mean {mean:.3f} mV, sigma {sigma:.3f} mV")
 
     os.makedirs(arguments.out, exist_ok=True)
     plot_energy(os.path.join(arguments.out, ENERGY_PNG), points, arguments.source)
-    plot_window(os.path.join(arguments.out, WINDOW_PNG), netlist, results, found, arguments.source)
     plot_offset(os.path.join(arguments.out, OFFSET_PNG), corner, samples, arguments.source)
 
 

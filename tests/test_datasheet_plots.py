@@ -11,7 +11,6 @@ from datasheet_plots import PlotError
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ENERGY = os.path.join(CASES, "datasheet_energy")
 OFFSET = os.path.join(CASES, "datasheet_offset")
-PHASE = os.path.join(CASES, "datasheet_phase_sweep.md")
 
 
 def copy(case, tmp_path):
@@ -104,54 +103,6 @@ def test_run_without_energy_fails(tmp_path):
         datasheet_plots.energy_points(str(run))
 
 
-# sampling window
-
-def test_known_windows():
-    netlist, results = datasheet_plots.read_phase_table(PHASE)
-    found = datasheet_plots.windows(results)
-    assert netlist == "schematic"
-    assert list(results) == ["tt", "ss_hot"]
-    assert results["ss_hot"][(0.35, 19.5)] is None and results["tt"][(0.35, 1.5)] == 64
-    assert (found["tt"].early, found["tt"].late) == (2.5, 17.5)
-    assert (found["ss_hot"].early, found["ss_hot"].late) == (4.5, 15.5)
-    assert (found["ss_hot"].early_fail, found["ss_hot"].late_fail) == (3.5, 16.5)
-    assert found["ss_hot"].margin_early == pytest.approx(5.51)
-    assert found["ss_hot"].margin_late == pytest.approx(5.49)
-
-
-def test_recorded_sweep_reads():
-    netlist, results = datasheet_plots.read_phase_table(os.path.join(CASES, "..", "..", "doc", "phase_sweep.md"))
-    assert set(results) == {"tt", "ss_cold", "ss_hot", "ff_hot"}
-    assert all(found is not None for found in datasheet_plots.windows(results).values())
-
-
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(PlotError, match="cannot read"):
-        datasheet_plots.read_phase_table(str(tmp_path / "phase_sweep.md"))
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("| Phase (ns) |", "| Phase |", "no table"),
-    ("| 5.5 | 0 | 0 | 0 | 0 |", "| 5.5 | 0 | x | 0 | 0 |", "unreadable error count"),
-    ("| 5.5 | 0 | 0 | 0 | 0 |", "| 5.5 | 0 | 0 | 0 |", "has 4 cells"),
-    ("| 5.5 |", "| five |", "unreadable phase"),
-    ("tt 0.60 V", "tt 0.60", "unreadable column"),
-])
-def test_garbled_table_fails(tmp_path, old, new, message):
-    table = copy(PHASE, tmp_path)
-    rewrite(table, old, new)
-    with pytest.raises(PlotError, match=message):
-        datasheet_plots.read_phase_table(str(table))
-
-
-def test_table_without_fixed_phase_fails(tmp_path):
-    table = copy(PHASE, tmp_path)
-    table.write_text("".join(line for line in table.read_text().splitlines(True) if not line.startswith("| 10.01 ")))
-    _, results = datasheet_plots.read_phase_table(str(table))
-    with pytest.raises(PlotError, match="fixed phase"):
-        datasheet_plots.windows(results)
-
-
 # offset
 
 def test_offset_samples_in_sample_order():
@@ -219,6 +170,6 @@ def test_unreadable_sample_count_fails(tmp_path):
 
 def test_bad_input_writes_no_plot(tmp_path):
     with pytest.raises(PlotError):
-        datasheet_plots.main(["--energy", ENERGY, "--offset", str(tmp_path / "none"), "--phase", PHASE,
+        datasheet_plots.main(["--energy", ENERGY, "--offset", str(tmp_path / "none"),
                               "--out", str(tmp_path / "plots"), "--source", "make datasheet-plots at 0000000"])
     assert not (tmp_path / "plots").exists()
