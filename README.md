@@ -60,9 +60,10 @@ the wires between them. Each cell is written as its own GDS into build/layout, w
 files and the core's LEF abstract (ellsi_rx_core.lef). The lane keeps line, vref, clk_rx, dout,
 vdd and vss on its edges, so that a receiver of several lanes can place it again.
 
-The lane sits over the MIM array, right of the resistor column. Between the column and the MIM
-array runs a channel that carries vss up from the bottom edge, vref up from the MIM top plates
-and the divider's midpoint, and the line down from the top edge to the lane.
+The lane sits beside the MIM array, north of it in the drawing, and right of the resistor
+column. Between the column and the MIM array runs a channel that carries vss up from the
+bottom edge, vref up from the MIM top plates and the divider's midpoint, and the line down from
+the top edge to the lane.
 
 | Region | Content | Matching |
 |---|---|---|

@@ -317,7 +317,7 @@ error, 24 mV of kick and 6 sigma of 8.8 mV (53 mV) leave 48 mV of the 150 mV inp
 in the plan. The sign-off run of 90457b0 on the extracted core saw no wrong decision and no bit error.
 
 ### Energy attempts on the redrawn core
-The redrawn core (lane over the MIM array) met every row but still took about 432 fJ a bit in
+The redrawn core (lane north of the MIM array) met every row but still took about 432 fJ a bit in
 its receiver core, against a budget of 200 fJ. Each attempt below changed the sizes named, in
 the schematic and the layout together, passed DRC and LVS, and was run with `signoff sim` on a
 copy of the working tree: `signoff sim signoff/ellsi.toml link --corner tt --at vl=0.40` for
