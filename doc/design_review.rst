@@ -6,7 +6,8 @@ concrete cases through the plan by hand and by arithmetic on the kit's data. A s
 of the plan and the specification added three cases (R8 to R10), and a review of the plan's
 test mode, crossings and drawn core added three more (R11 to R13). A review of the plan's
 sections on the drawn core's energy, the mission path, the window and the bus added five
-(R14 to R18). The table keeps each finding
+(R14 to R18), and a review of the plan's sections on CI's cost, the drawn driver, the views for
+the integrator's flow and the 100 Mb/s mode added six (R19 to R24). The table keeps each finding
 that held, how the plan changed, and the run or test that now covers it.
 
 .. list-table::
@@ -191,3 +192,67 @@ that held, how the plan changed, and the run or test that now covers it.
        for the MIM chosen. The lanes take the generator's state bits 0, 2, 4 and 6.
      - Not built yet. The bus's error rows at VL 0.30 and 0.60 V and its tester procedure will
        cover this.
+   * - R19
+     - The receiver end hardened in the stock flow. buffer_ports puts a kit buffer on the core's
+       line input, which switches near 0.8 V while the line never exceeds 0.60 V, so dout
+       sticks low. The stock power grid reaches only VPWR, VGND, VDD and VSS on met4 and met5,
+       so the core's vdd, vss and vl stay open. Every check that compares the flow with its own
+       netlist still passes.
+     - serious
+     - DONT_BUFFER_PORTS = 1, a dont_touch on the line net, a power grid of our own that reaches
+       vdd, vss and vl, and one run of the hardened end's extraction through the link bench at
+       tt and ss_cold.
+     - Not built yet. The hardened receiver end is a later step, and its link runs at tt and
+       ss_cold will cover this.
+   * - R20
+     - Drawing ellsi_driver voids pullup_drain_on_vdd. Once the driver has its layout key,
+       signoff simulates the extracted layout, the patched schematic moves nothing, the energy
+       stays near 451 fJ, the fault is missed and CI fails on every landing.
+     - serious
+     - Before the driver gets its layout key, the energy fault moves into hand SPICE that is
+       still simulated (the driver's vl pin tied to vdd in spice/ellsi_tx.spice), and the
+       driver's drawn slips go to LVS in its own analog configuration.
+     - Not built yet. The driver is still simulated from its schematic, where
+       pullup_drain_on_vdd fails energy_per_bit in CI; the drawn driver is a later step.
+   * - R21
+     - A cheaper offset deck checked with each trip point within 0.1 mV. Trip points lie on the
+       ramp's 1 mV grid, so a 10 uV shift of one threshold moves a trip point by 1 mV and the
+       check fails while sigma moves by 0.01 mV.
+     - serious
+     - Each trip point within one ramp step (1 mV), and the sigma and mean of the 100 samples
+       within 0.1 mV.
+     - The offset deck's sample-by-sample check in doc/design_notes.md ("Time step of the
+       offset and decide benches on the redrawn core"), and offset_sigma in CI.
+   * - R22
+     - The link deck validated on the figures its rows read. Those are errors, and at the fixed
+       phase every setting tried counts none, 20 ns with bypass included, where dout sits
+       322 ps off the reference. The equivalence bench took its step from the link deck, so at
+       20 ns its decks sat 181 ps apart and its rows would fail; given a step of its own,
+       nothing would check the link deck's delays again.
+     - serious
+     - The link deck keeps a setting only where every bit's line and dout delays stay within
+       10 ps of the reference at its rows' points. The equivalence bench takes a setting of its
+       own, validated on its difference figure.
+     - The link deck's step comparison in doc/design_notes.md ("Time step of the link bench on
+       the redrawn core"), and the equivalence rows in CI at the setting validated in "Time
+       step of the equivalence bench".
+   * - R23
+     - The bus at 120 core-minutes. A bus offset or decide sample carries four StrongARMs,
+       latches and routes, so its 202 sampled runs would take about 290 core-minutes at the
+       single link's decks, past the two-core limit before any bus link run.
+     - serious
+     - The bus times one offset and one decide sample before its rows are written, keeps 100
+       samples a row, carries in each sampled deck only what its row needs, and stays within
+       120 core-minutes on 8 cores and 100 minutes on two.
+     - Not built yet. The four-lane bus is the next step, and its CI time and a two-core run
+       will cover this. The single link's cheaper offset and decide decks (R21) are its start.
+   * - R24
+     - The equivalence bench's planted fault "the mission netlist leaves out the checker's cell
+       on dout" removes about 1.8 fF from a weak output buffer and moves dout by about 16 to
+       21 ps at the slow corners, right at the 20 ps row, so even the reference setting may pass
+       the faulted netlist.
+     - minor
+     - The setting is validated with 5 fF added to dout in a one-off patch on a copy, and the
+       fault in CI is a slip in the mission netlist's generator, caught by an equivalence row.
+     - The one-off 5 fF runs in doc/design_notes.md ("Time step of the equivalence bench"), and
+       the planted fault mission_pins_reversed, caught by equivalence_errors_ss_cold in CI.
