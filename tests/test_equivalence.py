@@ -13,33 +13,25 @@ from model import BenchError  # noqa: E402
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 
-def test_step_comes_from_the_link_deck():
-    max_step, bypass = equivalence.deck_step(os.path.join(ROOT, "benches", "link.sp"))
-    assert max_step and bypass in ("0", "1")
+def test_setting_is_the_benchs_own():
+    assert equivalence.setting({}) == equivalence.SETTING
 
 
-def test_step_set_twice_fails(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* title\n.param max_step = 1n\n.param max_step = 2n\n.param bypass = 1\n.end\n")
-    with pytest.raises(BenchError, match="max_step 2 times"):
-        equivalence.deck_step(str(deck))
-
-
-def test_step_missing_fails(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* title\n.param max_step = 1n\n.end\n")
-    with pytest.raises(BenchError, match="bypass 0 times"):
-        equivalence.deck_step(str(deck))
+def test_run_overrides_one_value():
+    step = equivalence.setting({"SIGNOFF_MAX_STEP": "50p", "SIGNOFF_BYPASS": "0"})
+    assert step == dict(equivalence.SETTING, max_step="50p", bypass="0")
 
 
 def test_step_goes_last_before_end():
     lines = ["* title", ".param max_step = 20n", ".tran 200p 1u 0 {max_step}", ".end"]
-    assert equivalence.with_step(lines, "50p", "0")[-3:] == [".param max_step=50p", ".param bypass=0", ".end"]
+    step = {"max_step": "50p", "bypass": "0", "reltol": "1e-3"}
+    assert equivalence.with_step(lines, step)[-4:] == [
+        ".param max_step=50p", ".param bypass=0", ".options reltol=1e-3", ".end"]
 
 
 def test_deck_without_end_fails():
     with pytest.raises(BenchError, match="no .end"):
-        equivalence.with_step(["* title", ".tran 200p 1u"], "50p", "0")
+        equivalence.with_step(["* title", ".tran 200p 1u"], equivalence.SETTING)
 
 
 def test_figures_known_answer():
@@ -87,3 +79,14 @@ def test_missing_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VL", "0.35")
     with pytest.raises(SystemExit, match="cannot read"):
         equivalence.main()
+
+
+def test_stuck_mission_line_gives_errors_and_no_delay():
+    # the mission deck's dout holds low, as it does when its launch flop sees no data
+    stuck = [0] * len(prbs7.pattern())
+    found = equivalence.figures({"link": table(received=stuck, registered=stuck), "energy": table()})
+    counted = prbs7.pattern()[FIRST:FIRST + prbs7.COUNT]
+    assert found["link_errors"] == found["error_difference"] == sum(counted) == 64
+    assert found["energy_errors"] == 0
+    assert "delay_difference_ps" not in found
+    assert "holds in the other" in found["delay_problem"]

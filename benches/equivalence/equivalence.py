@@ -21,50 +21,60 @@ DECKS = {"link": os.path.join(ROOT, "benches", "link.sp"),
 COLUMNS = sorted(set(delays.COLUMNS + link.COLUMNS))
 
 
-def deck_step(path):
-    """(max_step, bypass) as the deck sets them."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    found = {}
-    for name in ("max_step", "bypass"):
-        values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.I | re.M)
-        if len(values) != 1:
-            raise BenchError(f"{path} sets {name} {len(values)} times, not once")
-        found[name] = values[0]
-    return found["max_step"], found["bypass"]
+# The bench's own transient setting (doc/design_notes.md, "Time step of the equivalence bench").
+# Both decks take nearly the same steps at any setting and agree with each other before they
+# agree with a fine run, so the setting was validated on the difference itself, with and
+# without 5 fF added to dout in the mission deck, against a 50 ps run without bypass.
+SETTING = {"max_step": "20n", "bypass": "1", "reltol": "1e-4"}
 
 
-def with_step(lines, max_step, bypass):
-    """The deck with max_step and bypass set last, where they override the deck's own values."""
+def setting(environment):
+    """The bench's setting, each value overridden where the run sets it (--at max_step=...)."""
+    return {name: environment.get(f"SIGNOFF_{name.upper()}", value) for name, value in SETTING.items()}
+
+
+def with_step(lines, step):
+    """The deck with the setting last, where it overrides the deck's own values."""
     ends = [index for index, line in enumerate(lines) if re.match(r"\s*\.end\s*$", line, re.I)]
     if not ends:
         raise BenchError("the deck has no .end")
     last = ends[-1]
-    return lines[:last] + [f".param max_step={max_step}", f".param bypass={bypass}"] + lines[last:]
+    added = [f".param max_step={step['max_step']}", f".param bypass={step['bypass']}",
+             f".options reltol={step['reltol']}"]
+    return lines[:last] + added + lines[last:]
 
 
-def run_deck(folder, name, header, netlist, max_step, bypass):
+def run_deck(folder, name, header, netlist, step):
     """The deck's table after one ngspice run in its own folder."""
     lines = build_deck(DECKS[name], f"Ellsi equivalence: {name} deck", header, netlist)
-    simulate(folder, name, with_step(lines, max_step, bypass))
+    simulate(folder, name, with_step(lines, step))
     return read_table(os.path.join(folder, "link.txt"), COLUMNS)
 
 
 def figures(tables):
-    """The printed figures from the link and energy tables."""
+    """The printed figures from the link and energy tables.
+
+    Where a signal moves in a bit of one deck and holds in the other, the delays cannot be
+    compared, so the delay figures are left out (their rows then fail unmeasured) and the reason
+    is given as delay_problem. The error figures are still given.
+    """
     errors = {name: link.count_errors(table) for name, table in tables.items()}
-    difference = delays.compare(tables["link"], tables["energy"])
-    return {
+    found = {
         "link_errors": errors["link"],
         "energy_errors": errors["energy"],
         "error_difference": abs(errors["link"] - errors["energy"]),
+    }
+    try:
+        difference = delays.compare(tables["link"], tables["energy"])
+    except WaveError as problem:
+        found["delay_problem"] = str(problem)
+        return found
+    found.update({
         "line_delay_difference_ps": difference["line"] * 1e12,
         "dout_delay_difference_ps": difference["dout"] * 1e12,
         "delay_difference_ps": max(difference.values()) * 1e12,
-    }
+    })
+    return found
 
 
 def main():
@@ -79,15 +89,12 @@ def main():
         sys.exit(f"equivalence: SIGNOFF_VL is '{os.environ['SIGNOFF_VL']}', not a number")
 
     try:
-        # both decks take the link bench's step unless the run sets one
-        max_step, bypass = deck_step(DECKS["link"])
-        max_step = os.environ.get("SIGNOFF_MAX_STEP", max_step)
-        bypass = os.environ.get("SIGNOFF_BYPASS", bypass)
+        step = setting(os.environ)
         header = os.path.join(folder, "header.spice")
         corner_header(header_source, vl, header)
         with ThreadPoolExecutor(max_workers=2) as pool:
             runs = {name: pool.submit(run_deck, os.path.join(folder, name), name, header, netlist,
-                                      max_step, bypass)
+                                      step)
                     for name in DECKS}
             tables = {name: run.result() for name, run in runs.items()}
         found = figures(tables)
@@ -95,9 +102,12 @@ def main():
         sys.exit(f"equivalence: {problem}")
 
     with open(os.path.join(folder, "step.txt"), "w") as handle:
-        handle.write(f"max_step {max_step}\nbypass {bypass}\n")
+        handle.writelines(f"{name} {value}\n" for name, value in step.items())
     for name in ("link_errors", "energy_errors", "error_difference"):
         print(f"{name} = {found[name]}")
+    if "delay_problem" in found:
+        print(f"equivalence: no delay figure, {found['delay_problem']}", file=sys.stderr)
+        return
     for name in ("line_delay_difference_ps", "dout_delay_difference_ps", "delay_difference_ps"):
         print(f"{name} = {found[name]:.2f}")
 

@@ -619,3 +619,42 @@ shipped step, so errors_typical still fails. With the pull-up drain on VDD
 --at vl=0.40 --at max_step=20n` gave 1085.23 fJ and no error, so energy_per_bit fails. That
 run used the old 20 ns step to save time, and the fault was not run at the energy deck's new
 50 ps step.
+
+### Time step of the equivalence bench
+The equivalence bench ran both decks at the link bench's 50 ps step, about 29 CPU-minutes for
+each whole-logic deck, and now takes a setting of its own: a 20 ns largest step with bypass
+and reltol 1e-4 (benches/equivalence/equivalence.py, SETTING). Its figure is the difference
+between two decks that take nearly the same steps, so the setting was judged on that difference
+against a reference of 50 ps without bypass at ngspice's default reltol of 1e-3, at both of the
+bench's points, as the netlists stand and with 5 fF added from dout to ground in the mission deck
+(a one-off line in a copy of benches/link.sp, never committed). The loaded mission deck was run
+as the link bench, whose deck is the same as the equivalence bench's link deck (the two gave
+0.00 ps apart at ss_cold), and compared with the same setting's whole-logic deck by
+benches/measure/delays.py. All runs were on the tree of f5b32f0 with benches/equivalence changed
+as above, beside six to eight other ngspice runs on the 8-core machine.
+
+| Point | Deck pair | Reference, 50 ps without bypass | 20 ns, bypass, reltol 1e-4 | Change |
+|---|---|---|---|---|
+| ss_cold, VL 0.35 V | as they stand | 0.01 ps (dout) | 1.42 ps (dout), 0.26 ps (line) | 1.41 ps |
+| ss_cold, VL 0.35 V | 5 fF on the mission deck's dout | 76.46 ps | 74.52 ps | 1.94 ps |
+| ss_hot, VL 0.60 V | as they stand | 0.02 ps (dout) | 2.21 ps (dout), 0.15 ps (line) | 2.19 ps |
+| ss_hot, VL 0.60 V | 5 fF on the mission deck's dout | 63.47 ps | 63.91 ps | 0.44 ps |
+
+Every difference stays within 5 ps of the reference's, and each deck counted no error at both
+settings. One run of the bench (both decks) took 8.8 CPU-minutes at ss_cold and 7.9 at ss_hot,
+against 30.0 CPU-minutes at the reference (28 minutes of wall time, set by the whole-logic
+deck). The 5 fF load moves dout by 63 to 76 ps, so a slip that moves dout by the row's 20 ps is
+well inside what this setting resolves. The runs were
+`signoff sim signoff/ellsi.toml equivalence -j 1 --corner ss_cold --at vl=0.35` (and ss_hot at
+0.60) with `--at max_step=50p --at bypass=0` for the reference, whose reltol was then ngspice's
+default, and `signoff sim signoff/ellsi.toml link -j 1 --corner C --at vl=V --at max_step=...
+--at bypass=...` on the loaded copy, with `.options reltol=1e-4` beside the load for the cheap
+setting. A reference run of the bench as it now stands needs `--at reltol=1e-3` as well.
+
+The planted fault mission_pins_reversed (tests/faults/mission_pins_reversed.patch) writes each
+kept cell's first two pins in the reverse of the kit's order in the mission netlists only, so
+the test mux takes the tied generator output in place of din. On a patched copy (`make -B
+logic`, then the bench at ss_cold and VL 0.35 V at the setting above) the mission deck counted
+64 errors and the whole-logic deck none, so equivalence_errors_ss_cold read 64 bits, and the
+bench gave no delay figure, since dout moves in one deck and holds in the other (9.8
+CPU-minutes).
