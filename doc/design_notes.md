@@ -619,3 +619,82 @@ shipped step, so errors_typical still fails. With the pull-up drain on VDD
 --at vl=0.40 --at max_step=20n` gave 1085.23 fJ and no error, so energy_per_bit fails. That
 run used the old 20 ns step to save time, and the fault was not run at the energy deck's new
 50 ps step.
+
+### Time step of the link bench on the redrawn core
+We looked for a cheaper transient setting for the link bench than its 50 ps largest step with
+bypass. A setting is kept only where every bit's line and dout delays stay within 10 ps of the
+reference (50 ps, no bypass) at all ten points of the link rows, with the same errors. The
+reference ran on f5b32f0 (mission netlists, extracted core), one call per corner:
+
+```
+signoff sim signoff/ellsi.toml link --corner C --at vl=V --at max_step=50p --at bypass=0 -j 2 --out FOLDER
+python3 benches/measure/delays.py REFERENCE_RUN CANDIDATE_RUN
+```
+
+Every reference run counted no error and took 99 to 113 CPU-seconds, with 5 to 10 other ngspice
+runs on the 8-core machine. The present setting took 117 CPU-seconds at tt and VL 0.35 V and
+stayed within 0.06 ps of it.
+
+Each candidate was first run at tt and VL 0.35 V. Tolerances were set by an `.options reltol=
+trtol= chgtol=` line, and method=gear by the same line, in a copy of the tree of f5b32f0 that was
+not committed. CPU times are of one run, with 0 to 6 other ngspice runs on the machine.
+
+| Setting | Line | Dout | CPU |
+|---|---|---|---|
+| 75 ps, bypass | 6.14 ps | 10.74 ps | 80 s |
+| 75 ps, no bypass | 6.15 ps | 10.90 ps | 85 s |
+| 70 ps, bypass | 3.47 ps | 9.23 ps | 80 s |
+| 75 ps, bypass, reltol 1e-4 | 19.17 ps | 8.08 ps | 79 s |
+| 75 ps, bypass, gear | 19.69 ps | 8.53 ps | 56 s |
+| 150 ps, bypass, chgtol 1e-16 | 17.89 ps | 16.22 ps | 72 s |
+| 150 ps, bypass, trtol 1 | 16.62 ps | 23.88 ps | 61 s |
+| 150 ps, bypass, reltol 1e-4 | 17.87 ps | 15.40 ps | 68 s |
+| 150 ps, bypass, gear | 24.90 ps | 52.47 ps | 36 s |
+| 450 ps, bypass, chgtol 1e-16 and trtol 1 | 18.91 ps | 15.81 ps | 97 s |
+| 1.05 ns, bypass, step guide of 0.4 ns | 2.61 ps | 6.55 ps | 42 s |
+| 1.05 ns, bypass, step guide of 0.3 ns | 4.94 ps | 6.75 ps | 52 s |
+
+Every run counted no error. The larger steps with tighter tolerances moved the line by about
+15 ps in the same direction in every bit, while both clock edges moved by less than 1.5 ps, so
+the line itself comes out earlier and it is not an interpolation effect in delays.py. A tighter
+reltol at 75 ps moved the line further from the reference than 75 ps alone did.
+
+The step guide is a behavioural source on a 1 pF dummy capacitor (bguide and cguide) that gives
+a 1 V sine burst for 4 ns after every clk_tx and clk_rx source edge and nothing in between. The
+truncation-error control on the dummy capacitor holds the step near 50 ps in those windows,
+and between them the step grows to the 1.05 ns largest step. The burst starts on the source
+edge, because that breakpoint cuts the step. On a test deck with the guide alone and a 20 ns
+largest step, with no source edges, ngspice stepped over the bursts (8 points in 100 ns). With
+the two clock pulse sources added and a 1.05 ns largest step it took steps of 52 ps median and
+73 ps at most in the windows. The 1.05 ns and 70 ps steps both
+fit the 2119.95 ns up to the first clk_tx source edge a whole number of times, like 50 and 25 ps.
+
+The two best settings ran at all ten points (tree of f5b32f0, runs of 70 ps as one call per corner
+with `--at max_step=70p --at bypass=1`, and runs of the guide from the uncommitted copy with
+`--at max_step=1.05n --at bypass=1 --at guide_period=0.4n`). Every run counted no error. The
+largest differences from the reference, line / dout:
+
+| Corner | VL | 70 ps, bypass | CPU | 1.05 ns with the step guide | CPU |
+|---|---|---|---|---|---|
+| tt | 0.25 V | 2.84 / 11.93 ps | 82 s | 3.88 / 6.53 ps | 40 s |
+| tt | 0.30 V | 3.18 / 11.75 ps | 80 s | 3.11 / 4.22 ps | 40 s |
+| tt | 0.35 V | 3.47 / 9.23 ps | 72 s | 2.61 / 6.55 ps | 40 s |
+| tt | 0.60 V | 7.02 / 3.74 ps | 75 s | 1.89 / 5.62 ps | 40 s |
+| ss_cold | 0.35 V | 27.48 / 9.10 ps | 81 s | 10.59 / 7.42 ps | 41 s |
+| ss_cold | 0.60 V | 26.18 / 10.63 ps | 83 s | 14.31 / 6.02 ps | 41 s |
+| ss_hot | 0.35 V | 18.20 / 12.88 ps | 82 s | 2.46 / 2.08 ps | 40 s |
+| ss_hot | 0.60 V | 20.51 / 11.33 ps | 81 s | 3.52 / 6.35 ps | 40 s |
+| ff_hot | 0.35 V | 5.93 / 20.20 ps | 91 s | 2.18 / 8.38 ps | 39 s |
+| ff_hot | 0.60 V | 4.94 / 15.56 ps | 98 s | 4.43 / 5.18 ps | 39 s |
+
+The 70 ps runs shared the machine with 2 to 6 other ngspice runs, and the guide runs with none.
+Neither setting holds. 70 ps misses the bound at eight points, and the guide misses it on the
+line at ss_cold (10.59 and 14.31 ps), although it takes about a third of the reference's CPU
+time. A third setting was not run at the ten points, so the link bench keeps 50 ps with bypass.
+
+Note that the equivalence bench takes its largest step and bypass from this deck
+(benches/equivalence/equivalence.py) and builds its link deck from it, while its energy deck has
+no guide. A guide and a coarser step in the link deck would therefore also move that bench's
+whole-logic deck to a setting that has not been checked. The phase sweep sets max_step and bypass
+at every stage (scripts/phase_sweep.py), so a new step value alone would not change it, but a
+guide source in the deck would act in all its stages.
