@@ -177,8 +177,10 @@ def main():
         sys.exit(f"model_record: {problem}")
     energies = {corner: run[3] for corner, run in runs.items()}
 
+    # The table reads git status, so it is built before the document is opened and emptied.
+    lines = table(rows, energies)
     with open(options.doc, "w") as handle:
-        handle.write("\n".join(table(rows, energies)) + "\n")
+        handle.write("\n".join(lines) + "\n")
     broken = [row for row in rows if "problem" in row]
     failing = [row for row in rows if row.get("errors")]
     print(f"model_record: {len(rows)} points, {len(failing)} with bit errors, {len(broken)} without a figure, "
