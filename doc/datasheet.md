@@ -139,27 +139,34 @@ than 5 ns of slack at 50 MHz everywhere.
 
 ### Lowest VL with no error
 
-The lowest-VL runs lowered VL in steps of 0.05 V, then 0.02 V, at each corner until a run
-counted errors or VL reached 0.04 V. Each run is the link bench (127 PRBS7 bits after the
-preamble) with no mismatch, `signoff sim signoff/ellsi.toml link --corner C --at vl=...` one
-corner at a time. They were made on the first drawn core, when the link bench still carried the
-whole test logic (commits a679728 and 6778ec1), and have not been repeated on the redrawn core,
-whose clock to output at ss_cold is 0.1 ns longer.
+The lowest-VL runs are link bench runs (127 PRBS7 bits after the preamble, each end's mission
+netlist, extracted redrawn core) with no mismatch, `signoff sim signoff/ellsi.toml link --corner
+C --at vl=...`, run outside CI on commit f5b32f0. VL went down from 0.04 V (0.14 V at ss_cold) in
+steps of 0.01 or 0.02 V until a run counted errors, 22 runs in all.
 
-| Corner | Lowest VL with no error | Errors below it | Runs |
+| Corner | Lowest VL with no error | First failing VL | VL run |
 |---|---|---|---|
-| tt | 0.04 V or less | none run below 0.04 V | lowest-VL runs at 0.20, 0.15, 0.10 V (commit a679728) and 0.08, 0.06, 0.04 V (6778ec1) |
-| ss_cold | 0.15 V | 18 in 127 at 0.10 V | lowest-VL runs at 0.20, 0.15, 0.10 V (6778ec1) |
-| ss_hot | 0.04 V or less | none run below 0.04 V | lowest-VL runs at 0.20 down to 0.04 V (6778ec1) |
-| ff_hot | 0.04 V or less | none run below 0.04 V | lowest-VL runs at 0.20 down to 0.04 V (6778ec1) |
+| tt | 0.02 V | 0.01 V, 63 errors in 127 | 0.04, 0.03, 0.02, 0.01 V |
+| ss_cold | 0.01 V | 0.005 V, 58 errors in 127 | 0.14, 0.12, 0.10, 0.08, 0.06, 0.04, 0.03, 0.02, 0.01, 0.005 V |
+| ss_hot | 0.02 V | 0.01 V, 63 errors in 127 | 0.04, 0.03, 0.02, 0.01 V |
+| ff_hot | 0.03 V | 0.02 V, 63 errors in 127 | 0.04, 0.03, 0.02 V |
 
-These runs hold the nominal receiver, so its offset is only the systematic part (-8 mV at tt in
-the model bench's offset deck). A real part adds its own mismatch, 8.79 mV sigma at tt, so the
-usable floor is set by the offset spread: a swing of VL has VL/2 of input either side of the
-threshold, and the model record (doc/model_record.md) counted no error from VL 0.25 to 0.60 V at
-every corner over 100 parts with 12 mV sigma of offset (on the first core's model parameters).
+The failing points are consistent with VL/2 falling to about the corner's offset without
+mismatch (-8 to -9 mV at tt, ss_hot and ff_hot and -5 mV at ss_cold in the model record at VL
+0.25 V), and there about half the bits are wrong (PRBS7 has 64 ones and 63 zeros). This reading
+was not checked against the waveforms. The first drawn core, when the link bench still carried
+the whole test logic (commits a679728 and 6778ec1), held only to 0.15 V at ss_cold and counted
+18 errors at 0.10 V, where the redrawn core counts none. At the other corners it was run down to
+0.04 V only, with no error.
+
+These runs hold the nominal receiver, so its offset is only the systematic part. A real part
+adds its own mismatch, 10.18 mV sigma at tt on the redrawn core, so the usable floor is set by
+the offset spread: a swing of VL has VL/2 of input either side of the threshold. The model record
+(doc/model_record.md, `make model-record` on f5b32f0) counted no error from VL 0.25 to 0.60 V at
+every corner over 100 parts with 12 mV sigma of offset, with a worst margin of 85 mV at 0.25 V.
 Below 0.25 V that record was not run.
-On that core energy per bit rose again at the lowest VL. The likely cause, not separated by a
+The link bench no longer prints the energy, so these runs give none. On the first drawn core
+energy per bit rose again at the lowest VL. The likely cause, not separated by a
 run, is the PMOS input pair turning harder on when the line sits near ground: at ff_hot it went
 from 731.63 fJ at 0.20 V to 761.12 fJ at 0.04 V, and at tt from 557.10 fJ at 0.15 V to 566.10 fJ
 at 0.04 V.
@@ -211,17 +218,29 @@ The receiver core's clock buffer, tail, xp and xn, the winning output and the SR
 inputs are charged to VDD on every cycle, so the core takes most of the energy, while the
 line, which the low swing exists for, takes about 48 fJ.
 
-In test mode (test_en high) the 33 flops of the generator and checker are clocked. Four runs of
-`make test-mode` on the first drawn core, whose receiver core took about 100 fJ a bit more than
-the present one, gave 1707.5 fJ at tt and 1302.9 fJ at ss_cold with VL 0.35 V, and 1783.3 fJ at
-tt and 1366.4 fJ at ss_cold with VL 0.60 V, each with done and pass high and err at 0
-(doc/design_notes.md). They were not repeated on the redrawn core.
+In test mode (test_en high) the 33 flops of the generator and checker are clocked. `make
+test-mode` (benches/test_mode.toml at tt and ss_cold, VL 0.35 and 0.60 V, whole test logic of both
+ends, extracted core) ran outside CI on commit f5b32f0, one run at a time.
+
+| Corner | VL | err | done | pass | Energy per bit |
+|---|---|---|---|---|---|
+| tt | 0.35 V | 0 | 1 | 1 | 1597.2 fJ |
+| ss_cold | 0.35 V | 0 | 1 | 1 | 1172.0 fJ |
+| tt | 0.60 V | 0 | 1 | 1 | 1667.8 fJ |
+| ss_cold | 0.60 V | 69 | 1 | 0 | 1288.3 fJ |
+
+The self-test fails at ss_cold with VL 0.60 V on the redrawn core: the checker counted 69 errors
+and left pass low. The link bench counts no error at that corner and VL in mission mode, and the
+first drawn core passed the same point (1366.4 fJ, and 1707.5, 1302.9 and 1783.3 fJ at the other
+three points). The cause has not been separated by a run (doc/design_notes.md), so a tester should
+not use VL 0.60 V at the slow cold corner until it is.
 
 With both clocks stopped the macro draws only the divider current from VL and leakage from
 VDD. The reference_current and idle_vdd_current rows above give them at VL 0.60 V, where they
 are largest. The divider draws about VL / 450 kOhm, and at the low-resistance corner of
-res_high_po it reached 1.68 uA with slow transistors at -40 C (crossing runs on the schematic,
-commit 625a4a4, in doc/design_notes.md).
+res_high_po it reached 1.68 uA with slow transistors at -40 C, both on the schematic of 625a4a4
+and on the extracted redrawn core of f5b32f0 (`make crossings`, doc/design_notes.md). Every
+crossing met every row that ran on the redrawn core.
 
 ## Receiver offset and noise
 
@@ -254,21 +273,28 @@ The decision averages the input over its integration time T, so the noise is int
 one PRBS7 pattern acts as a shift of the trip point over the whole pattern and is left out.
 
 The noise run is `make noise` (`signoff sim benches/noise.toml noise` at every corner), and the
-same bench at tt and ff_hot with `--at vl=0.30,0.60`, made on the first drawn core's StrongARM
-sizes (parent commit cd9d07d). It was not repeated after the energy attempts, which halved the
-latch PMOS and made the tail and clock buffer smaller.
+same bench at tt and ff_hot with `--at vl=0.30,0.60`, both on commit f5b32f0 outside CI. The
+bench holds the schematics of ellsi_sa, ellsi_srlatch and ellsi_ref at the sizes of the redrawn
+core, not its extraction.
 
 | Corner | Integration time | Noise bandwidth | Input noise | Run |
 |---|---|---|---|---|
-| tt, VL 0.35 V | 212.6 ps | 2.35 GHz | 0.63 mV rms | noise run |
-| tt, VL 0.30 V | 210.3 ps | 2.38 GHz | 0.68 mV rms | noise run at VL 0.30 and 0.60 V |
-| tt, VL 0.60 V | 231.5 ps | 2.16 GHz | 0.45 mV rms | noise run at VL 0.30 and 0.60 V |
-| ss_cold, VL 0.35 V | 462.0 ps | 1.08 GHz | 0.32 mV rms | noise run |
-| ss_hot, VL 0.35 V | 314.7 ps | 1.59 GHz | 0.62 mV rms | noise run |
-| ff_hot, VL 0.35 V | 128.8 ps | 3.88 GHz | 1.00 mV rms | noise run |
-| ff_hot, VL 0.60 V | 134.0 ps | 3.73 GHz | 0.73 mV rms | noise run at VL 0.30 and 0.60 V |
+| tt, VL 0.35 V | 282.2 ps | 1.77 GHz | 0.75 mV rms | noise run |
+| tt, VL 0.30 V | 281.2 ps | 1.78 GHz | 0.84 mV rms | noise run at VL 0.30 and 0.60 V |
+| tt, VL 0.60 V | 296.5 ps | 1.69 GHz | 0.46 mV rms | noise run at VL 0.30 and 0.60 V |
+| ss_cold, VL 0.35 V | 598.6 ps | 0.84 GHz | 0.34 mV rms | noise run |
+| ss_hot, VL 0.35 V | 408.5 ps | 1.22 GHz | 0.76 mV rms | noise run |
+| ff_hot, VL 0.35 V | 173.2 ps | 2.89 GHz | 1.24 mV rms | noise run |
+| ff_hot, VL 0.30 V | 173.5 ps | 2.88 GHz | 1.35 mV rms | noise run at VL 0.30 and 0.60 V |
+| ff_hot, VL 0.60 V | 175.0 ps | 2.86 GHz | 0.80 mV rms | noise run at VL 0.30 and 0.60 V |
 
-A hand run of the noise run's tt deck that printed each device's share at 100 MHz gave about
+On the first drawn core's StrongARM sizes (parent commit cd9d07d) the same runs gave 0.63 mV at
+tt and 1.00 mV at ff_hot (VL 0.35 V), with integration times of 212.6 and 128.8 ps. The energy
+attempts since then halved the latch PMOS and made the tail and clock buffer smaller. The
+integration time is now about a third longer and the estimate about a fifth higher.
+
+A hand run of the noise run's tt deck on the first core's sizes that printed each device's
+share at 100 MHz gave about
 80% of the noise power to the input pair, 8% to the latch PMOS and most of the rest to the
 route and the 300 ohm source. The schematic StrongARM carries no wiring capacitance, while the
 extraction puts 13.9 and 13.6 fF on outp and outn, so the real integration time is longer and

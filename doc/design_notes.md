@@ -158,6 +158,24 @@ was stopped by signoff. `make energy-split` and `make energy-corners` now run at
 step, which the energy bench's step comparison put 0.2% above 50 ps at tt on the first drawn
 core, and the documents say which step each figure comes from.
 
+### Self-test errors at ss_cold and VL 0.60 V
+`make test-mode` on f5b32f0, the redrawn core with both ends' whole test logic, ended at
+ss_cold and VL 0.60 V with err at 69, done high and pass low. The other three points passed, and
+the first drawn core had passed all four. The link bench counts no error at that corner and VL,
+so the mission path alone does not explain it. The cause has not been separated by a run. The
+test-mode deck runs at a 1 ns largest step, and near a flop's clock edge the link bench gave
+false errors at coarse steps (section "Stray errors in the phase sweep's coarse stage"), so the
+next check is the same point at a 50 ps largest step without bypass. Nothing has been changed
+yet, and the datasheet gives the failure.
+
+### Model record named its own output as a change
+The model record regenerated on f5b32f0 says it ran on "the work tree of f5b32f0 with uncommitted
+changes". The run's tree had no change. scripts/model_record.py opened and emptied
+doc/model_record.md before it read git status for the table, so its own output always counted as
+a change. The script now builds the table first. The record was not run again after the fix,
+because its circuits and figures would not change. The run took 39 minutes of wall time on two
+cores (75 CPU-minutes), and every one of its 32 points counted no bit error.
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
@@ -239,6 +257,32 @@ The limits are those of the rows: no wrong decision and 5 ns, 2 uA from VL and 1
 and no bit error. Every crossing meets every row, so no block needed mending and no crossing
 became a row of its own. The highest reference current of the whole range, 1.68 uA, comes from
 slow transistors with low passives at -40 C.
+
+### Crossings (redrawn core)
+The same three calls as `make crossings` ran on f5b32f0 outside CI, on the redrawn core
+extracted with each end's mission netlist in the link, at `-j 2` in place of the target's
+`-j 3`, with --out under a run folder outside the tree. They took 633 s of wall time in all.
+decide runs without mismatch (`--samples 0`), so only its clock_to_output row is judged there,
+and every run also made no wrong decision. scripts/check_extracted.py confirmed that all 24 runs
+simulated the extracted core.
+
+| Crossing | decide: wrong, delay, line kick | idle: VL, VDD current | link: errors at VL 0.35 / 0.60 V |
+|---|---|---|---|
+| ff, 1.62 V, 85 C, low passives | 0, 1.411 ns, 12.33 mV | 1.478 uA, 0.069 uA | 0 / 0 |
+| ss, 1.62 V, -40 C, high passives (ss_cold) | 0, 3.181 ns, 9.28 mV | 1.264 uA, 0.015 uA | 0 / 0 |
+| ss, 1.62 V, -40 C, low passives | 0, 3.187 ns, 6.93 mV | 1.680 uA, 0.016 uA | 0 / 0 |
+| ff, 1.98 V, 85 C, high passives | 0, 0.971 ns, 27.55 mV | 1.116 uA, 0.112 uA | 0 / 0 |
+| tt, 1.8 V, 27 C, low passives | 0, 1.460 ns, 12.72 mV | 1.580 uA, 0.006 uA | 0 / 0 |
+| tt, 1.8 V, 27 C, high passives | 0, 1.465 ns, 17.15 mV | 1.190 uA, 0.006 uA | 0 / 0 |
+
+Every crossing meets every row that ran, so no crossing misses a row. The delay at ss_cold
+equals the kept core's clock to output in the section "Energy attempts on the redrawn core"
+(3.181 ns). The schematic runs of 625a4a4 gave far shorter delays (1.73 ns at the slow
+crossings), and the two were not compared further. The reference currents are unchanged.
+The line kick (kick_mv of benches/measure/decide.py, the worse of both VL values) reaches
+27.55 mV with fast transistors and high passives, above the 20.6 mV seen at ff_hot and above
+the 15 mV line of the signal budget. No row judges the kick, and it
+caused no wrong decision or bit error here.
 
 ### Phase sweep (schematic)
 `make phase-sweep` moved the clk_rx source over the whole period at every corner and at VL 0.35
@@ -437,6 +481,8 @@ inside the plan's 90 fJ line. Both runs used the 200 ps step. With the step allo
 The logic made one link run about 15 times slower, because ngspice evaluates every stopped
 transistor at every step, so `make phase-sweep` and `make crossings` now take hours and were
 not run again.
+Since the link bench carries only the mission netlists, both have run again on the redrawn core
+(sections "Crossings (redrawn core)" and "Phase sweep trial on the extracted core").
 
 ### Test mode on transistors (R3, R6)
 `make test-mode` runs benches/test_mode.sp as the tester procedure has it: VDD and VL up for
@@ -444,25 +490,47 @@ not run again.
 (the earliest time the procedure allows), then 152 cycles, at both of the tester's VL values.
 The energy is taken from the macro's VDD and VL pins over the 127 cycles after release.
 
-| Corner | VL | err | done | pass | Energy per bit |
-|---|---|---|---|---|---|
-| tt | 0.35 V | 0 | 1 | 1 | 1707.5 fJ |
-| ss_cold | 0.35 V | 0 | 1 | 1 | 1302.9 fJ |
-| tt | 0.60 V | 0 | 1 | 1 | 1783.3 fJ |
-| ss_cold | 0.60 V | 0 | 1 | 1 | 1366.4 fJ |
+The present figures come from the target's command run outside CI on commit f5b32f0 (the
+redrawn core, extracted, with both ends' whole logic), with one run at a time (`-j 1`) in
+place of the target's four. The four runs took 714, 599, 733 and 762 s of wall time at tt
+0.35 V, tt 0.60 V, ss_cold 0.35 V and ss_cold 0.60 V, 47 minutes in all. The earlier figures
+come from the first drawn core.
 
-The ss_cold runs are the case of R6: vref had its 2 us, and no bit was lost. The two VL values
-were run by two calls of `signoff sim benches/test_mode.toml test_mode` on the same netlists,
-one for each VL, before the target ran both in one call. The test-mode energy
-is close to the plan's estimate of about 1.5 pJ for 32 clocked flops. Each run took about
-20 minutes on one core.
+| Corner | VL | err | done | pass | Energy per bit, redrawn core | Energy per bit, first core |
+|---|---|---|---|---|---|---|
+| tt | 0.35 V | 0 | 1 | 1 | 1597.2 fJ | 1707.5 fJ |
+| ss_cold | 0.35 V | 0 | 1 | 1 | 1172.0 fJ | 1302.9 fJ |
+| tt | 0.60 V | 0 | 1 | 1 | 1667.8 fJ | 1783.3 fJ |
+| ss_cold | 0.60 V | 69 | 1 | 0 | 1288.3 fJ | 1366.4 fJ |
+
+On the first core all four runs had err at 0 and done and pass high. On the redrawn core the
+self-test fails at ss_cold and VL 0.60 V (section "Self-test errors at ss_cold and VL 0.60 V").
+The ss_cold runs at 0.35 V are the case of R6: vref had its 2 us, and no bit was lost. The
+energy fell by 78 to 131 fJ a bit, close to the 99 fJ that the energy attempts took from the
+link. On the first core the two VL values were run by two calls of `signoff sim
+benches/test_mode.toml test_mode`, one for each VL, and each run took about 20 minutes on one
+core.
 
 ### Lowest VL at each corner
-`signoff sim signoff/ellsi.toml link --corner C --at vl=...`, one corner at a time, three VL
-values to a call: at tt 0.20, 0.15 and 0.10 V on a679728, then on 6778ec1 tt at 0.08, 0.06 and
-0.04 V, ss_cold at 0.20, 0.15 and 0.10 V, and ss_hot and ff_hot at 0.20 down to 0.04 V. Every run
-counted no error except ss_cold at 0.10 V (18 errors), so ss_cold holds to 0.15 V and the other
-corners to 0.04 V or less, with no mismatch. doc/datasheet.md gives the table and the energies.
+`signoff sim signoff/ellsi.toml link --corner C --at vl=...` on f5b32f0, the redrawn core
+extracted with each end's mission netlist, outside CI. The first round ran tt, ss_hot and ff_hot
+at 0.04, 0.03 and 0.02 V and ss_cold at 0.14, 0.12 and 0.10 V. Later rounds went on in 0.01 V
+steps at the corners that still passed, and ss_cold from 0.08 V in 0.02 V steps, then 0.01 V,
+then 0.005 V. That was 22 runs of 93 to 190 s each, two or three at a time.
+
+| Corner | Lowest VL with no error | First failing VL |
+|---|---|---|
+| tt | 0.02 V | 0.01 V, 63 errors |
+| ss_cold | 0.01 V | 0.005 V, 58 errors |
+| ss_hot | 0.02 V | 0.01 V, 63 errors |
+| ff_hot | 0.03 V | 0.02 V, 63 errors |
+
+On the first drawn core, with the whole test logic still in the link bench, the same command ran
+tt at 0.20, 0.15 and 0.10 V on a679728, then on 6778ec1 tt at 0.08, 0.06 and 0.04 V, ss_cold at
+0.20, 0.15 and 0.10 V, and ss_hot and ff_hot at 0.20 down to 0.04 V. Every run counted no error
+except ss_cold at 0.10 V (18 errors). The redrawn core counts none at ss_cold down to 0.01 V, so
+the slow cold failure of the first core is gone. The failing points now sit where VL/2 meets
+about the corner's offset without mismatch. doc/datasheet.md gives the table.
 
 ### Model bench with the pull-up drain on VDD (planted circuit fault)
 tests/faults/pullup_drain_on_vdd.patch moves the drain of the driver's NMOS pull-up from VL to
