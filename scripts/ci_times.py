@@ -59,7 +59,12 @@ def check_seconds(run):
 
 
 def table(name, benches, faults, checks):
-    lines = [f"{name}: spec {checks.get('spec', 0):.0f} s, faults {checks.get('faults', 0):.0f} s",
+    if "spec" not in checks:
+        raise TimesError(f"{name}: signoff's report has no spec check")
+    heading = f"{name}: spec {checks['spec']:.0f} s"
+    if "faults" in checks:
+        heading += f", faults {checks['faults']:.0f} s"
+    lines = [heading,
              "",
              "| Bench | Runs | Time each, s (mean, least to most) | Total, min |",
              "|---|---|---|---|"]

@@ -89,6 +89,12 @@ def test_garbled_report_fails(tmp_path):
         ci_times.check_seconds(run)
 
 
+def test_report_without_spec_check_fails(tmp_path):
+    run = run_folder(tmp_path / "ellsi", {"link": [(0, 10)]}, checks={"faults": 3.0})
+    with pytest.raises(TimesError, match="no spec check"):
+        ci_times.table("ellsi", ci_times.bench_times(run), {}, ci_times.check_seconds(run))
+
+
 def test_main_prints_each_configuration(tmp_path, capsys):
     first = run_folder(tmp_path / "ellsi", {"link": [(0, 10)]})
     second = run_folder(tmp_path / "ellsi_core", {"decide": [(0, 4)]})
