@@ -1,4 +1,5 @@
 import os
+import shutil
 
 import pytest
 
@@ -61,6 +62,17 @@ def test_both_trip_points_count_equally(up, down):
     assert offset.offset(table(up, down)) == pytest.approx(5e-3, abs=1e-5)
 
 
+@pytest.mark.parametrize("up, down", [(9, 1), (1, 9), (-4, -10)])
+def test_trip_points_keep_their_order_and_sign(up, down):
+    rising, falling = offset.trip_points(table(up, down))
+    assert rising == pytest.approx(up * 1e-3, abs=1e-5)
+    assert falling == pytest.approx(down * 1e-3, abs=1e-5)
+
+
+def test_trip_points_are_taken_from_half_of_vl():
+    assert offset.trip_points(table(7, 3, vl=0.6)) == pytest.approx((7e-3, 3e-3), abs=1e-5)
+
+
 def test_reference_is_half_of_vl():
     assert offset.offset(table(7, 3, vl=0.6)) == pytest.approx(5e-3, abs=1e-5)
 
@@ -99,7 +111,16 @@ def test_garbled_file_fails(case, message):
         read_table(os.path.join(CASES, case), offset.COLUMNS)
 
 
-def test_main_prints_offset(tmp_path, capsys):
+def test_main_prints_offset_and_trip_points(tmp_path, capsys):
     write(table(-4, -10), tmp_path / "offset.txt")
     offset.main(str(tmp_path))
-    assert capsys.readouterr().out == "offset_mv = -7.000\n"
+    assert capsys.readouterr().out == ("offset_mv = -7.000\n"
+                                       "trip_up_mv = -4.000\n"
+                                       "trip_down_mv = -10.000\n")
+
+
+def test_main_fails_on_a_garbled_file(tmp_path, capsys):
+    shutil.copy(os.path.join(CASES, "offset_garbled.txt"), tmp_path / "offset.txt")
+    with pytest.raises(WaveError, match="not a number"):
+        offset.main(str(tmp_path))
+    assert capsys.readouterr().out == ""

@@ -40,20 +40,28 @@ def trip(steps, before, direction):
     raise WaveError(f"dout never changed on the ramp {direction}")
 
 
-def offset(table):
-    """Mean of the rising and falling trip points less VL/2, in volts."""
+def trip_points(table):
+    """Rising and falling trip points, each less VL/2 at its own decision, in volts."""
     steps = decisions(table)
     top = max(range(len(steps)), key=lambda index: steps[index][1])
     up_edge, up = trip(steps[:top + 1], 0, "up")
     down_edge, down = trip(steps[top:], 1, "down")
-    half = (value_at(table["time"], table["v(vl)"], up_edge)
-            + value_at(table["time"], table["v(vl)"], down_edge)) / 4
-    return (up + down) / 2 - half
+    time, vl = table["time"], table["v(vl)"]
+    return up - value_at(time, vl, up_edge) / 2, down - value_at(time, vl, down_edge) / 2
+
+
+def offset(table):
+    """Mean of the rising and falling trip points less VL/2, in volts."""
+    up, down = trip_points(table)
+    return (up + down) / 2
 
 
 def main(folder):
     table = read_table(os.path.join(folder, "offset.txt"), COLUMNS)
-    print(f"offset_mv = {offset(table) * 1e3:.3f}")
+    up, down = trip_points(table)
+    print(f"offset_mv = {(up + down) / 2 * 1e3:.3f}")
+    print(f"trip_up_mv = {up * 1e3:.3f}")
+    print(f"trip_down_mv = {down * 1e3:.3f}")
 
 
 if __name__ == "__main__":
