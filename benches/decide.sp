@@ -33,7 +33,12 @@ xrx line clk_rx dout vdd vl 0 ellsi_rx_core
 * system register on dout, clocked as the system does on the falling edge of clk_rx
 xload clock_b dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
-.tran 25p {tfinal}
+* Large steps between clock edges, and a tight reltol so that the steps on dout's edges keep the
+* delay within 0.8% of a 25 ps run. At reltol 1e-4 the delay read up to 1.2% short.
+.param max_step = 2n
+.param reltol = 1e-5
+.options reltol={reltol}
+.tran 25p {tfinal} 0 {max_step}
 
 * Both runs keep the same mismatch sample, because alterparam and reset do not redraw it.
 .control
