@@ -3,13 +3,14 @@
 .include $ROOT/spice/ellsi_rx_core.spice
 .include $ROOT/spice/ellsi_route.spice
 
-* Decision every 20 ns, ramp of 1 mV per decision over VL/2 +-75 mV. The first drawn core's
-* offset spread to 11 mV sigma around a -7 mV mean, and +-50 mV left one sample outside.
+* Decision every 20 ns, ramp of 1 mV per decision over VL/2 +-50 mV. The redrawn core's 100
+* samples trip between -33.5 and +12.5 mV, so the lowest still has 16 mV of margin.
 .param tbit = 20n
 .param tfirst = 20n
-.param span = 0.075
+.param span = 0.05
+.param ramp_step = 1m
 .param rsource = 300
-.param tramp = {150 * tbit}
+.param tramp = {2 * span / ramp_step * tbit}
 .param tstart = {tfirst + 3.5 * tbit}
 .param ttop = {tstart + tramp + 4 * tbit}
 .param tfinal = {ttop + tramp + 4 * tbit}
@@ -35,7 +36,12 @@ xrx line clk_rx dout vdd vl 0 ellsi_rx_core
 * system register on dout, clocked as the system does on the falling edge of clk_rx
 xload clock_b dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
-.tran 200p {tfinal}
+* Large steps between clock edges, with reltol 1e-4. At the default reltol single decisions went
+* against the ramp, and trip points sat up to 3 mV off a reltol 1e-5 run.
+.param max_step = 5n
+.param reltol = 1e-4
+.options reltol={reltol}
+.tran 200p {tfinal} 0 {max_step}
 
 .control
 set num_threads=1
