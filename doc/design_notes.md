@@ -158,6 +158,13 @@ was stopped by signoff. `make energy-split` and `make energy-corners` now run at
 step, which the energy bench's step comparison put 0.2% above 50 ps at tt on the first drawn
 core, and the documents say which step each figure comes from.
 
+### Offset trip points off at the default tolerance
+The offset bench ran at a 200 ps largest step with ngspice's default reltol (1e-3). Against a
+run at reltol 1e-5, 38 of its 100 samples had a trip point more than one ramp step off, by up to
+3 mV, and its sigma read 0.36 mV high. On 4 samples single decisions a few mV before the trip
+point went against the ramp. We did not trace which node carries the error. The deck now runs
+at reltol 1e-4 with a 5 ns largest step (section "Time step of the offset and decide benches on the redrawn core").
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
@@ -619,3 +626,68 @@ shipped step, so errors_typical still fails. With the pull-up drain on VDD
 --at vl=0.40 --at max_step=20n` gave 1085.23 fJ and no error, so energy_per_bit fails. That
 run used the old 20 ns step to save time, and the fault was not run at the energy deck's new
 50 ps step.
+
+### Time step of the offset and decide benches on the redrawn core
+Each offset sample took about 29 s in CI at a 200 ps largest step, and each decide sample about
+14 s at 25 ps, so we tried larger steps with tighter tolerances, and a narrower offset ramp.
+Both benches ran their whole rows with `signoff sim signoff/ellsi.toml BENCH -j N --out DIR`
+on the extracted core: once as they stood, on a clean checkout of f5b32f0, and once for each
+setting, on 0727b33 with the step, reltol and span as deck parameters (the form committed
+since), each set with `--at`, for example `--at span=0.05 --at max_step=5n --at reltol=1e-4`.
+Settings were first screened on samples 1 and 2 (`--samples 2`). Every sample was compared at
+its own seed by a one-off script outside the project, which reads each run's waveforms through
+benches/measure/offset.py and decide.py. CPU times are of one sample's deck run again by
+ngspice alone, with two other such runs and the other work on the machine beside it (load
+about 3 to 4).
+
+For decide, every setting counted no wrong decision, so the delay decided. The 25 ps deck is
+converged: at 10 ps and reltol 1e-5 its delays moved by 0.05% at most.
+
+| Setting (largest step, reltol) | Wrong, 100 samples and both corners | Clock to output, ss_cold / ss_hot | Largest delay difference from the 25 ps deck | CPU of one sample |
+|---|---|---|---|---|
+| 25 ps, 1e-3 (the old deck) | 0 | 3.181 / 2.193 ns | | 9.6 s |
+| 2 ns, 1e-5 (kept) | 0 | 3.168 / 2.187 ns (-0.39%, -0.27%) | 0.75% (sample 80, VL 0.35 V) | 4.9 s |
+
+Screened on samples 1 and 2 and the two corner runs, and dropped: 100 ps at the default
+reltol (up to +2.4%), 500 ps and 2 ns at the default reltol (+11% at ss_hot), reltol 1e-4 at
+200 ps, 500 ps, 1 ns and 2 ns (up to -1.4%, in about 2.6 s), and trtol 1 at
+500 ps (-1.1%). A whole decide sample now takes 2800 time points in place of 9800, and each
+delay at both VL values of every sample stays within 1% of the old deck.
+
+For offset, the 100 samples of the old deck trip between -33.5 and +12.5 mV, so the ramp was
+narrowed from VL/2 +-75 mV to +-50 mV, which removes a third of the decisions. The step and
+tolerance then mattered more than expected. On samples 1 and 2, steps of 1 to 10 ns at the
+default reltol moved the rising trip point of sample 2 by 9 to 12 mV. At reltol 1e-4 the 200
+ps, 2, 5 and 10 ns runs gave the same trip points to 1 uV, and at reltol 3e-4 sample 2 still
+moved by 2 mV. A largest step of 5 ns with reltol 1e-4 costs about what the old deck costs at
++-75 mV (20.1 against 20.4 s), and two thirds of it at +-50 mV.
+
+| Ramp, largest step, reltol | Sigma | Mean | Largest trip-point difference from the old deck | Samples beyond one ramp step | CPU of one sample |
+|---|---|---|---|---|---|
+| +-75 mV, 200 ps, 1e-3 (the old deck) | 10.176 mV | -8.288 mV | | | 20.4 to 24.6 s |
+| +-50 mV, 200 ps, 1e-3 | 10.127 mV | -8.158 mV | 6.0 mV (sample 48) | 1 | 15.4 s |
+| +-75 mV, 200 ps, 1e-4 | 9.852 mV | -8.197 mV | 4.0 mV (sample 52) | 39 | 29.2 s |
+| +-50 mV, 5 ns, 1e-4 (kept) | 9.776 mV | -8.192 mV | 4.0 mV (sample 52) | 37 | 15.2 s |
+| +-50 mV, 5 ns, 1e-5 | 9.819 mV | -8.207 mV | 3.0 mV (sample 36) | 38 | 29.5 s |
+
+No setting meets the old deck's trip points within one ramp step, not even the narrower ramp
+at the old step and tolerance, whose mean also moves by 0.13 mV. The old deck is the one that
+is off. At the default reltol single decisions go against the ramp a few mV before the trip
+point (4 of its samples, up to 6 decisions wide, for example 0000001000001111 on sample 48's
+way up), and any change of time points moves them, so its sigma reads 0.3 to 0.4 mV high. We
+therefore checked the kept setting against runs at tighter tolerances instead. Against the
++-75 mV, 200 ps, reltol 1e-4 run it keeps sigma within 0.08 mV and the mean within 0.01 mV,
+and 99 samples keep both trip points within one ramp step. Sample 74 moved by 2.0 mV, because
+that run still had a stray decision on 3 samples, that one among them. Against the +-50 mV, 5 ns, reltol 1e-5 run, which
+had no stray decision, the kept setting keeps sigma within 0.05 mV (9.776 against 9.819 mV)
+and the mean within 0.02 mV, and 99 of the 100 samples keep both trip points within one ramp
+step. Sample 52's rising trip point moved by 2.0 mV, so the one-step check is not met on that
+sample, against this run or against the old deck. Hand runs of samples 2, 48, 52 and 74 at
+reltol 1e-5 gave the same trip points at +-75 mV and 200 ps as at +-50 mV and 5 ns, except
+sample 52's rising one, 1 mV apart, so that sample sits close to a step at any tolerance.
+Reltol 1e-5 costs 29.5 s a sample, more than the old deck, so it was not kept.
+
+The kept offset deck's sigma of 9.78 mV still meets offset_sigma (12 mV) and still misses the
+stretch row (8 mV). These runs were made on the extracted core. The kept settings were run
+once more from the committed decks, which gave the same figures: decide with `--samples 3` on
+61dfbca, and offset with `--samples 3` on b1ee20f.
