@@ -3,11 +3,14 @@
 .include $ROOT/spice/ellsi_rx_core.spice
 .include $ROOT/spice/ellsi_route.spice
 
-* Decision every 20 ns, ramp of 1 mV per decision over VL/2 +-50 mV. The redrawn core's 100
-* samples trip between -33.5 and +12.5 mV, so the lowest still has 16 mV of margin.
+* Decision every 20 ns, ramp of 1 mV per decision over VL/2 - 40 mV to VL/2 + 22 mV, a span of
+* +-31 mV around a centre 9 mV below VL/2. The redrawn core's 100 samples trip between -30.5 and
+* +12.5 mV (CI run of 2aeefce), so each end leaves 9.5 mV, and a sample that trips outside the
+* span fails the measurement rather than passing.
 .param tbit = 20n
 .param tfirst = 20n
-.param span = 0.05
+.param centre = -9m
+.param span = 31m
 .param ramp_step = 1m
 .param rsource = 300
 .param tramp = {2 * span / ramp_step * tbit}
@@ -21,8 +24,9 @@ vvl vl 0 {vl}
 vbench vdd_bench 0 {vdd}
 
 * driver-like source, a few hundred ohms like the driver's pull-up and pull-down
-vin source 0 pwl(0 {vl/2 - span} {tstart} {vl/2 - span} {tstart + tramp} {vl/2 + span}
-+ {ttop} {vl/2 + span} {ttop + tramp} {vl/2 - span} {tfinal} {vl/2 - span})
+vin source 0 pwl(0 {vl/2 + centre - span} {tstart} {vl/2 + centre - span}
++ {tstart + tramp} {vl/2 + centre + span} {ttop} {vl/2 + centre + span}
++ {ttop + tramp} {vl/2 + centre - span} {tfinal} {vl/2 + centre - span})
 rsource source line_tx {rsource}
 xroute line_tx line ellsi_route
 

@@ -80,8 +80,9 @@ that held, how the plan changed, and the run or test that now covers it.
        cycles, and a fault aimed at a sampled row would take most of an hour.
      - minor
      - offset and decide start from the operating point, the link holds its clocks while vref
-       settles, the offset ramp spans 4 sigma each way, and circuit faults aim at rows with one
-       run per corner.
+       settles, the offset ramp brackets every sample's trip points (9.5 mV beyond the lowest
+       and the highest, about 3 sigma each way of the mean), and circuit faults aim at rows
+       with one run per corner.
      - The time of one run of each bench (design notes) and CI's wall time (README).
    * - R8
      - decide runs only at VL 0.35 V, the fastest end of the VL range. At VL 0.60 V the PMOS

@@ -876,3 +876,23 @@ The kept offset deck's sigma of 9.78 mV still meets offset_sigma (12 mV) and sti
 stretch row (8 mV). These runs were made on the extracted core. The kept settings were run
 once more from the committed decks, which gave the same figures: decide with `--samples 3` on
 61dfbca, and offset with `--samples 3` on b1ee20f.
+
+The whole rows then ran in CI on a clean clone of 2aeefce (8 cores): offset sigma 9.776 mV and
+mean -8.192 mV, every trip point between -30.5 and +12.5 mV, 16.3 s of run time a sample
+(mean, 8 runs at once), and decide 5 s a sample. So the ramp was narrowed once more and moved
+to the samples: from VL/2 - 40 mV to VL/2 + 22 mV (centre -9 mV, span +-31 mV), which leaves
+9.5 mV beyond the lowest and the highest trip point, at the same 1 mV a decision, 5 ns and
+reltol 1e-4. `signoff sim signoff/ellsi.toml offset --corner tt -j 8 --out DIR` on the new deck,
+compared sample by sample with the CI run by a one-off script outside the project:
+
+| Ramp | Sigma | Mean | Largest trip-point difference | Samples beyond one ramp step | Run time a sample |
+|---|---|---|---|---|---|
+| VL/2 +-50 mV (CI run of 2aeefce) | 9.776 mV | -8.192 mV | | | 16.3 s |
+| VL/2 - 40 to + 22 mV (kept) | 9.735 mV | -8.112 mV | 1.0 mV | none | 12.2 s |
+
+Sigma moves by 0.04 mV and the mean by 0.08 mV, both within 0.1 mV, and no trip point moves by
+more than one ramp step. 29 trip points on 27 samples moved by exactly one step, 24 of them
+upwards. A shorter run of zeros before the rising trip leaves the reference's average kick
+less settled, which we take to be the cause of the upward drift; it was not traced further.
+A sample that trips outside the span fails the measurement ("does not span the trip point"),
+so a design change that moves the offset widens the ramp rather than passing.
