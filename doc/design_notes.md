@@ -891,8 +891,9 @@ compared sample by sample with the CI run by a one-off script outside the projec
 | VL/2 - 40 to + 22 mV (kept) | 9.735 mV | -8.112 mV | 1.0 mV | none | 12.2 s |
 
 Sigma moves by 0.04 mV and the mean by 0.08 mV, both within 0.1 mV, and no trip point moves by
-more than one ramp step. 29 trip points on 27 samples moved by exactly one step, 24 of them
-upwards. A shorter run of zeros before the rising trip leaves the reference's average kick
-less settled, which we take to be the cause of the upward drift; it was not traced further.
+more than one ramp step. 24 trip points on 24 samples moved by exactly one step (16 rising
+and 8 falling), 20 of them upwards, and the others by 1 uV at most. We did not trace why the
+moves lean upwards; the ramp now starts 10 mV nearer the trip points, so each sample sees
+fewer decisions before its rising trip.
 A sample that trips outside the span fails the measurement ("does not span the trip point"),
 so a design change that moves the offset widens the ramp rather than passing.
