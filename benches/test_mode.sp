@@ -51,7 +51,13 @@ xrx line_rx clk_rx test_en test_rst_n dout err_0 err_1 err_2 err_3 err_4 err_5 e
 * system register on dout
 xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
-.tran 200p {tfinal} 2u 1n
+* A 50 ps largest step without bypass, as the phase sweep locates the window's edges. At a 1 ns
+* step the run at ss_cold and VL 0.60 V on the redrawn core ended with err = 69 and pass = 0,
+* and at 50 ps with err = 0 and pass = 1 (doc/design_notes.md), since near a flop's clock edge
+* a coarse step gives false errors.
+.param max_step = 50p
+.options bypass=0
+.tran 200p {tfinal} 2u {max_step}
 
 .control
 set num_threads=1
