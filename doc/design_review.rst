@@ -49,7 +49,8 @@ that held, how the plan changed, and the run or test that now covers it.
      - energy_per_bit in CI, now with both ends' gate netlists in mission mode: 586.10 fJ at
        tt and VL 0.40 V in the CI run of 6778ec1 against 537.85 fJ before the logic (design
        notes). `make test-mode`
-       gives 1707.5 fJ per bit at tt and VL 0.35 V with test_en high.
+       gives 1580.63 fJ per bit at tt and VL 0.35 V with test_en high on the redrawn core
+       (7e6774d, 50 ps step), 1707.5 fJ on the first drawn core.
    * - R4
      - Through a lumped source resistance the StrongARM's kickback on the input is about
        twice what the line end sees, so decide at ss_cold with 60 mV of input reads wrong
@@ -74,7 +75,8 @@ that held, how the plan changed, and the run or test that now covers it.
      - The tester waits 2 us after VDD and VL are up before the test reset.
      - `make test-mode` (benches/test_mode.sp) releases test_rst_n 2 us after the supplies and
        two cycles into the test, at ss_cold and tt, VL 0.35 and 0.60 V. Every run ends with
-       err = 0 and pass = 1 (design notes).
+       err = 0 and pass = 1 on 7e6774d at the deck's 50 ps step (design notes, "Test mode on
+       transistors"); at the earlier 1 ns step ss_cold with VL 0.60 V counted 69 false errors.
    * - R7
      - Waiting 2 us for vref in every offset and decide sample costs seven times all the link
        cycles, and a fault aimed at a sampled row would take most of an hour.

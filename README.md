@@ -276,7 +276,7 @@ bench's two whole-logic decks keep 50 ps. That commit's CI time is not measured 
 | make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
 | make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (306 runs without the mismatch samples, 63 with them; about two and a half hours on 8 cores beside a CI run) | no |
 | make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
-| make test-mode | the self-test on transistors as the tester runs it, at tt and ss_cold, VL 0.35 and 0.60 V (about 20 minutes a run) | no |
+| make test-mode | the self-test on transistors as the tester runs it, at tt and ss_cold, VL 0.35 and 0.60 V, at a 50 ps step (about 50 minutes a run, four at once) | no |
 | make model-record | errors against VL at every corner from the model, 100 x 127 bits with 12 mV sigma of offset, doc/model_record.md (about 50 minutes on 2 cores) | no |
 | make noise | the StrongARM's input noise, an estimate from .noise, at every corner | no |
 | make energy-split | the whole macro at tt and VL 0.40 V with each part on its own supply (benches/energy_split.sp) | no |

@@ -186,8 +186,8 @@ included, in mission mode. At tt and VL 0.40 V, where the specification judges i
 `make energy-corners` runs the same bench at every corner and at VL 0.35, 0.40 and 0.60 V, at a
 20 ns largest step, the bench's own, which reads 0.084% above a 50 ps run without bypass at tt
 (doc/design_notes.md).
-The run was made on the circuits of commit 0066c47, which later commits up to the sign-off run
-leave unchanged, and every one of its runs counted no bit error.
+The run was made on a clean clone of commit 7e6774d (the same figures as an earlier run on the
+circuits of 0066c47), and every one of its runs counted no bit error.
 
 | Corner | VL 0.35 V | VL 0.40 V | VL 0.60 V |
 |---|---|---|---|
@@ -220,20 +220,18 @@ line, which the low swing exists for, takes about 48 fJ.
 
 In test mode (test_en high) the 33 flops of the generator and checker are clocked. `make
 test-mode` (benches/test_mode.toml at tt and ss_cold, VL 0.35 and 0.60 V, whole test logic of both
-ends, extracted core) ran outside CI on commit f5b32f0, one run at a time.
+ends, extracted core, 50 ps largest step without bypass) ran outside CI on commit 7e6774d.
 
 | Corner | VL | err | done | pass | Energy per bit |
 |---|---|---|---|---|---|
-| tt | 0.35 V | 0 | 1 | 1 | 1597.2 fJ |
-| ss_cold | 0.35 V | 0 | 1 | 1 | 1172.0 fJ |
-| tt | 0.60 V | 0 | 1 | 1 | 1667.8 fJ |
-| ss_cold | 0.60 V | 69 | 1 | 0 | 1288.3 fJ |
+| tt | 0.35 V | 0 | 1 | 1 | 1580.63 fJ |
+| ss_cold | 0.35 V | 0 | 1 | 1 | 1189.09 fJ |
+| tt | 0.60 V | 0 | 1 | 1 | 1652.08 fJ |
+| ss_cold | 0.60 V | 0 | 1 | 1 | 1256.42 fJ |
 
-The self-test fails at ss_cold with VL 0.60 V on the redrawn core: the checker counted 69 errors
-and left pass low. The link bench counts no error at that corner and VL in mission mode, and the
-first drawn core passed the same point (1366.4 fJ, and 1707.5, 1302.9 and 1783.3 fJ at the other
-three points). The cause has not been separated by a run (doc/design_notes.md), so a tester should
-not use VL 0.60 V at the slow cold corner until it is.
+The self-test passes at both tester VL values at both corners. An earlier run of the same deck
+at a 1 ns largest step counted 69 false errors at ss_cold and VL 0.60 V, which the 50 ps run of
+the same point does not (doc/design_notes.md, "Self-test errors at ss_cold and VL 0.60 V").
 
 With both clocks stopped the macro draws only the divider current from VL and leakage from
 VDD. The reference_current and idle_vdd_current rows above give them at VL 0.60 V, where they

@@ -165,8 +165,14 @@ the first drawn core had passed all four. The link bench counts no error at that
 so the mission path alone does not explain it. The cause has not been separated by a run. The
 test-mode deck runs at a 1 ns largest step, and near a flop's clock edge the link bench gave
 false errors at coarse steps (section "Stray errors in the phase sweep's coarse stage"), so the
-next check is the same point at a 50 ps largest step without bypass. Nothing has been changed
-yet, and the datasheet gives the failure.
+next check is the same point at a 50 ps largest step without bypass.
+
+That check ran on a copy of 2d81b51 (the circuits of f5b32f0) with only the deck's `.tran` line
+set to a 50 ps largest step (ngspice's bypass is off by default), by `signoff sim
+benches/test_mode.toml test_mode --corner ss_cold --at vl=0.60`, in 32 minutes on one core. It
+ended with err = 0, done and pass high, and 1256.42 fJ a bit, so the 69 errors came from the
+1 ns step and not from the circuit. benches/test_mode.sp now runs at 50 ps without bypass, and
+all four points pass there (section "Test mode on transistors").
 
 ### Model record named its own output as a change
 The model record regenerated on f5b32f0 says it ran on "the work tree of f5b32f0 with uncommitted
@@ -497,24 +503,24 @@ Since the link bench carries only the mission netlists, both have run again on t
 (the earliest time the procedure allows), then 152 cycles, at both of the tester's VL values.
 The energy is taken from the macro's VDD and VL pins over the 127 cycles after release.
 
-The present figures come from the target's command run outside CI on commit f5b32f0 (the
-redrawn core, extracted, with both ends' whole logic), with one run at a time (`-j 1`) in
-place of the target's four. The four runs took 714, 599, 733 and 762 s of wall time at tt
-0.35 V, tt 0.60 V, ss_cold 0.35 V and ss_cold 0.60 V, 47 minutes in all. The earlier figures
-come from the first drawn core.
+The present figures come from `make test-mode` run outside CI on a clean clone of commit
+7e6774d (the redrawn core, extracted, with both ends' whole logic), at the deck's 50 ps largest
+step without bypass, four runs at once on four cores. Each took 2911 to 3009 s of wall time.
+The middle column is the same target at the deck's earlier 1 ns step on f5b32f0 (the same
+circuits, one run at a time, 714 to 762 s a run), and the last the first drawn core.
 
-| Corner | VL | err | done | pass | Energy per bit, redrawn core | Energy per bit, first core |
-|---|---|---|---|---|---|---|
-| tt | 0.35 V | 0 | 1 | 1 | 1597.2 fJ | 1707.5 fJ |
-| ss_cold | 0.35 V | 0 | 1 | 1 | 1172.0 fJ | 1302.9 fJ |
-| tt | 0.60 V | 0 | 1 | 1 | 1667.8 fJ | 1783.3 fJ |
-| ss_cold | 0.60 V | 69 | 1 | 0 | 1288.3 fJ | 1366.4 fJ |
+| Corner | VL | err | done | pass | Energy per bit, 50 ps (7e6774d) | At 1 ns (f5b32f0): err, energy | First core |
+|---|---|---|---|---|---|---|---|
+| tt | 0.35 V | 0 | 1 | 1 | 1580.63 fJ | 0, 1597.2 fJ | 1707.5 fJ |
+| ss_cold | 0.35 V | 0 | 1 | 1 | 1189.09 fJ | 0, 1172.0 fJ | 1302.9 fJ |
+| tt | 0.60 V | 0 | 1 | 1 | 1652.08 fJ | 0, 1667.8 fJ | 1783.3 fJ |
+| ss_cold | 0.60 V | 0 | 1 | 1 | 1256.42 fJ | 69, 1288.3 fJ | 1366.4 fJ |
 
-On the first core all four runs had err at 0 and done and pass high. On the redrawn core the
-self-test fails at ss_cold and VL 0.60 V (section "Self-test errors at ss_cold and VL 0.60 V").
-The ss_cold runs at 0.35 V are the case of R6: vref had its 2 us, and no bit was lost. The
-energy fell by 78 to 131 fJ a bit, close to the 99 fJ that the energy attempts took from the
-link. On the first core the two VL values were run by two calls of `signoff sim
+All four runs end with err at 0 and done and pass high, as on the first core. At the 1 ns step
+the run at ss_cold and VL 0.60 V counted 69 errors (section "Self-test errors at ss_cold and VL
+0.60 V"), and the energies moved by up to 2.5%. The ss_cold runs at 0.35 V are the case of R6:
+vref had its 2 us, and no bit was lost. Against the first core the energy fell by 110 to 131 fJ
+a bit, close to the 99 fJ that the energy attempts took from the link. On the first core the two VL values were run by two calls of `signoff sim
 benches/test_mode.toml test_mode`, one for each VL, and each run took about 20 minutes on one
 core.
 
