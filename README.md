@@ -73,7 +73,7 @@ the top edge to the lane.
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, and the CI run of 2ad5399 |
+| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, and the CI runs of 2ad5399 and 7e6774d |
 | wiring capacitance, extracted (C only) | 280.3 fF in all | the same run |
 | wiring capacitance by net | 147.5 fF vref to vss, mostly around the MIM squares, 55.6 fF vdd to vss, 10.1 and 10.0 fF on outp and outn, 9.0 fF on each of xn and xp, 8.8 fF on clkb | summed from build/extracted/ellsi_rx_core.spice of `signoff extract signoff/ellsi_core.toml ellsi_rx_core` on the same GDS |
 | DRC (KLayout deck and Magic's full rules) | no error | the same run |
@@ -107,66 +107,74 @@ vl and vss inout pins of use power and ground.
 ## Results
 
 Every row of the specification and every row of our own, from `signoff run` on both
-configurations in one run of CI (.ci/run, empty HOME) on a clean clone. The last sign-off
-column is the CI run of 6778ec1, on the first drawn core with the latch-based clock gates; the
-new column is the CI run of 2ad5399, on the redrawn core with the sizes of the fourth energy
-attempt and single-gate clock gates, with the link bench on the mission netlists and the energy
-bench on the whole test logic. Both simulate the extracted core with the synthesised test logic
-on transistors in mission mode. Each figure is the worst over the row's corners, VL values and
-mismatch samples, and the margin is that of the new run.
+configurations in one run of CI (.ci/run, empty HOME) on a clean clone. The earlier column is
+the CI run of 2ad5399, the first on the redrawn core with the sizes of the fourth energy attempt
+and single-gate clock gates. The new column is the CI run of 7e6774d on 8 cores, on the same
+circuits, after the equivalence, offset and decide benches took cheaper settings (section
+"Running it", CI time). Both simulate the extracted core with the synthesised test logic on
+transistors in mission mode, the link bench on each end's mission netlist and the energy bench
+on each end's whole logic. Each figure is the worst over the row's corners, VL values and
+mismatch samples, and the margin is that of the new run. Later commits change only documents
+and the test-mode deck, which CI does not run.
 
 signoff prints the link configuration's figures as "on the schematic", because the driver, the
 launch flop and the kit cells in each run are schematics. `make signoff` reads every run's
 netlist to confirm that it simulated the Magic-extracted ellsi_rx_core and no schematic of its
-leaf cells (scripts/check_extracted.py, 220 runs in the CI run of 2ad5399).
+leaf cells (scripts/check_extracted.py, 220 runs in the CI run of 7e6774d).
 
-| Row | Limit | CI 6778ec1 | CI 2ad5399 | Margin | Where | Status |
+| Row | Limit | CI 2ad5399 | CI 7e6774d | Margin | Where | Status |
 |---|---|---|---|---|---|---|
 | errors_typical | at most 0 bits | 0 | 0 | | tt, VL 0.35 V | met |
 | errors | at most 0 bits | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
 | errors_vl030 | at most 0 bits | 0 | 0 | | tt, VL 0.30 V | met |
 | errors_vl025 (stretch) | at most 0 bits | 0 | 0 | | tt, VL 0.25 V | met |
-| offset_sigma | at most 12 mV | 8.79 mV | 10.18 mV | 1.82 mV | tt, 100 samples | met |
-| offset_sigma_stretch (stretch) | at most 8 mV | 8.79 mV | 10.18 mV | -2.18 mV | tt, 100 samples | missed, listed in signoff/pending |
+| offset_sigma | at most 12 mV | 10.18 mV | 9.74 mV | 2.26 mV | tt, 100 samples | met |
+| offset_sigma_stretch (stretch) | at most 8 mV | 10.18 mV | 9.74 mV | -1.74 mV | tt, 100 samples | missed, listed in signoff/pending |
 | decision | at most 0 decisions | 0 | 0 | | ss_cold, 100 samples | met |
-| clock_to_output (link configuration) | at most 5 ns | 3.075 ns | 3.181 ns | 1.82 ns | ss_cold | met |
-| clock_to_output (core configuration) | at most 5 ns | 3.095 ns | 3.215 ns | 1.79 ns | ss_cold | met |
-| energy_per_bit | at most 750 fJ | 586.1 fJ | 450.93 fJ | 299 fJ | tt, VL 0.40 V, energy bench | met |
+| clock_to_output (link configuration) | at most 5 ns | 3.181 ns | 3.168 ns | 1.83 ns | ss_cold | met |
+| clock_to_output (core configuration) | at most 5 ns | 3.215 ns | 3.202 ns | 1.80 ns | ss_cold | met |
+| energy_per_bit | at most 750 fJ | 450.93 fJ | 451.21 fJ | 299 fJ | tt, VL 0.40 V, energy bench, 20 ns step | met |
 | reference_current | at most 2 uA | 1.478 uA | 1.478 uA | 0.52 uA | ff_hot, VL 0.60 V | met |
-| idle_vdd_current | at most 1 uA | 0.200 uA | 0.112 uA | 0.89 uA | ff_hot, VL 0.60 V | met |
-| model_energy | at most 15 % | 0.294 % | 0.059 % | 14.9 % | tt, VL 0.40 V, the model against the whole macro | met |
+| idle_vdd_current | at most 1 uA | 0.112 uA | 0.112 uA | 0.89 uA | ff_hot, VL 0.60 V | met |
+| model_energy | at most 15 % | 0.059 % | 0.005 % | 15.0 % | tt, VL 0.40 V, the model against the whole macro | met |
 | logic_bench | at most 0 checks | 0 | 0 | | RTL around the model and gate netlists in Icarus, no corner | met |
 | flow_violations | at most 0 violations | 0 | 0 | | stock flow, no corner | met |
-| flow_slack | at least 0 ns | 0.205 ns | 0.135 ns | 0.135 ns | hold at fast_cold | met |
-| energy_errors (ours) | at most 0 bits | | 0 | | tt, VL 0.40 V, whole macro | met |
-| equivalence_delay_ss_cold (ours) | at most 20 ps | | 0.27 ps | 19.7 ps | ss_cold, VL 0.35 V | met |
-| equivalence_errors_ss_cold (ours) | at most 0 bits | | 0 | | ss_cold, VL 0.35 V, both decks 0 | met |
-| equivalence_delay_ss_hot (ours) | at most 20 ps | | 0.13 ps | 19.9 ps | ss_hot, VL 0.60 V | met |
-| equivalence_errors_ss_hot (ours) | at most 0 bits | | 0 | | ss_hot, VL 0.60 V, both decks 0 | met |
-| drawn core: DRC, LVS, LEF | clean, match, pass | clean, match | clean, 43 devices and 6 ports match, pass | | signoff/ellsi_core.toml | met |
+| flow_slack | at least 0 ns | 0.135 ns | 0.135 ns | 0.135 ns | hold at fast_cold | met |
+| energy_errors (ours) | at most 0 bits | 0 | 0 | | tt, VL 0.40 V, whole macro | met |
+| equivalence_delay_ss_cold (ours) | at most 20 ps | 0.27 ps | 1.42 ps | 18.6 ps | ss_cold, VL 0.35 V | met |
+| equivalence_errors_ss_cold (ours) | at most 0 bits | 0 | 0 | | ss_cold, VL 0.35 V, both decks 0 | met |
+| equivalence_delay_ss_hot (ours) | at most 20 ps | 0.13 ps | 2.21 ps | 17.8 ps | ss_hot, VL 0.60 V | met |
+| equivalence_errors_ss_hot (ours) | at most 0 bits | 0 | 0 | | ss_hot, VL 0.60 V, both decks 0 | met |
+| drawn core: DRC, LVS, LEF | clean, match, pass | clean, 43 devices and 6 ports match, pass | clean, 43 devices and 6 ports match, pass | | signoff/ellsi_core.toml | met |
 
-The core's clock to output rose by about 0.1 ns, because its tail and clock buffer were made
-smaller for energy, and its offset sigma rose from 8.79 to 10.18 mV, because the latch PMOS pair
-was halved. The equivalence bench shows that the mission netlists leave every bit's line and
-dout delay within 0.3 ps of the whole logic. The model bench's parameters in the run of
-2ad5399 were an offset of -9.00 mV, a line of 1.198 pF settling in 2.27 ns rising and 2.76 ns
+Between the two runs no circuit changed; the figures moved with the benches' settings. The
+offset deck runs at a 5 ns largest step with reltol 1e-4 over a narrower ramp, where the old
+deck's default tolerance let single decisions go against the ramp and read sigma about 0.4 mV
+high (doc/design_notes.md). The decide deck runs at a 2 ns step with reltol 1e-5, within 1% of
+the old deck's delays. The energy bench is back at its 20 ns step, 0.084% above a 50 ps run. The
+equivalence bench's own setting (20 ns, bypass, reltol 1e-4) puts the decks 1.4 and 2.2 ps apart
+against 0.01 and 0.02 ps at 50 ps without bypass, validated within 5 ps of that reference with
+and without 5 fF on dout (doc/design_notes.md). The model bench's parameters in the run of
+7e6774d were an offset of -9.01 mV, a line of 1.198 pF settling in 2.27 ns rising and 2.76 ns
 falling, 77.4 and 78.6 fJ per line rise and fall, 17.3 fJ per clk_tx cycle and 317.8 fJ per
-clk_rx cycle. The StrongARM's kick on the line end, which the decide bench now prints, was
-9.28 mV at ss_cold and 13.86 mV at ss_hot.
+clk_rx cycle. The StrongARM's kick on the line end, which the decide bench prints, was 9.27 mV
+at ss_cold and 13.86 mV at ss_hot.
 
-The four planted faults are caught in the CI run of 2ad5399: the launch flop's CLK and D
+The five planted faults are caught in the CI run of 7e6774d: the launch flop's CLK and D
 swapped in spice/ellsi_tx.spice fails errors_typical on the link bench (64 errors), the driver's
 pull-up drain moved from VL to VDD in xschem/ellsi_driver.sch fails energy_per_bit on the energy
-bench (953.25 fJ), the checker's warm-up one register short in rtl/ellsi_checker.sv fails
-logic_bench (15 failed checks), and the StrongARM outputs sent to the wrong SR latch inputs in
-layout/ellsi_sa.tcl fails LVS.
+bench (954.09 fJ), the checker's warm-up one register short in rtl/ellsi_checker.sv fails
+logic_bench (15 failed checks), the kept cells' first two pins written in reverse by the mission
+netlist's generator (scripts/netlist_spice.py) fail equivalence_errors_ss_cold (64 errors on the
+mission deck against 0 on the whole logic), and the StrongARM outputs sent to the wrong SR latch
+inputs in layout/ellsi_sa.tcl fails LVS.
 
 signoff/pending holds only the stretch row on offset sigma and a row of our own for the "on
 the schematic" label above. Design runs outside CI are recorded in doc/design_notes.md.
 
 ## Energy
 
-At tt and VL 0.40 V the whole macro takes 450.93 fJ a bit (CI of 2ad5399), against 586.1 fJ
+At tt and VL 0.40 V the whole macro takes 451.21 fJ a bit (CI of 7e6774d, 20 ns step), against 586.1 fJ
 on the first drawn core and 750 fJ in the specification. `make energy-split` gives the parts
 (20 ns largest step, commit 54d300b): the receiver core 334.81 fJ, the launch flop and
 predriver 52.60 fJ, the line 47.48 fJ, the reference 7.18 fJ and the stopped test logic of the
