@@ -263,19 +263,59 @@ fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is m
 `make test` and prints its wall time and core-minutes (the user and system time of every
 process it waited for).
 
-Before the test logic, the whole of CI took about 9 minutes on this 8-core machine (526 s on a
-clean clone of 90457b0). With the whole test logic in every link run it took 1494 s on one of
-ddfc504. The CI run of 2ad5399 took 6566 s and 311 core-minutes (user and system time of
-.ci/run, from the shell's time), against an aim of 15 minutes and 60 core-minutes, and it ran
-beside the phase sweep, at a lower priority, which took about two of the eight cores. Its spec
-check took 3972 s and its faults 2557 s. Most of that is five runs of the whole macro at a 50 ps
-step (the energy bench, the equivalence bench's two whole-logic decks, the model bench's link
-and the pull-up fault's rerun of the energy bench), each 44 to 48 CPU-minutes, of which the
-fault's run starts only after the spec check. The link bench's eleven runs on the mission
-netlists took about 2 minutes each. After that run the energy bench went back to a 20 ns step,
-which reads 0.084% above a 50 ps run without bypass on this core (doc/design_notes.md), so its
-own run, the model bench's link and the fault's rerun take minutes, and only the equivalence
-bench's two whole-logic decks keep 50 ps. That commit's CI time is not measured here.
+### CI time
+
+.ci/run prints its wall time, its core-minutes (the user and system time of every process that
+it waited for, from the shell's `times`) and, from the run folders' file times, the run time of
+each bench and fault (scripts/ci_times.py). Each run below is the whole .ci/run on a clean clone
+with an empty HOME, on this 8-core machine, or held to two cores with `taskset -c 0,1`.
+
+| Run | Commit | Cores | Wall time | Core-minutes | SIGNOFF |
+|---|---|---|---|---|---|
+| review run of the plan (../shared/architecture.md, "Simulation cost"), not repeated here | f5b32f0 | 8 | 2822 s | 162 | PASS |
+| the same review run, held to two cores, not repeated here | f5b32f0 | 2 | 4983 s | 155 | PASS |
+| equivalence, decide and first offset setting | 2aeefce | 8 | 1746 s | 117.0 | PASS |
+| offset ramp narrowed, with other runs on the six other cores | fb9ea73 | 2 | 3527 s | 113.4 | PASS |
+| final, nothing else running | 7e6774d | 8 | 1586 s | 111.5 | PASS |
+| final CI content, nothing else running on the machine | 25fc863 | 2 | 3021 s | 98.2 | PASS |
+
+fb9ea73, 7e6774d and the later commits run the same CI: 7e6774d changed only the test-mode
+deck, which CI does not run, and later commits only documents. Run time by bench in the CI run
+of 7e6774d on 8 cores (the time from each run's start to its log's end, with up to eight runs
+at once, so the times add up to about the core-minutes):
+
+| Bench or fault | Runs | Time each, s (mean, least to most) | Total, minutes |
+|---|---|---|---|
+| link | 10 | 121 (118 to 128) | 20.2 |
+| offset | 100 | 15 (11 to 20) | 24.2 |
+| decide | 102 | 7 (5 to 9) | 11.3 |
+| energy | 1 | 333 | 5.6 |
+| idle | 4 | 44 (42 to 45) | 2.9 |
+| model (block decks and its whole-logic link, side by side) | 1 | 313 | 5.2 |
+| logic | 1 | 1 | 0.0 |
+| flow | 1 | 109 | 1.8 |
+| equivalence (two decks side by side at each point) | 2 | 507 (486 to 527) | 16.9 |
+| fault launch_flop_pins_swapped (link at tt) | 1 | 117 | 2.0 |
+| fault pullup_drain_on_vdd (energy) | 1 | 351 | 5.8 |
+| fault mission_pins_reversed (equivalence at ss_cold) | 1 | 604 | 10.1 |
+| fault checker_latency_short (logic) | 1 | 1 | 0.0 |
+| core configuration (decide on the core alone, and its LVS fault) | 3 | | 0.2 |
+
+signoff started the spec runs in the order of the specification's rows, so the equivalence
+bench's whole-logic decks came last, and the faults ran after the spec check: 950 s of spec and
+605 s of faults. The same CI content held to two cores took 3021 s (50.4 minutes) and 98.2
+core-minutes, spec 2496 s and faults 489 s; the same runs cost more CPU time when eight run at
+once on this machine than two. The budget (../shared/architecture.md) asks for 20 minutes and
+60 core-minutes on 8 cores, with 90 core-minutes and the two-core hour held. The two-core hour
+holds. The 8-core wall time (26.4 minutes) and the core-minutes do not: the 60 core-minute aim
+was missed after three recorded attempts (the equivalence setting, the offset and decide
+settings, the narrower offset ramp), and the 90 core-minute bound is missed as well, with 98.2
+core-minutes on two cores and 111.5 on eight the best figures. What is left is mostly work that no setting tried here removes:
+six runs of the whole test logic on transistors (the energy and model benches, both equivalence
+points and two faults), each 5 to 10 minutes, of which about 45 s is ngspice's subcircuit
+expansion of the kit cells, and the link bench's 50 ps step, about 30% of which goes on the 2 us
+wait for vref before the first clock edge. doc/design_notes.md ("CI time against the budget")
+records each attempt and what was measured and not tried.
 
 | Target | What it does | In CI |
 |---|---|---|

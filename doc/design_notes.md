@@ -903,3 +903,39 @@ moves lean upwards; the ramp now starts 10 mV nearer the trip points, so each sa
 fewer decisions before its rising trip.
 A sample that trips outside the span fails the measurement ("does not span the trip point"),
 so a design change that moves the offset widens the ramp rather than passing.
+
+### CI time against the budget
+The budget is 60 core-minutes and 20 minutes on 8 cores, with 90 core-minutes and an hour on
+two cores held. Each attempt below was measured by a whole .ci/run on a clean clone (README,
+"CI time"); the review run of f5b32f0 took 162 core-minutes and 2822 s on 8 cores.
+
+| Attempt | Change | Commit of the CI run | Core-minutes | Wall time |
+|---|---|---|---|---|
+| 1 | equivalence bench at its own 20 ns, reltol 1e-4 setting, in place of 50 ps | 2aeefce (with attempt 2) | | |
+| 2 | decide at 2 ns and reltol 1e-5; offset at 5 ns and reltol 1e-4 over VL/2 +-50 mV | 2aeefce | 117.0 | 1746 s on 8 cores |
+| 3 | offset ramp from VL/2 - 40 to + 22 mV | 7e6774d | 111.5 | 1586 s on 8 cores |
+| 3 | the same CI content held to two cores | 25fc863 | 98.2 | 3021 s on 2 cores |
+
+Attempts 1 and 2 were first measured together, so the CI run gives no figure for attempt 1
+alone; its decks took about 8 to 9 CPU-minutes a point against about 30 before (section "Time
+step of the equivalence bench"). The best figures are 98.2 core-minutes on two cores and 111.5
+on eight, above both 60 and 90; the same runs take more CPU time when eight share the machine.
+
+What the runs show of the rest. A link run takes about 110 CPU-seconds at 50 ps with bypass:
+the same deck stopped at 2.1 us, before the first clk_tx edge, took 32 s and 42009 time points,
+all of them in the 2 us that vref is given to settle, because the 50 ps largest step applies
+there too. ngspice sets one largest step for the whole run, and the cheaper settings tried
+for the link (section "Time step of the link bench on the redrawn core") did not hold. A run of
+the whole test logic stopped at 2.42 us (the equivalence deck at ss_cold, 15 bits) took 91 to 95 s, of
+which 43 to 47 s were ngspice's "Subckt and Param expansion" of the kit cells and 44 to 52 s
+the analysis (2238 accepted time points, 5.2 iterations each). With KLU in place of the default
+solver the analysis took 9% less on the same 15 bits (the two runs side by side on their own
+cores, with a CI run and the energy corners on four others); that
+was not enough to try it on the whole decks, whose validation it would reopen. Six such runs of
+the whole logic are in CI (energy, the model bench's link, two equivalence points, the pull-up
+fault and the generator fault), 5 to 10 minutes each.
+
+Not tried: starting the link decks from the operating point with the supplies up, which would
+drop most of the 2 us wait but changes the stimulus that the energy and equivalence decks share
+and so reopens their validation; and sharing the whole-logic energy run between the energy and
+model benches, which run the same deck but are separate benches of signoff.
