@@ -272,7 +272,7 @@ with an empty HOME, on this 8-core machine, or held to two cores with `taskset -
 
 | Run | Commit | Cores | Wall time | Core-minutes | SIGNOFF |
 |---|---|---|---|---|---|
-| review run of the plan (../shared/architecture.md, "Simulation cost"), not repeated here | f5b32f0 | 8 | 2822 s | 162 | PASS |
+| review run of the plan (its section "Simulation cost"), not repeated here | f5b32f0 | 8 | 2822 s | 162 | PASS |
 | the same review run, held to two cores, not repeated here | f5b32f0 | 2 | 4983 s | 155 | PASS |
 | equivalence, decide and first offset setting | 2aeefce | 8 | 1746 s | 117.0 | PASS |
 | offset ramp narrowed, with other runs on the six other cores | fb9ea73 | 2 | 3527 s | 113.4 | PASS |
@@ -305,7 +305,7 @@ signoff started the spec runs in the order of the specification's rows, so the e
 bench's whole-logic decks came last, and the faults ran after the spec check: 950 s of spec and
 605 s of faults. The same CI content held to two cores took 3021 s (50.4 minutes) and 98.2
 core-minutes, spec 2496 s and faults 489 s; the same runs cost more CPU time when eight run at
-once on this machine than two. The budget (../shared/architecture.md) asks for 20 minutes and
+once on this machine than two. The plan's budget asks for 20 minutes and
 60 core-minutes on 8 cores, with 90 core-minutes and the two-core hour held. The two-core hour
 holds. The 8-core wall time (26.4 minutes) and the core-minutes do not: the 60 core-minute aim
 was missed after three recorded attempts (the equivalence setting, the offset and decide
