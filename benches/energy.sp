@@ -8,6 +8,7 @@
 * (doc/design_notes.md). The equivalence bench runs this deck at the link bench's 50 ps.
 .param max_step = 20n
 .param bypass = 1
+.param coarse_wait = 0
 
 .include $ROOT/benches/link_common.inc
 

@@ -9,6 +9,10 @@
 .param max_step = 50p
 .param bypass = 1
 
+* The 2 us of power-up and settling before the first bit run at the steps that the truncation-
+* error control takes, about a third of a run's time points at 50 ps (doc/design_notes.md).
+.param coarse_wait = 1
+
 .include $ROOT/benches/link_common.inc
 
 .end

@@ -23,13 +23,33 @@ xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 * override both, as in --at max_step=50p --at bypass=0. doc/design_notes.md gives the runs that
 * validate each deck's values.
 .options bypass={bypass}
+* KLU in place of ngspice's default Sparse solver: at the same time points, 8% less CPU time on
+* the whole test logic's 8661 equations and 10% less on the mission netlists (doc/design_notes.md)
+.options klu
 .tran 200p {tfinal} 2u {max_step}
+
+* Each deck also sets coarse_wait. With coarse_wait = 1 the power-up and the reference's settling
+* wait, which carry no edge, run without the largest step: the truncation-error control alone
+* sets the step there, up to (tfinal - 2 us) / 50. The run pauses at 2 us, before the first clock
+* edge, and on resuming ngspice takes max_step as its largest step again for every bit. The
+* print step is then max_step, since a largest step on the tran line would hold in the wait too.
+.csparam coarse_wait = {coarse_wait}
+.csparam max_step = {max_step}
+.csparam tfinal = {tfinal}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl) v(clk_rx) v(line_rx) v(dout)
-run
+if coarse_wait
+  set nostepsizelimit
+  stop when time = 2u
+  tran $&max_step $&tfinal 2u
+  unset nostepsizelimit
+  resume
+else
+  run
+end
 wrdata link.txt v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl) v(clk_rx) v(line_rx) v(dout)
 .endc

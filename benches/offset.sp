@@ -3,10 +3,14 @@
 .include $ROOT/spice/ellsi_rx_core.spice
 .include $ROOT/spice/ellsi_route.spice
 
-* Decision every 20 ns, ramp of 1 mV per decision over VL/2 - 40 mV to VL/2 + 22 mV, a span of
-* +-31 mV around a centre 9 mV below VL/2. The redrawn core's 100 samples trip between -30.5 and
-* +12.5 mV (CI run of 2aeefce), so each end leaves 9.5 mV, and a sample that trips outside the
-* span fails the measurement rather than passing.
+* Decision every 20 ns. The line starts at VL/2 - 40 mV and rises 1 mV a decision. 20 decisions
+* after the first decision of 1 it turns and falls 1 mV a decision, and the run stops 4.5
+* decisions after the first decision of 0 on the way down. This trip search brackets each sample's
+* trip points within the span of the ramp it replaces, VL/2 - 40 to + 22 mV: the redrawn core's
+* 100 samples trip between -30.5 and +12.5 mV (CI run of 2aeefce), so the start leaves 9.5 mV
+* below the lowest, and a sample that has not tripped at VL/2 + 22 mV turns there all the same
+* and fails the measurement rather than passing. The falling trip point depends on how many
+* decisions of 1 came before it, hence the 20 above the trip (doc/design_notes.md).
 .param tbit = 20n
 .param tfirst = 20n
 .param centre = -9m
@@ -15,18 +19,20 @@
 .param rsource = 300
 .param tramp = {2 * span / ramp_step * tbit}
 .param tstart = {tfirst + 3.5 * tbit}
-.param ttop = {tstart + tramp + 4 * tbit}
-.param tfinal = {ttop + tramp + 4 * tbit}
+.param extra = 20
+* the longest run: the whole span up, the extra decisions, and back down over the span
+.param tfinal = {tstart + 2 * tramp + 8 * tbit}
 
 * supplies, settled at the operating point
 vvdd vdd 0 {vdd}
 vvl vl 0 {vl}
 vbench vdd_bench 0 {vdd}
 
-* driver-like source, a few hundred ohms like the driver's pull-up and pull-down
-vin source 0 pwl(0 {vl/2 + centre - span} {tstart} {vl/2 + centre - span}
-+ {tstart + tramp} {vl/2 + centre + span} {ttop} {vl/2 + centre + span}
-+ {ttop + tramp} {vl/2 + centre - span} {tfinal} {vl/2 + centre - span})
+* driver-like source, a few hundred ohms like the driver's pull-up and pull-down: the rising
+* ramp less twice the fall since the turn
+vup up 0 pwl(0 {vl/2 + centre - span} {tstart} {vl/2 + centre - span}
++ {tfinal} {vl/2 + centre - span + (tfinal - tstart) * ramp_step / tbit})
+bin source 0 v = v(up) - 2 * v(fall)
 rsource source line_tx {rsource}
 xroute line_tx line ellsi_route
 
@@ -40,6 +46,44 @@ xrx line clk_rx dout vdd vl 0 ellsi_rx_core
 * system register on dout, clocked as the system does on the falling edge of clk_rx
 xload clock_b dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 
+* Trip search, from ideal elements placed after every kit device, so that each sample's draws
+* stay as they were. Each state is a node driven towards its value, with sig() a smooth step 20 mV
+* wide, and a 1 Tohm leak to ground that gives the operating point a solution, where every state
+* sits at 0 V. The latches hold themselves only from tstart on.
+.func sig(x) {0.5 * (1 + tanh(x / 0.02))}
+* (ngspice reads a brace in a behavioural source only without spaces, hence these names)
+.param vmid = {vdd / 2}
+.param tspan_top = {tstart + tramp}
+.param count_current = {1n / tbit}
+.param count_turn = {extra + 0.25}
+.param fall_current = {1n * ramp_step / tbit}
+.param done_current = {1n / (4.5 * tbit)}
+* armed: 1 V from the first decision of 1 on the ramp, or from the top of the span
+carmed armed 0 1p
+rarmed armed 0 1T
+barmed 0 armed i = 1m * (max(max(sig(v(dout) - {vmid}), sig(v(armed) - 0.5)) * u(time - {tstart}),
++ u(time - {tspan_top})) - v(armed))
+* count: 1 V a decision since armed. turned: count past extra + 0.25, passed on while clk_rx is
+* low, so that the ramp turns at the falling edge after the extra samples, midway between samples
+ccount count 0 1n
+rcount count 0 1T
+bcount 0 count i = {count_current} * v(armed)
+cturned turned 0 1p
+rturned turned 0 1T
+bturned 0 turned i = 50m * sig({vmid} - v(clk_rx)) * (sig(v(count) - {count_turn}) - v(turned))
+* fall: 1 mV a decision since the turn, taken twice off the rising ramp
+cfall fall 0 1n
+rfall fall 0 1T
+bfall 0 fall i = {fall_current} * v(turned)
+* back: 1 V from the first decision of 0 after the turn. done: 1 V 4.5 decisions later.
+cback back 0 1p
+rback back 0 1T
+bback 0 back i = 1m * (max(sig(v(turned) - 0.5) * sig({vmid} - v(dout)), sig(v(back) - 0.5))
++ * u(time - {tstart}) - v(back))
+cdone done 0 1n
+rdone done 0 1T
+bdone 0 done i = {done_current} * v(back)
+
 * Large steps between clock edges, with reltol 1e-4. At the default reltol single decisions went
 * against the ramp, and trip points sat up to 3 mV off a reltol 1e-5 run.
 .param max_step = 5n
@@ -51,7 +95,8 @@ xload clock_b dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk_rx) v(line) v(dout) v(vl) v(vdd)
+save v(clk_rx) v(line) v(dout) v(vl) v(vdd) v(done)
+stop when v(done) > 1
 run
 wrdata offset.txt v(clk_rx) v(line) v(dout) v(vl) v(vdd)
 .endc

@@ -24,9 +24,14 @@ def test_run_overrides_one_value():
 
 def test_step_goes_last_before_end():
     lines = ["* title", ".param max_step = 20n", ".tran 200p 1u 0 {max_step}", ".end"]
-    step = {"max_step": "50p", "bypass": "0", "reltol": "1e-3"}
-    assert equivalence.with_step(lines, step)[-4:] == [
-        ".param max_step=50p", ".param bypass=0", ".options reltol=1e-3", ".end"]
+    step = {"max_step": "50p", "bypass": "0", "reltol": "1e-3", "coarse_wait": "0"}
+    assert equivalence.with_step(lines, step)[-5:] == [
+        ".param max_step=50p", ".param bypass=0", ".param coarse_wait=0", ".options reltol=1e-3",
+        ".end"]
+
+
+def test_both_decks_wait_at_the_benchs_step():
+    assert equivalence.SETTING["coarse_wait"] == "0"
 
 
 def test_deck_without_end_fails():

@@ -24,8 +24,10 @@ COLUMNS = sorted(set(delays.COLUMNS + link.COLUMNS))
 # The bench's own transient setting (doc/design_notes.md, "Time step of the equivalence bench").
 # Both decks take nearly the same steps at any setting and agree with each other before they
 # agree with a fine run, so the setting was validated on the difference itself, with and
-# without 5 fF added to dout in the mission deck, against a 50 ps run without bypass.
-SETTING = {"max_step": "20n", "bypass": "1", "reltol": "1e-4"}
+# without 5 fF added to dout in the mission deck, against a 50 ps run without bypass. Both decks
+# also take the 2 us of power-up and settling at that largest step (coarse_wait = 0), as they did
+# when it was validated, where the link bench lets the step grow there.
+SETTING = {"max_step": "20n", "bypass": "1", "reltol": "1e-4", "coarse_wait": "0"}
 
 
 def setting(environment):
@@ -40,7 +42,7 @@ def with_step(lines, step):
         raise BenchError("the deck has no .end")
     last = ends[-1]
     added = [f".param max_step={step['max_step']}", f".param bypass={step['bypass']}",
-             f".options reltol={step['reltol']}"]
+             f".param coarse_wait={step['coarse_wait']}", f".options reltol={step['reltol']}"]
     return lines[:last] + added + lines[last:]
 
 

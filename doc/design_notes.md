@@ -939,3 +939,79 @@ Not tried: starting the link decks from the operating point with the supplies up
 drop most of the 2 us wait but changes the stimulus that the energy and equivalence decks share
 and so reopens their validation; and sharing the whole-logic energy run between the energy and
 model benches, which run the same deck but are separate benches of signoff.
+
+### Settling wait, solver and trip search (CI time, attempt 4)
+Three changes to how the link, whole-logic and offset decks spend their time, each checked on the
+figures that its rows read. All runs were made on 126a8e9 with the change in the working tree,
+through `signoff sim signoff/ellsi.toml BENCH ... --out DIR` on the extracted core.
+
+**Settling wait of the link deck.** The 2 us of power-up and vref settling before the first clock
+edge carry no edge, yet ngspice held the link deck's 50 ps largest step there: 42009 of a run's
+103503 time points. ngspice sets its largest step again each time a run resumes, from the tran
+line, and without a fourth value on that line it takes the print step, or (tfinal - tstart)/50
+when the variable nostepsizelimit is set. So benches/link_common.inc, where a deck sets
+coarse_wait = 1, runs `tran max_step tfinal 2u` with nostepsizelimit set and a stop at 2 us,
+then unsets it and resumes: the wait runs at up to 57.6 ns as the truncation-error control
+allows, and every bit at 50 ps as before. The link deck sets coarse_wait = 1; the energy deck
+and both decks of the equivalence bench keep coarse_wait = 0 and run exactly as validated. At
+tt and VL 0.35 V, the old and the new link deck side by side took 116.5 and 82.7 CPU-seconds,
+103503 and 63553 time points. Against the 50 ps reference without bypass (f5b32f0, section
+"Time step of the link bench on the redrawn core"), largest differences, line / dout, with KLU
+(below) and no error in any run:
+
+| Corner | VL | Present deck (CI run of 7e6774d) | Settling wait at large steps, with KLU |
+|---|---|---|---|
+| tt | 0.25 V | 0.07 / 0.22 ps | 0.07 / 0.27 ps |
+| tt | 0.30 V | 0.06 / 0.15 ps | 0.06 / 0.29 ps |
+| tt | 0.35 V | 0.06 / 0.06 ps | 0.06 / 0.14 ps |
+| tt | 0.60 V | 0.04 / 0.28 ps | 0.04 / 0.40 ps |
+| ss_cold | 0.35 V | 0.04 / 1.11 ps | 0.04 / 1.11 ps |
+| ss_cold | 0.60 V | 0.07 / 1.59 ps | 0.08 / 2.37 ps |
+| ss_hot | 0.35 V | 0.07 / 0.17 ps | 0.07 / 0.26 ps |
+| ss_hot | 0.60 V | 0.11 / 0.42 ps | 0.11 / 0.40 ps |
+| ff_hot | 0.35 V | 0.11 / 0.05 ps | 0.13 / 0.05 ps |
+| ff_hot | 0.60 V | 0.08 / 0.85 ps | 0.08 / 0.82 ps |
+
+Every bit stays within 2.4 ps of the reference, against 10 ps allowed. The same runs with the
+default solver were within 0.03 ps of these. The phase sweep and the crossings run the link deck too (outside CI); their recorded figures
+come from runs before this change.
+
+**KLU.** ngspice solved with Sparse by default. With `.options klu` in benches/link_common.inc
+the energy deck at tt and VL 0.40 V took 226.7 in place of 245.5 CPU-seconds and the link deck
+98.7 in place of 109.6 (old settling wait; each pair side by side with other runs on the
+machine), at the same 12546 and 103503 time points. The energy read 451.21 fJ with no error with
+either solver, and the link's delays moved by 0.05 ps at most. The equivalence bench with KLU
+at ss_cold and VL 0.35 V read 0.26 ps on the line and 1.42 ps on dout with no error in either
+deck, the figures of the CI run of 7e6774d. The offset deck's matrix is small: KLU gave the same
+trip points there and saved nothing, so the offset and decide decks keep Sparse.
+
+**Trip search on the offset bench.** The ramp over the whole span spent most of its decisions
+where the outcome was already known: after the rising trip point up to VL/2 + 22 mV and back,
+and after the falling one down to VL/2 - 40 mV. First the run was stopped 4.5 decisions after
+the first decision of 0 on the way down (ideal elements that watch dout, placed after every kit
+device so that each sample's draws stay as they were): 99 samples gave the same trip points
+within 10 uV, and sample 48's falling trip point moved by 1.0 mV. Then the ramp was made to turn
+a number of decisions after the first decision of 1. The falling trip point depends on how many
+decisions of 1 came before it: turned at once, a third of the samples fell one step (a few two)
+higher than after the whole span, so the ramp turns only 20 decisions after the trip. Compared
+sample by sample with the CI run of 7e6774d (the deck as it stood), 100 samples each:
+
+| Deck | Sigma | Mean | Largest trip-point difference | Samples moved | CPU, 100 samples |
+|---|---|---|---|---|---|
+| whole-span ramp (CI run of 7e6774d) | 9.735 mV | -8.112 mV | | | 24.2 core-minutes in CI, 8 at once |
+| whole-span ramp, stopped after the falling trip | 9.731 mV | -8.107 mV | 1.0 mV | 1 | 16.3 minutes, 7 at once |
+| turn at the first clk_rx edge after the trip | | | | sample 52 unmeasured, 38 moved | 8.3 minutes, 7 at once |
+| turn 1 decision after the trip | 9.643 mV | -7.931 mV | 2.0 mV | 35 | 7.5 minutes, 7 at once |
+| turn 10 decisions after the trip | 9.712 mV | -8.026 mV | 2.0 mV (sample 10) | 21 | 11.0 minutes, 7 at once |
+| turn 15 decisions after the trip | 9.734 mV | -8.071 mV | 2.0 mV (sample 10) | 14 | 12.3 minutes, 5 at once |
+| turn 20 decisions after the trip (kept) | 9.733 mV | -8.066 mV | 1.0 mV | 14 | 12.6 minutes, 7 at once |
+
+Samples moved are those with a trip point more than 0.05 mV from the whole-span ramp's. The kept
+deck keeps every trip point within one ramp step, sigma within 0.002 mV and the mean within
+0.05 mV; of the 14 samples that moved, 13 moved a falling trip point by one step (10 up, 3 down)
+and sample 31 its rising one by one step, as the stopped whole-span ramp did not. Turned at the
+first clk_rx edge after the trip, the turn fell on the sample itself and sample 52's next
+decision went the other way, so its falling ramp began at 0 and the measurement failed; the
+kept deck turns at a falling edge of clk_rx, midway between samples, so that every later sample
+meets a level of the whole ramp's way down (the same grid within 10 uV). A sample that has not
+tripped at VL/2 + 22 mV turns there all the same and fails the measurement, as before.
