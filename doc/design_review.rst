@@ -82,9 +82,11 @@ that held, how the plan changed, and the run or test that now covers it.
        cycles, and a fault aimed at a sampled row would take most of an hour.
      - minor
      - offset and decide start from the operating point, the link holds its clocks while vref
-       settles, the offset ramp brackets every sample's trip points (9.5 mV beyond the lowest
-       and the highest, about 3 sigma each way of the mean), and circuit faults aim at rows
-       with one run per corner.
+       settles (and its deck lets the step grow there), the offset ramp brackets every sample's
+       trip points (it starts 9.5 mV below the lowest, turns 20 decisions above each sample's
+       rising trip point and at VL/2 + 22 mV at the latest, 9.5 mV above the highest, and stops
+       4.5 decisions after the falling one), and circuit faults aim at rows with one run per
+       corner.
      - The time of one run of each bench (design notes) and CI's wall time (README).
    * - R8
      - decide runs only at VL 0.35 V, the fastest end of the VL range. At VL 0.60 V the PMOS
@@ -224,8 +226,9 @@ that held, how the plan changed, and the run or test that now covers it.
      - serious
      - Each trip point within one ramp step (1 mV), and the sigma and mean of the 100 samples
        within 0.1 mV.
-     - The offset deck's sample-by-sample check in doc/design_notes.md ("Time step of the
-       offset and decide benches on the redrawn core"), and offset_sigma in CI.
+     - The offset deck's sample-by-sample checks in doc/design_notes.md ("Time step of the
+       offset and decide benches on the redrawn core", and "Settling wait, solver and trip
+       search" for the trip search), and offset_sigma in CI.
    * - R22
      - The link deck validated on the figures its rows read. Those are errors, and at the fixed
        phase every setting tried counts none, 20 ns with bypass included, where dout sits
@@ -237,8 +240,9 @@ that held, how the plan changed, and the run or test that now covers it.
        10 ps of the reference at its rows' points. The equivalence bench takes a setting of its
        own, validated on its difference figure.
      - The link deck's step comparison in doc/design_notes.md ("Time step of the link bench on
-       the redrawn core"), and the equivalence rows in CI at the setting validated in "Time
-       step of the equivalence bench".
+       the redrawn core", and "Settling wait, solver and trip search" for the settling wait at
+       large steps, every bit within 2.4 ps of the reference at all ten points), and the
+       equivalence rows in CI at the setting validated in "Time step of the equivalence bench".
    * - R23
      - The bus at 120 core-minutes. A bus offset or decide sample carries four StrongARMs,
        latches and routes, so its 202 sampled runs would take about 290 core-minutes at the
