@@ -73,7 +73,7 @@ the top edge to the lane.
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, and the CI runs of 2ad5399 and 7e6774d |
+| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, and the CI runs of 2ad5399, 7e6774d and 16d1cfe |
 | wiring capacitance, extracted (C only) | 280.3 fF in all | the same run |
 | wiring capacitance by net | 147.5 fF vref to vss, mostly around the MIM squares, 55.6 fF vdd to vss, 10.1 and 10.0 fF on outp and outn, 9.0 fF on each of xn and xp, 8.8 fF on clkb | summed from build/extracted/ellsi_rx_core.spice of `signoff extract signoff/ellsi_core.toml ellsi_rx_core` on the same GDS |
 | DRC (KLayout deck and Magic's full rules) | no error | the same run |
@@ -109,27 +109,27 @@ vl and vss inout pins of use power and ground.
 Every row of the specification and every row of our own, from `signoff run` on both
 configurations in one run of CI (.ci/run, empty HOME) on a clean clone. The earlier column is
 the CI run of 2ad5399, the first on the redrawn core with the sizes of the fourth energy attempt
-and single-gate clock gates. The new column is the CI run of 7e6774d on 8 cores, on the same
-circuits, after the equivalence, offset and decide benches took cheaper settings (section
-"Running it", CI time). Both simulate the extracted core with the synthesised test logic on
+and single-gate clock gates. The new column is the CI run of 16d1cfe on 8 cores, on the same
+circuits, after the equivalence, offset and decide benches took cheaper settings, the link
+deck's settling wait ran at large steps, the link and energy decks took the KLU solver and the
+offset bench became a trip search (section "Running it", CI time). Both simulate the extracted core with the synthesised test logic on
 transistors in mission mode, the link bench on each end's mission netlist and the energy bench
 on each end's whole logic. Each figure is the worst over the row's corners, VL values and
-mismatch samples, and the margin is that of the new run. Later commits change only documents
-and the test-mode deck, which CI does not run.
+mismatch samples, and the margin is that of the new run. Later commits change only documents.
 
 signoff prints the link configuration's figures as "on the schematic", because the driver, the
 launch flop and the kit cells in each run are schematics. `make signoff` reads every run's
 netlist to confirm that it simulated the Magic-extracted ellsi_rx_core and no schematic of its
-leaf cells (scripts/check_extracted.py, 220 runs in the CI run of 7e6774d).
+leaf cells (scripts/check_extracted.py, 220 runs in the CI run of 16d1cfe).
 
-| Row | Limit | CI 2ad5399 | CI 7e6774d | Margin | Where | Status |
+| Row | Limit | CI 2ad5399 | CI 16d1cfe | Margin | Where | Status |
 |---|---|---|---|---|---|---|
 | errors_typical | at most 0 bits | 0 | 0 | | tt, VL 0.35 V | met |
 | errors | at most 0 bits | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
 | errors_vl030 | at most 0 bits | 0 | 0 | | tt, VL 0.30 V | met |
 | errors_vl025 (stretch) | at most 0 bits | 0 | 0 | | tt, VL 0.25 V | met |
-| offset_sigma | at most 12 mV | 10.18 mV | 9.74 mV | 2.26 mV | tt, 100 samples | met |
-| offset_sigma_stretch (stretch) | at most 8 mV | 10.18 mV | 9.74 mV | -1.74 mV | tt, 100 samples | missed, listed in signoff/pending |
+| offset_sigma | at most 12 mV | 10.18 mV | 9.73 mV | 2.27 mV | tt, 100 samples | met |
+| offset_sigma_stretch (stretch) | at most 8 mV | 10.18 mV | 9.73 mV | -1.73 mV | tt, 100 samples | missed, listed in signoff/pending |
 | decision | at most 0 decisions | 0 | 0 | | ss_cold, 100 samples | met |
 | clock_to_output (link configuration) | at most 5 ns | 3.181 ns | 3.168 ns | 1.83 ns | ss_cold | met |
 | clock_to_output (core configuration) | at most 5 ns | 3.215 ns | 3.202 ns | 1.80 ns | ss_cold | met |
@@ -150,20 +150,22 @@ leaf cells (scripts/check_extracted.py, 220 runs in the CI run of 7e6774d).
 Between the two runs no circuit changed; the figures moved with the benches' settings. The
 offset deck runs at a 5 ns largest step with reltol 1e-4 over a narrower ramp, where the old
 deck's default tolerance let single decisions go against the ramp and read sigma about 0.4 mV
-high (doc/design_notes.md). The decide deck runs at a 2 ns step with reltol 1e-5, within 1% of
+high, and now as a trip search that turns 20 decisions past each sample's rising trip point and
+stops 4.5 past its falling one, every trip point within one 1 mV step of the ramp over the
+whole span (doc/design_notes.md). The decide deck runs at a 2 ns step with reltol 1e-5, within 1% of
 the old deck's delays. The energy bench is back at its 20 ns step, 0.084% above a 50 ps run. The
 equivalence bench's own setting (20 ns, bypass, reltol 1e-4) puts the decks 1.4 and 2.2 ps apart
 against 0.01 and 0.02 ps at 50 ps without bypass, validated within 5 ps of that reference with
 and without 5 fF on dout (doc/design_notes.md). The model bench's parameters in the run of
-7e6774d were an offset of -9.01 mV, a line of 1.198 pF settling in 2.27 ns rising and 2.76 ns
+16d1cfe were an offset of -9.01 mV, a line of 1.198 pF settling in 2.27 ns rising and 2.76 ns
 falling, 77.4 and 78.6 fJ per line rise and fall, 17.3 fJ per clk_tx cycle and 317.8 fJ per
 clk_rx cycle. The StrongARM's kick on the line end, which the decide bench prints, was 9.27 mV
 at ss_cold and 13.86 mV at ss_hot.
 
-The five planted faults are caught in the CI run of 7e6774d: the launch flop's CLK and D
+The five planted faults are caught in the CI run of 16d1cfe: the launch flop's CLK and D
 swapped in spice/ellsi_tx.spice fails errors_typical on the link bench (64 errors), the driver's
 pull-up drain moved from VL to VDD in xschem/ellsi_driver.sch fails energy_per_bit on the energy
-bench (954.09 fJ), the checker's warm-up one register short in rtl/ellsi_checker.sv fails
+bench (954.10 fJ), the checker's warm-up one register short in rtl/ellsi_checker.sv fails
 logic_bench (15 failed checks), the kept cells' first two pins written in reverse by the mission
 netlist's generator (scripts/netlist_spice.py) fail equivalence_errors_ss_cold (64 errors on the
 mission deck against 0 on the whole logic), and the StrongARM outputs sent to the wrong SR latch
@@ -174,7 +176,7 @@ the schematic" label above. Design runs outside CI are recorded in doc/design_no
 
 ## Energy
 
-At tt and VL 0.40 V the whole macro takes 451.21 fJ a bit (CI of 7e6774d, 20 ns step), against 586.1 fJ
+At tt and VL 0.40 V the whole macro takes 451.21 fJ a bit (CI of 16d1cfe, 20 ns step), against 586.1 fJ
 on the first drawn core and 750 fJ in the specification. `make energy-split` gives the parts
 (20 ns largest step, commit 54d300b): the receiver core 334.81 fJ, the launch flop and
 predriver 52.60 fJ, the line 47.48 fJ, the reference 7.18 fJ and the stopped test logic of the
@@ -276,46 +278,60 @@ with an empty HOME, on this 8-core machine, or held to two cores with `taskset -
 | the same review run, held to two cores, not repeated here | f5b32f0 | 2 | 4983 s | 155 | PASS |
 | equivalence, decide and first offset setting | 2aeefce | 8 | 1746 s | 117.0 | PASS |
 | offset ramp narrowed, with other runs on the six other cores | fb9ea73 | 2 | 3527 s | 113.4 | PASS |
-| final, nothing else running | 7e6774d | 8 | 1586 s | 111.5 | PASS |
-| final CI content, nothing else running on the machine | 25fc863 | 2 | 3021 s | 98.2 | PASS |
+| offset ramp narrowed, nothing else running | 7e6774d | 8 | 1586 s | 111.5 | PASS |
+| the same CI content, nothing else running on the machine | 25fc863 | 2 | 3021 s | 98.2 | PASS |
+| settling wait at large steps, KLU, offset trip search, nothing else running | 16d1cfe | 8 | 1083 s | 79.5 | PASS |
+| the same CI content, nothing else running on the machine | 9431f02 | 2 | 2603 s | 83.0 | PASS |
 
-fb9ea73, 7e6774d and the later commits run the same CI: 7e6774d changed only the test-mode
-deck, which CI does not run, and later commits only documents. Run time by bench in the CI run
-of 7e6774d on 8 cores (the time from each run's start to its log's end, with up to eight runs
-at once, so the times add up to about the core-minutes):
+fb9ea73, 7e6774d and 25fc863 run the same CI (7e6774d changed only the test-mode deck, which CI
+does not run), as do 16d1cfe and 9431f02 (9431f02 changed only documents); later commits change
+only documents too. Run time by bench in the CI run of 16d1cfe on 8 cores
+(the time from each run's start to its log's end, with up to eight runs at once, so the times
+add up to about the core-minutes), beside the CI run of 7e6774d:
 
-| Bench or fault | Runs | Time each, s (mean, least to most) | Total, minutes |
-|---|---|---|---|
-| link | 10 | 121 (118 to 128) | 20.2 |
-| offset | 100 | 15 (11 to 20) | 24.2 |
-| decide | 102 | 7 (5 to 9) | 11.3 |
-| energy | 1 | 333 | 5.6 |
-| idle | 4 | 44 (42 to 45) | 2.9 |
-| model (block decks and its whole-logic link, side by side) | 1 | 313 | 5.2 |
-| logic | 1 | 1 | 0.0 |
-| flow | 1 | 109 | 1.8 |
-| equivalence (two decks side by side at each point) | 2 | 507 (486 to 527) | 16.9 |
-| fault launch_flop_pins_swapped (link at tt) | 1 | 117 | 2.0 |
-| fault pullup_drain_on_vdd (energy) | 1 | 351 | 5.8 |
-| fault mission_pins_reversed (equivalence at ss_cold) | 1 | 604 | 10.1 |
-| fault checker_latency_short (logic) | 1 | 1 | 0.0 |
-| core configuration (decide on the core alone, and its LVS fault) | 3 | | 0.2 |
+| Bench or fault | Runs | Time each, s (mean, least to most) | Total, minutes | Total in CI 7e6774d, minutes |
+|---|---|---|---|---|
+| link | 10 | 82 (77 to 86) | 13.6 | 20.2 |
+| offset | 100 | 8 (6 to 12) | 14.0 | 24.2 |
+| decide | 102 | 6 (5 to 9) | 10.8 | 11.3 |
+| energy | 1 | 239 | 4.0 | 5.6 |
+| idle | 4 | 38 (37 to 40) | 2.6 | 2.9 |
+| model (block decks and its whole-logic link, side by side) | 1 | 245 | 4.1 | 5.2 |
+| logic | 1 | 1 | 0.0 | 0.0 |
+| flow | 1 | 112 | 1.9 | 1.8 |
+| equivalence (two decks side by side at each point) | 2 | 374 (368 to 380) | 12.5 | 16.9 |
+| fault launch_flop_pins_swapped (link at tt) | 1 | 81 | 1.3 | 2.0 |
+| fault pullup_drain_on_vdd (energy) | 1 | 219 | 3.6 | 5.8 |
+| fault mission_pins_reversed (equivalence at ss_cold) | 1 | 359 | 6.0 | 10.1 |
+| fault checker_latency_short (logic) | 1 | 1 | 0.0 | 0.0 |
+| core configuration (decide on the core alone, and its LVS fault) | 3 | | 0.2 | 0.2 |
 
-signoff started the spec runs in the order of the specification's rows, so the equivalence
-bench's whole-logic decks came last, and the faults ran after the spec check: 950 s of spec and
-605 s of faults. The same CI content held to two cores took 3021 s (50.4 minutes) and 98.2
-core-minutes, spec 2496 s and faults 489 s; the same runs cost more CPU time when eight run at
-once on this machine than two. The plan's budget asks for 20 minutes and
-60 core-minutes on 8 cores, with 90 core-minutes and the two-core hour held. The two-core hour
-holds. The 8-core wall time (26.4 minutes) and the core-minutes do not: the 60 core-minute aim
-was missed after three recorded attempts (the equivalence setting, the offset and decide
-settings, the narrower offset ramp), and the 90 core-minute bound is missed as well, with 98.2
-core-minutes on two cores and 111.5 on eight the best figures. What is left is mostly work that no setting tried here removes:
-six runs of the whole test logic on transistors (the energy and model benches, both equivalence
-points and two faults), each 5 to 10 minutes, of which about 45 s is ngspice's subcircuit
-expansion of the kit cells, and the link bench's 50 ps step, about 30% of which goes on the 2 us
-wait for vref before the first clock edge. doc/design_notes.md ("CI time against the budget")
-records each attempt and what was measured and not tried.
+signoff starts the spec runs in the order of the specification's rows, so the equivalence
+bench's whole-logic decks come last, and the faults run after the spec check: 694 s of spec and
+360 s of faults in the run of 16d1cfe. Three changes made the difference from 7e6774d
+(doc/design_notes.md, "Settling wait, solver and trip search"): the link deck lets the step grow
+in the 2 us of power-up and settling before the first clock edge, which held 42009 of a run's
+103503 time points at 50 ps, and keeps every bit within 2.4 ps of the 50 ps reference at all
+ten points; the link and energy decks take the KLU solver at the same time points, the energy
+and equivalence figures unchanged; and the offset bench stops its ramp 20 decisions past each
+sample's rising trip point and 4.5 past its falling one, every trip point within one 1 mV step
+of the ramp over the whole span. The whole-logic decks also ran faster than KLU alone explains,
+with fewer memory-heavy runs beside them. The same CI content held to two cores took 2603 s
+(43.4 minutes) and 83.0 core-minutes, spec 2144 s and faults 425 s. There the energy and model
+benches' whole-logic decks took 418 and 386 s, against 239 and 245 s on eight cores (side by
+side in both runs), so two cores counted more core-minutes than eight this time, where the runs
+of 7e6774d and 25fc863 had it the other way round; the cause was not looked into.
+
+The plan's budget asks for 20 minutes and 60 core-minutes on 8 cores, with 90 core-minutes and
+the two-core hour held. The 8-core wall time (18.0 minutes), the 90 core-minute bound and the
+two-core hour are met. The 60 core-minute aim is missed after four recorded attempts (the
+equivalence setting, the offset and decide settings, the narrower offset ramp, and this one),
+with 79.5 core-minutes on eight cores and 83.0 on two the best figures. What is left is mostly
+work that no setting tried here removes: six runs of the whole test logic on transistors (the
+energy and model benches, both equivalence points and two faults), 4 to 6 minutes each, of
+which about 40 s is ngspice's subcircuit expansion of the kit cells, the link bench's 50 ps
+step over the 127 bits, and 202 sampled offset and decide runs. doc/design_notes.md ("CI time
+against the budget") records each attempt and what was measured and not tried.
 
 | Target | What it does | In CI |
 |---|---|---|

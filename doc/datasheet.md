@@ -108,8 +108,8 @@ and at 1.11 ns every sample passed, so the window that all 20 samples pass at tt
 The table gives every row of the specification with its figure over the corners where it is
 judged. Typ is the figure at tt (1.80 V, 27 C), and Min and Max span the row's corners, VL values
 and samples. A row that is one figure at tt alone (a sigma, or the energy) has only Typ. Every
-figure comes from CI 7e6774d, `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in
-CI on a clean clone of commit 7e6774d: the redrawn core, extracted, with the self-test logic of
+figure comes from CI 16d1cfe, `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in
+CI on a clean clone of commit 16d1cfe: the redrawn core, extracted, with the self-test logic of
 both ends synthesised on transistors in mission mode. The link bench there carries each end's
 mission netlist and the energy bench each end's whole logic.
 
@@ -119,8 +119,8 @@ mission netlist and the energy bench each end's whole logic.
 | errors, every corner, VL 0.35 and 0.60 V | 0 | 0 | 0 | at most 0 bits | extracted core |
 | errors_vl030, tt, VL 0.30 V | 0 | 0 | 0 | at most 0 bits | extracted core |
 | errors_vl025 (stretch), tt, VL 0.25 V | 0 | 0 | 0 | at most 0 bits | extracted core |
-| offset_sigma, tt, 100 samples | | 9.74 mV | | at most 12 mV | extracted core |
-| offset_sigma_stretch (stretch) | | 9.74 mV | | at most 8 mV, missed | extracted core |
+| offset_sigma, tt, 100 samples | | 9.73 mV | | at most 12 mV | extracted core |
+| offset_sigma_stretch (stretch) | | 9.73 mV | | at most 8 mV, missed | extracted core |
 | decision, ss_cold, 100 samples, VL 0.35 and 0.60 V | 0 | not run at tt | 0 | at most 0 wrong decisions | extracted core |
 | clock_to_output, ss_cold and ss_hot (link configuration) | 2.19 ns | not run at tt | 3.17 ns | at most 5 ns | extracted core |
 | clock_to_output, ss_cold and ss_hot (core configuration) | 2.21 ns | not run at tt | 3.20 ns | at most 5 ns | extracted core |
@@ -160,7 +160,7 @@ the whole test logic (commits a679728 and 6778ec1), held only to 0.15 V at ss_co
 0.04 V only, with no error.
 
 These runs hold the nominal receiver, so its offset is only the systematic part. A real part
-adds its own mismatch, 9.74 mV sigma at tt on the redrawn core (CI 7e6774d), so the usable floor is set by
+adds its own mismatch, 9.73 mV sigma at tt on the redrawn core (CI 16d1cfe), so the usable floor is set by
 the offset spread: a swing of VL has VL/2 of input either side of the threshold. The model record
 (doc/model_record.md, `make model-record` on f5b32f0) counted no error from VL 0.25 to 0.60 V at
 every corner over 100 parts with 12 mV sigma of offset, with a worst margin of 85 mV at 0.25 V.
@@ -181,7 +181,7 @@ the system register on dout, which the benches supply from a separate bench supp
 
 The energy bench (benches/energy.sp) runs the whole macro, each end's whole test logic
 included, in mission mode. At tt and VL 0.40 V, where the specification judges it, it gave
-451.21 fJ per bit in CI 7e6774d, at its 20 ns largest step, against 750 fJ.
+451.21 fJ per bit in CI 16d1cfe, at its 20 ns largest step, against 750 fJ.
 
 `make energy-corners` runs the same bench at every corner and at VL 0.35, 0.40 and 0.60 V, at a
 20 ns largest step, the bench's own, which reads 0.084% above a 50 ps run without bypass at tt
@@ -247,15 +247,19 @@ offset bench on the extracted core:
 
 | Figure | Value | Run |
 |---|---|---|
-| mean | -8.11 mV | CI 7e6774d |
-| sigma (n - 1) | 9.74 mV | CI 7e6774d |
-| least and greatest sample | -29.51 and 11.99 mV | CI 7e6774d |
+| mean | -8.07 mV | CI 16d1cfe |
+| sigma (n - 1) | 9.73 mV | CI 16d1cfe |
+| least and greatest sample | -29.506 and 11.995 mV | CI 16d1cfe |
 
 ![offset histogram](datasheet_offset.png)
 
-The 100 sample logs of the offset bench in CI 7e6774d were read for the table. The offset deck
-there runs at a 5 ns largest step with reltol 1e-4; the older deck of CI 2ad5399 (200 ps,
-default tolerance) read 10.18 mV, about 0.4 mV high (doc/design_notes.md). The mean of
+The 100 sample logs of the offset bench in CI 16d1cfe were read for the table. The offset deck
+there runs at a 5 ns largest step with reltol 1e-4, as a trip search: the line rises 1 mV a
+decision from VL/2 - 40 mV, turns 20 decisions after the first decision of 1, and the run stops
+4.5 decisions after the first decision of 0 on the way down. Against the ramp over the whole
+span (CI 7e6774d: sigma 9.74 mV, mean -8.11 mV) every trip point stays within one 1 mV step;
+the older deck of CI 2ad5399 (200 ps, default tolerance) read 10.18 mV, about 0.4 mV high
+(doc/design_notes.md). The mean of
 about -8 mV is systematic. The design notes trace it to the StrongARM's kick on the line end, which the
 bench sees through the route as the link does.
 
@@ -329,7 +333,7 @@ pin on its own metal and the rest as obstructions. The core measures 59.86 by 70
 (4200.7 um²). The resistor column takes the left side, the four MIM squares the bottom right
 and the lane sits above them. The input pair is a common-centroid quad. DRC (KLayout deck and
 Magic's full rules), LVS (43 devices and 6 ports) and signoff's check of the LEF abstract pass
-in signoff/ellsi_core.toml (CI 7e6774d).
+in signoff/ellsi_core.toml (CI 16d1cfe).
 
 | Pin | Metal | Edge | LEF direction |
 |---|---|---|---|

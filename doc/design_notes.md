@@ -915,16 +915,23 @@ two cores held. Each attempt below was measured by a whole .ci/run on a clean cl
 | 2 | decide at 2 ns and reltol 1e-5; offset at 5 ns and reltol 1e-4 over VL/2 +-50 mV | 2aeefce | 117.0 | 1746 s on 8 cores |
 | 3 | offset ramp from VL/2 - 40 to + 22 mV | 7e6774d | 111.5 | 1586 s on 8 cores |
 | 3 | the same CI content held to two cores | 25fc863 | 98.2 | 3021 s on 2 cores |
+| 4 | link deck's settling wait at large steps, KLU for the link and energy decks, offset trip search | 16d1cfe | 79.5 | 1083 s on 8 cores |
+| 4 | the same CI content held to two cores | 9431f02 | 83.0 | 2603 s on 2 cores |
 
 Attempts 1 and 2 were first measured together, so the CI run gives no figure for attempt 1
 alone; its decks took about 8 to 9 CPU-minutes a point against about 30 before (section "Time
-step of the equivalence bench"). The best figures are 98.2 core-minutes on two cores and 111.5
-on eight, above both 60 and 90; the same runs take more CPU time when eight share the machine.
+step of the equivalence bench"). After attempt 3 the best figures were 98.2 core-minutes on two
+cores and 111.5 on eight, above both 60 and 90; the same runs take more CPU time when eight share
+the machine. Attempt 4 (section "Settling wait, solver and trip search" below) brings them to
+79.5 on eight cores and 83.0 on two: within 90, and above 60. On two cores the energy and
+model benches' whole-logic decks took 418 and 386 s, against 239 and 245 s on eight (side by
+side in both runs), and two cores counted more this time; the cause was not looked into.
 
-What the runs show of the rest. A link run takes about 110 CPU-seconds at 50 ps with bypass:
+What the runs showed of the rest after attempt 3. A link run took about 110 CPU-seconds at 50 ps with bypass:
 the same deck stopped at 2.1 us, before the first clk_tx edge, took 32 s and 42009 time points,
 all of them in the 2 us that vref is given to settle, because the 50 ps largest step applies
-there too. ngspice sets one largest step for the whole run, and the cheaper settings tried
+there too. ngspice holds one largest step through a run that is not paused (attempt 4 pauses
+it at 2 us), and the cheaper settings tried
 for the link (section "Time step of the link bench on the redrawn core") did not hold. A run of
 the whole test logic stopped at 2.42 us (the equivalence deck at ss_cold, 15 bits) took 91 to 95 s, of
 which 43 to 47 s were ngspice's "Subckt and Param expansion" of the kit cells and 44 to 52 s
@@ -937,7 +944,7 @@ fault and the generator fault), 5 to 10 minutes each.
 
 Not tried: starting the link decks from the operating point with the supplies up, which would
 drop most of the 2 us wait but changes the stimulus that the energy and equivalence decks share
-and so reopens their validation; and sharing the whole-logic energy run between the energy and
+and so reopens their validation (attempt 4 runs the wait at large steps instead); and sharing the whole-logic energy run between the energy and
 model benches, which run the same deck but are separate benches of signoff.
 
 ### Settling wait, solver and trip search (CI time, attempt 4)
