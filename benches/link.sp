@@ -10,7 +10,8 @@
 .param bypass = 1
 
 * The 2 us of power-up and settling before the first bit run at the steps that the truncation-
-* error control takes, about a third of a run's time points at 50 ps (doc/design_notes.md).
+* error control takes; held at 50 ps they were 42009 of a run's 103503 time points
+* (doc/design_notes.md).
 .param coarse_wait = 1
 
 .include $ROOT/benches/link_common.inc

@@ -115,7 +115,8 @@ deck's settling wait ran at large steps, the link and energy decks took the KLU 
 offset bench became a trip search (section "Running it", CI time). Both simulate the extracted core with the synthesised test logic on
 transistors in mission mode, the link bench on each end's mission netlist and the energy bench
 on each end's whole logic. Each figure is the worst over the row's corners, VL values and
-mismatch samples, and the margin is that of the new run. Later commits change only documents.
+mismatch samples, and the margin is that of the new run. Later commits change only documents
+and a comment in benches/link.sp.
 
 signoff prints the link configuration's figures as "on the schematic", because the driver, the
 launch flop and the kit cells in each run are schematics. `make signoff` reads every run's
@@ -285,7 +286,7 @@ with an empty HOME, on this 8-core machine, or held to two cores with `taskset -
 
 fb9ea73, 7e6774d and 25fc863 run the same CI (7e6774d changed only the test-mode deck, which CI
 does not run), as do 16d1cfe and 9431f02 (9431f02 changed only documents); later commits change
-only documents too. Run time by bench in the CI run of 16d1cfe on 8 cores
+only documents and a comment in benches/link.sp. Run time by bench in the CI run of 16d1cfe on 8 cores
 (the time from each run's start to its log's end, with up to eight runs at once, so the times
 add up to about the core-minutes), beside the CI run of 7e6774d:
 
