@@ -283,10 +283,13 @@ with an empty HOME, on this 8-core machine, or held to two cores with `taskset -
 | the same CI content, nothing else running on the machine | 25fc863 | 2 | 3021 s | 98.2 | PASS |
 | settling wait at large steps, KLU, offset trip search, nothing else running | 16d1cfe | 8 | 1083 s | 79.5 | PASS |
 | the same CI content, nothing else running on the machine | 9431f02 | 2 | 2603 s | 83.0 | PASS |
+| the same CI content again, nothing else running | 3481bfa | 8 | 960 s | 73.8 | PASS |
 
 fb9ea73, 7e6774d and 25fc863 run the same CI (7e6774d changed only the test-mode deck, which CI
-does not run), as do 16d1cfe and 9431f02 (9431f02 changed only documents); later commits change
-only documents and a comment in benches/link.sp. Run time by bench in the CI run of 16d1cfe on 8 cores
+does not run), as do 16d1cfe, 9431f02 and 3481bfa (9431f02 changed only documents, 3481bfa documents and a
+comment in benches/link.sp); later commits change only documents. The run of 3481bfa gave every
+figure and fault of the run of 16d1cfe, in 960 s and 73.8 core-minutes, so two runs of the same
+content on this machine differed by about 6 core-minutes. Run time by bench in the CI run of 16d1cfe on 8 cores
 (the time from each run's start to its log's end, with up to eight runs at once, so the times
 add up to about the core-minutes), beside the CI run of 7e6774d:
 
@@ -324,10 +327,11 @@ side in both runs), so two cores counted more core-minutes than eight this time,
 of 7e6774d and 25fc863 had it the other way round; the cause was not looked into.
 
 The plan's budget asks for 20 minutes and 60 core-minutes on 8 cores, with 90 core-minutes and
-the two-core hour held. The 8-core wall time (18.0 minutes), the 90 core-minute bound and the
+the two-core hour held. The 8-core wall time (18.0 and 16.0 minutes), the 90 core-minute bound and the
 two-core hour are met. The 60 core-minute aim is missed after four recorded attempts (the
 equivalence setting, the offset and decide settings, the narrower offset ramp, and this one),
-with 79.5 core-minutes on eight cores and 83.0 on two the best figures. What is left is mostly
+with 73.8 core-minutes on eight cores (79.5 in the other run of the same content) and 83.0 on
+two the best figures. What is left is mostly
 work that no setting tried here removes: six runs of the whole test logic on transistors (the
 energy and model benches, both equivalence points and two faults), 4 to 6 minutes each, of
 which about 40 s is ngspice's subcircuit expansion of the kit cells, the link bench's 50 ps

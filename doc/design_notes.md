@@ -917,13 +917,14 @@ two cores held. Each attempt below was measured by a whole .ci/run on a clean cl
 | 3 | the same CI content held to two cores | 25fc863 | 98.2 | 3021 s on 2 cores |
 | 4 | link deck's settling wait at large steps, KLU for the link and energy decks, offset trip search | 16d1cfe | 79.5 | 1083 s on 8 cores |
 | 4 | the same CI content held to two cores | 9431f02 | 83.0 | 2603 s on 2 cores |
+| 4 | the same CI content again | 3481bfa | 73.8 | 960 s on 8 cores |
 
 Attempts 1 and 2 were first measured together, so the CI run gives no figure for attempt 1
 alone; its decks took about 8 to 9 CPU-minutes a point against about 30 before (section "Time
 step of the equivalence bench"). After attempt 3 the best figures were 98.2 core-minutes on two
 cores and 111.5 on eight, above both 60 and 90; the same runs take more CPU time when eight share
 the machine. Attempt 4 (section "Settling wait, solver and trip search" below) brings them to
-79.5 on eight cores and 83.0 on two: within 90, and above 60. On two cores the energy and
+79.5 and 73.8 in two runs on eight cores and 83.0 on two: within 90, and above 60. On two cores the energy and
 model benches' whole-logic decks took 418 and 386 s, against 239 and 245 s on eight (side by
 side in both runs), and two cores counted more this time; the cause was not looked into.
 
