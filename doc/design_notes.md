@@ -189,6 +189,20 @@ run at reltol 1e-5, 38 of its 100 samples had a trip point more than one ramp st
 point went against the ramp. We did not trace which node carries the error. The deck now runs
 at reltol 1e-4 with a 5 ns largest step (section "Time step of the offset and decide benches on the redrawn core").
 
+### Trip search armed at the operating point
+The first trip-search offset deck failed every sample with "dout never changed on the ramp up":
+the armed state sat at 1 V from the operating point, so the ramp turned at once. In a
+behavioural source ngspice misread `u(time - {tstart + tramp})`, a brace with spaces inside, and
+gave 1 where the same term with a plain number gave 0. The deck now names such values as
+parameters (`{tspan_top}`, `{vmid}`) and writes no brace with spaces in a behavioural source.
+
+### Trip search turning on the sample
+Turned at the first clk_rx edge after the trip, the ramp changed slope on the sample itself, and
+sample 52's next decision went the other way, so its falling ramp began at 0 and the measurement
+failed. The deck turns at a falling edge of clk_rx, midway between samples, and 20 decisions
+past the trip, since the falling trip point depends on the decisions of 1 before it (section
+"Settling wait, solver and trip search").
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
