@@ -23,17 +23,22 @@ build/cells/%.spice: build/xschem/%.spice
 	@mkdir -p build/cells
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $< > $@
 
-stimulus: build/stimulus/link_data.inc
+stimulus: build/stimulus/link_data.inc build/stimulus/bus_data.inc
 
 build/stimulus/link_data.inc: benches/measure/prbs7.py
 	@mkdir -p build/stimulus
 	$(PYTHON) benches/measure/prbs7.py > $@
 
-# self-test logic of each end, synthesised on sky130_fd_sc_hd for the transistor benches
+build/stimulus/bus_data.inc: benches/measure/prbs7.py
+	@mkdir -p build/stimulus
+	$(PYTHON) benches/measure/prbs7.py --bus > $@
+
+# self-test logic of each end of the link and of the bus, synthesised on sky130_fd_sc_hd for the
+# transistor benches
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := $(wildcard rtl/*.sv)
-LOGIC := ellsi_tx_logic ellsi_rx_logic
+LOGIC := ellsi_tx_logic ellsi_rx_logic ellsi_bus_tx_logic ellsi_bus_rx_logic
 
 logic: $(LOGIC:%=build/logic/%.json) $(LOGIC:%=build/logic/%.spice) $(LOGIC:%=build/logic/%_mission.spice)
 
@@ -62,7 +67,7 @@ build/logic/%_mission.spice: build/logic/%.json scripts/netlist_spice.py
 		--mission $(MISSION_PORTS) --hold $(MISSION_STATE) \
 		--models $(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v
 
-layout: build/layout/ellsi_rx_core.gds
+layout: build/layout/ellsi_rx_core.gds build/layout/ellsi_lane.gds
 
 # Magic writes the device subcells beside the top cell, so it runs in build/layout. The folder
 # starts empty, because Magic would load an old .mag of the same name and draw over it.
@@ -75,6 +80,13 @@ build/layout/ellsi_rx_core.gds: layout/ellsi_rx_core.tcl layout/ellsi_draw.tcl l
 	@test -s $@
 	@test -s build/layout/ellsi_rx_core.lef
 
+# the bus's lane and reference cells, from the .mag files that the core's run leaves
+build/layout/ellsi_lane.gds: build/layout/ellsi_rx_core.gds layout/ellsi_cells.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ellsi_cells.tcl > cells.log 2>&1 \
+		|| { tail -20 cells.log; exit 1; }
+	@test -s $@
+	@test -s build/layout/ellsi_ref.gds
+
 # the README's picture of the core; $(PYTHON_EXE) has KLayout's module
 layout-picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ellsi_rx_core.gds doc/ellsi_rx_core.png
@@ -86,8 +98,8 @@ pytest:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs to its verdict, and any FAIL or ERROR fails the target. The link
-# configuration's runs are then read to confirm that they simulated the extracted core.
+# Every configuration runs to its verdict, and any FAIL or ERROR fails the target. The link's and
+# the bus's runs are then read to confirm that they simulated the extracted core, lanes and reference.
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
@@ -96,6 +108,9 @@ signoff: all
 	done; \
 	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi/spec ellsi_rx_core ellsi_ref ellsi_sa ellsi_srlatch \
 		|| status=1; \
+	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi_bus/spec ellsi_lane ellsi_sa ellsi_srlatch \
+		|| status=1; \
+	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi_bus/spec ellsi_ref || status=1; \
 	exit $$status
 
 test: all pytest signoff

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Flow bench: the self-test logic through the stock OpenROAD flow, then our own final checks."""
 
+import argparse
 import os
 import re
 import shutil
@@ -11,7 +12,13 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = "ellsi_test_logic"
+
+# top, flow configuration and work folder under $SIGNOFF_DIR of each design; the bus keeps its own
+# folder, so both can run at once
+DESIGNS = {
+    "single": ("ellsi_test_logic", "config.mk", "."),
+    "bus": ("ellsi_bus_test_logic", "bus_config.mk", "bus"),
+}
 CORNERS = ("slow_hot", "slow_cold", "fast_cold", "fast_hot")
 COUNTS = ("routed", "antenna_nets", "setup_warnings", "slew_violations",
           "capacitance_violations")
@@ -98,8 +105,20 @@ def read_report(path):
     return path.read_text(errors="replace")
 
 
+def design_paths(design, work):
+    """Top, flow configuration, SDC and work folder of one design."""
+    if design not in DESIGNS:
+        raise FlowError(f"no design {design!r}, expected one of {', '.join(DESIGNS)}")
+    top, config, folder = DESIGNS[design]
+    return top, ROOT / "flow" / config, ROOT / "flow" / f"{top}.sdc", (work / folder).resolve()
+
+
 def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="single",
+                        help="the single link's test logic (default) or the bus's")
+    args = parser.parse_args()
+    top, config, sdc, work = design_paths(args.design, Path(os.environ.get("SIGNOFF_DIR", ".")))
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.environ.get("PDK_ROOT"):
         print("flow bench: FLOW_HOME and PDK_ROOT must be set", file=sys.stderr)
@@ -110,18 +129,18 @@ def main():
     shutil.rmtree(orfs, ignore_errors=True)
     orfs.mkdir(parents=True)
     env = dict(os.environ, TMPDIR="/tmp")
-    results = orfs / "results" / "sky130hd" / DESIGN / "base"
-    reports = orfs / "reports" / "sky130hd" / DESIGN / "base"
+    results = orfs / "results" / "sky130hd" / top / "base"
+    reports = orfs / "reports" / "sky130hd" / top / "base"
 
     try:
         start = time.monotonic()
-        run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+        run(["make", "-C", flow_home, f"DESIGN_CONFIG={config}",
              f"WORK_HOME={orfs}", "NUM_CORES=2", "finish", "drc"], work / "flow.log", env)
         flow_seconds = time.monotonic() - start
 
         checks_file = work / "final_checks.txt"
         env.update(ELLSI_RESULTS=str(results), ELLSI_CHECKS=str(checks_file),
-                   ELLSI_SDC=str(ROOT / "flow" / f"{DESIGN}.sdc"))
+                   ELLSI_SDC=str(sdc))
         run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "final_checks.tcl")],
             work / "final_checks.log", env, cwd=work)
 

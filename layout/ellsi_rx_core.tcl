@@ -143,13 +143,11 @@ if {[catch {
     catch {cellname delete (UNNAMED)}
     writeall force
 
-    # Each cell goes to its own GDS, since a listed parent hides its child's layout. The core
-    # is written first: written after its two cells, two divider bars lost their RPM layer in
-    # the core's GDS and extracted as res_generic_po.
-    foreach cell {ellsi_rx_core ellsi_lane ellsi_ref} {
-        load $cell
-        gds write $cell.gds
-    }
+    # The lane and the reference get their own GDS from layout/ellsi_cells.tcl in a Magic of
+    # their own. Written in this session after the core (or the core after them), two divider
+    # bars lost their RPM layer in the second file and extracted as res_generic_po.
+    load ellsi_rx_core
+    gds write ellsi_rx_core.gds
 
     # supplies were given class and use when labelled, so the abstract carries them
     load ellsi_rx_core

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench of the self-test logic: the testbench around the link model and the reset test."""
+"""Logic bench of the self-test logic: the testbenches around the link model and the reset test."""
 
 import argparse
 import os
@@ -15,6 +15,10 @@ MODEL = ROOT / "model" / "ellsi_link.sv"
 LOGIC_TB = ROOT / "tb" / "ellsi_logic_tb.sv"
 RESET_TB = ROOT / "tb" / "ellsi_reset_tb.sv"
 GATE_TOPS = ("ellsi_tx_logic", "ellsi_rx_logic")
+BUS_RTL = [ROOT / "rtl" / f"{name}.sv" for name in
+           ("ellsi_bus_prbs7", "ellsi_bus_checker", "ellsi_bus_tx_logic", "ellsi_bus_rx_logic")]
+BUS_TB = ROOT / "tb" / "ellsi_bus_tb.sv"
+BUS_GATE_TOPS = ("ellsi_bus_tx_logic", "ellsi_bus_rx_logic")
 COUNT = re.compile(r"failures = (\d+)")
 
 
@@ -67,34 +71,47 @@ def simulate(name, stem, top, sources, work):
     return failures
 
 
+def simulate_gates(name, stem, top, kit, folder, tops, after, work):
+    """A testbench on the gate netlists; a missing netlist counts as a failed check, never as a
+    skip."""
+    netlists = [folder / f"{top_name}.v" for top_name in tops]
+    missing = [netlist for netlist in netlists if not netlist.is_file()]
+    for netlist in missing:
+        print(f"{name}: {netlist} is missing, so the check fails")
+    if missing:
+        return len(missing)
+    return simulate(name, stem, top, kit + netlists + after, work)
+
+
+def summary(single, bus):
+    """The closing lines: bus cases alone, then every case."""
+    return [f"bus_failures = {bus}", f"failures = {single + bus}"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gates", type=Path, default=ROOT / "build" / "logic",
-                        help="folder of the gate netlists for the reset test")
+                        help="folder of the gate netlists for the reset test and the bus bench")
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     try:
         kit = kit_models()
-        total = simulate("logic bench", "logic", "ellsi_logic_tb", kit + RTL + [MODEL, LOGIC_TB], work)
-        total += simulate("reset test, RTL", "reset_rtl", "ellsi_reset_tb", kit + RTL + [RESET_TB], work)
+        single = simulate("logic bench", "logic", "ellsi_logic_tb", kit + RTL + [MODEL, LOGIC_TB], work)
+        single += simulate("reset test, RTL", "reset_rtl", "ellsi_reset_tb", kit + RTL + [RESET_TB], work)
+        single += simulate_gates("reset test, gates", "reset_gates", "ellsi_reset_tb", kit, args.gates,
+                                 GATE_TOPS, [RESET_TB], work)
 
-        # A missing netlist counts as a failed check, never as a skip
-        netlists = [args.gates / f"{top}.v" for top in GATE_TOPS]
-        missing = [netlist for netlist in netlists if not netlist.is_file()]
-        if missing:
-            for netlist in missing:
-                print(f"reset test, gates: {netlist} is missing, so the check fails")
-            total += len(missing)
-        else:
-            total += simulate("reset test, gates", "reset_gates", "ellsi_reset_tb",
-                              kit + netlists + [RESET_TB], work)
+        bus = simulate("bus bench, RTL", "bus_rtl", "ellsi_bus_tb", kit + BUS_RTL + [MODEL, BUS_TB], work)
+        bus += simulate_gates("bus bench, gates", "bus_gates", "ellsi_bus_tb", kit, args.gates,
+                              BUS_GATE_TOPS, [MODEL, BUS_TB], work)
     except BenchError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
 
-    print(f"failures = {total}")
+    for line in summary(single, bus):
+        print(line)
     return 0
 
 

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
 
 from flow_bench import (FlowError, count_drc_items, count_route_markers,  # noqa: E402
-                        count_violations, read_checks, worst_slack)
+                        count_violations, design_paths, read_checks, worst_slack)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -75,3 +75,23 @@ def test_violations_add_up():
     assert count_violations(counts, route_markers=3, drc_items=2) == 3 + 2 + 1 + 4 + 2
     counts["routed"] = 0
     assert count_violations(counts, route_markers=0, drc_items=0) == 1 + 1 + 4 + 2
+
+
+def test_single_link_keeps_its_paths(tmp_path):
+    top, config, sdc, work = design_paths("single", tmp_path)
+    assert top == "ellsi_test_logic"
+    assert (config.name, sdc.name) == ("config.mk", "ellsi_test_logic.sdc")
+    assert work == tmp_path.resolve()
+
+
+def test_bus_has_its_own_paths(tmp_path):
+    top, config, sdc, work = design_paths("bus", tmp_path)
+    assert top == "ellsi_bus_test_logic"
+    assert (config.name, sdc.name) == ("bus_config.mk", "ellsi_bus_test_logic.sdc")
+    assert work == (tmp_path / "bus").resolve()
+    assert config.is_file() and sdc.is_file()
+
+
+def test_unknown_design_fails(tmp_path):
+    with pytest.raises(FlowError):
+        design_paths("absent", tmp_path)

@@ -1,6 +1,7 @@
 """Equivalence bench: the link deck, with the mission netlists, against the energy deck, with the
-whole test logic, on the same stimulus and step at one corner and VL."""
+whole test logic, on the same stimulus and step at one corner and VL; the bus's decks with --bus."""
 
+import argparse
 import os
 import re
 import sys
@@ -11,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 
+import bus_link  # noqa: E402
 import delays  # noqa: E402
 import link  # noqa: E402
 from model import BenchError, build_deck, corner_header, simulate  # noqa: E402
@@ -19,6 +21,8 @@ from waveform import WaveError, read_table  # noqa: E402
 DECKS = {"link": os.path.join(ROOT, "benches", "link.sp"),
          "energy": os.path.join(ROOT, "benches", "energy.sp")}
 COLUMNS = sorted(set(delays.COLUMNS + link.COLUMNS))
+BUS_DECKS = {"link": os.path.join(ROOT, "benches", "bus_link.sp"),
+             "energy": os.path.join(ROOT, "benches", "bus_energy.sp")}
 
 
 # The bench's own transient setting (doc/design_notes.md, "Time step of the equivalence bench").
@@ -46,40 +50,64 @@ def with_step(lines, step):
     return lines[:last] + added + lines[last:]
 
 
-def run_deck(folder, name, header, netlist, step):
+def run_deck(folder, name, header, netlist, step, bus=False):
     """The deck's table after one ngspice run in its own folder."""
-    lines = build_deck(DECKS[name], f"Ellsi equivalence: {name} deck", header, netlist)
+    deck = (BUS_DECKS if bus else DECKS)[name]
+    lines = build_deck(deck, f"Ellsi equivalence: {name} deck", header, netlist)
     simulate(folder, name, with_step(lines, step))
+    if bus:
+        return read_table(os.path.join(folder, "bus.txt"), bus_link.COLUMNS)
     return read_table(os.path.join(folder, "link.txt"), COLUMNS)
 
 
-def figures(tables):
-    """The printed figures from the link and energy tables.
+def lane_view(table, lane):
+    """One bus lane's columns under the single link's names."""
+    view = {name: table[name] for name in ("time", "v(clk_tx)", "v(clk_rx)", "v(vdd)", "v(vl)")}
+    for net in ("din", "q_load", "line_rx", "dout"):
+        view[f"v({net})"] = table[f"v({net}_{lane})"]
+    return view
+
+
+def figures(tables, bus=False):
+    """The printed figures from the link and energy tables, over every lane of the bus.
 
     Where a signal moves in a bit of one deck and holds in the other, the delays cannot be
     compared, so the delay figures are left out (their rows then fail unmeasured) and the reason
     is given as delay_problem. The error figures are still given.
     """
-    errors = {name: link.count_errors(table) for name, table in tables.items()}
+    if bus:
+        errors = {name: sum(bus_link.lane_errors(table, lane) for lane in bus_link.LANES)
+                  for name, table in tables.items()}
+        pairs = [(lane_view(tables["link"], lane), lane_view(tables["energy"], lane), f"lane {lane}: ")
+                 for lane in bus_link.LANES]
+    else:
+        errors = {name: link.count_errors(table) for name, table in tables.items()}
+        pairs = [(tables["link"], tables["energy"], "")]
     found = {
         "link_errors": errors["link"],
         "energy_errors": errors["energy"],
         "error_difference": abs(errors["link"] - errors["energy"]),
     }
-    try:
-        difference = delays.compare(tables["link"], tables["energy"])
-    except WaveError as problem:
-        found["delay_problem"] = str(problem)
-        return found
+    line, dout = 0.0, 0.0
+    for first, second, where in pairs:
+        try:
+            difference = delays.compare(first, second)
+        except WaveError as problem:
+            found["delay_problem"] = where + str(problem)
+            return found
+        line, dout = max(line, difference["line"]), max(dout, difference["dout"])
     found.update({
-        "line_delay_difference_ps": difference["line"] * 1e12,
-        "dout_delay_difference_ps": difference["dout"] * 1e12,
-        "delay_difference_ps": max(difference.values()) * 1e12,
+        "line_delay_difference_ps": line * 1e12,
+        "dout_delay_difference_ps": dout * 1e12,
+        "delay_difference_ps": max(line, dout) * 1e12,
     })
     return found
 
 
-def main():
+def main(arguments=()):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bus", action="store_true", help="the bus's decks, every lane compared")
+    bus = parser.parse_args(arguments).bus
     try:
         header_source = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -96,10 +124,10 @@ def main():
         corner_header(header_source, vl, header)
         with ThreadPoolExecutor(max_workers=2) as pool:
             runs = {name: pool.submit(run_deck, os.path.join(folder, name), name, header, netlist,
-                                      step)
+                                      step, bus)
                     for name in DECKS}
             tables = {name: run.result() for name, run in runs.items()}
-        found = figures(tables)
+        found = figures(tables, bus)
     except (BenchError, WaveError, OSError) as problem:
         sys.exit(f"equivalence: {problem}")
 
@@ -115,4 +143,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

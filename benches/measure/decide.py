@@ -17,10 +17,10 @@ LEAST_EACH = 4
 KICK_WINDOW = 3e-9
 
 
-def run(table):
+def run(table, preamble=0):
     """(wrong decisions, longest delay in seconds, VL) of one run.
 
-    Edge 0 is a preamble below VL/2. Each later decision is read where the system register
+    Edge 0 is a preamble below VL/2 (above it with preamble = 1). Each later decision is read where the system register
     takes dout, on the next falling edge of clk_rx. A decision that misses its level there
     is wrong, and its delay is taken as the whole wait, the least it could be.
     """
@@ -38,8 +38,8 @@ def run(table):
         if abs(drive) < LEAST_INPUT:
             raise WaveError(f"the line is {drive * 1e3:.1f} mV from VL/2 at t = {edge:.4g} s")
         samples.append((edge, read, 1 if drive > 0 else 0))
-    if len(samples) < 2 or samples[0][2] != 0:
-        raise WaveError("the run has no preamble decision below VL/2")
+    if len(samples) < 2 or samples[0][2] != preamble:
+        raise WaveError(f"the run has no preamble decision {('below', 'above')[preamble]} VL/2")
     counted = samples[1:]
     for (edge, _, value), (_, _, before) in zip(counted, samples):
         if value == before:

@@ -19,25 +19,25 @@ def launch_edges(table):
     return edges
 
 
-def count_errors(table):
+def count_errors(table, pattern=None, din="v(din)", received="v(q_load)"):
     """Bit j leaves din at clk_tx edge j and is on q_load between edges j + 1 and j + 2."""
     time, vdd = table["time"], table["v(vdd)"][-1]
     edges = launch_edges(table)
-    first = len(prbs7.PREAMBLE)
+    pattern = prbs7.pattern() if pattern is None else pattern
     errors = 0
-    for offset, expected in enumerate(prbs7.prbs7()):
-        bit = first + offset
-        sent = level(value_at(time, table["v(din)"], edges[bit] - 1e-9), vdd)
+    for bit in range(len(prbs7.PREAMBLE), len(pattern)):
+        expected = pattern[bit]
+        sent = level(value_at(time, table[din], edges[bit] - 1e-9), vdd)
         if sent != expected:
-            raise WaveError(f"din carries {sent} at edge {bit}, the pattern has {expected}")
+            raise WaveError(f"{din} carries {sent} at edge {bit}, the pattern has {expected}")
         middle = (edges[bit + 1] + edges[bit + 2]) / 2
-        if level(value_at(time, table["v(q_load)"], middle), vdd) != expected:
+        if level(value_at(time, table[received], middle), vdd) != expected:
             errors += 1
     return errors
 
 
 def energy_per_bit(table):
-    """Energy from VDD and VL over the 127 counted bits, in joules per bit."""
+    """Energy from VDD and VL over the 127 counted bits, in joules per bit (of all lanes)."""
     time = table["time"]
     edges = launch_edges(table)
     start = edges[len(prbs7.PREAMBLE)]
