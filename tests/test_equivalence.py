@@ -3,7 +3,10 @@ import sys
 
 import pytest
 
+import delays
+import link
 import prbs7
+import test_bus_link
 from test_delays import DOUT_NS, FIRST, LINE_NS, changing_bits, moved, table
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "equivalence"))
@@ -94,4 +97,71 @@ def test_stuck_mission_line_gives_errors_and_no_delay():
     assert found["link_errors"] == found["error_difference"] == sum(counted) == 64
     assert found["energy_errors"] == 0
     assert "delay_difference_ps" not in found
+    assert "holds in the other" in found["delay_problem"]
+
+
+# bus
+
+def lane_changes(lane):
+    bits = prbs7.lane_pattern(lane)
+    return [bit for bit in range(FIRST, FIRST + prbs7.COUNT) if bits[bit] != bits[bit - 1]]
+
+
+def lane_moved(lane, nanoseconds, shifts):
+    return moved(nanoseconds, {lane_changes(lane)[index]: shift for index, shift in shifts.items()})
+
+
+@pytest.fixture(scope="module")
+def bus_clean():
+    return test_bus_link.table()
+
+
+def test_lane_view_takes_the_lanes_own_columns(bus_clean):
+    view = equivalence.lane_view(bus_clean, 3)
+    assert set(delays.COLUMNS + link.COLUMNS) - {"i(vvdd)", "i(vvl)"} <= set(view)
+    for net in ("din", "q_load", "line_rx", "dout"):
+        assert view[f"v({net})"] is bus_clean[f"v({net}_3)"]
+    assert view["v(clk_rx)"] is bus_clean["v(clk_rx)"]
+
+
+def test_bus_figures_known_answer(bus_clean):
+    shifted = test_bus_link.table(line_ns={2: lane_moved(2, test_bus_link.LINE_NS, {4: 0.004})},
+                                  dout_ns={1: lane_moved(1, test_bus_link.DOUT_NS, {25: 0.018})})
+    found = equivalence.figures({"link": bus_clean, "energy": shifted}, bus=True)
+    assert found["link_errors"] == found["energy_errors"] == found["error_difference"] == 0
+    assert found["line_delay_difference_ps"] == pytest.approx(4.0, abs=0.5)
+    assert found["dout_delay_difference_ps"] == pytest.approx(18.0, abs=0.5)
+    assert found["delay_difference_ps"] == pytest.approx(18.0, abs=0.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.007, 0.018), (0.018, 0.007)])
+def test_bus_largest_difference_over_lanes_in_either_order(bus_clean, first, second):
+    shifted = test_bus_link.table(dout_ns={0: lane_moved(0, test_bus_link.DOUT_NS, {10: first}),
+                                           3: lane_moved(3, test_bus_link.DOUT_NS, {40: second})})
+    found = equivalence.figures({"link": bus_clean, "energy": shifted}, bus=True)
+    assert found["dout_delay_difference_ps"] == pytest.approx(18.0, abs=0.5)
+    assert found["line_delay_difference_ps"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("wrong", ["link", "energy"])
+def test_bus_errors_are_summed_over_lanes(bus_clean, wrong):
+    # the system registers take three bits wrong, on two lanes, while dout carries them right
+    registered = {1: test_bus_link.flipped(1, [FIRST + 12]), 3: test_bus_link.flipped(3, [FIRST + 30, FIRST + 90])}
+    tables = {"link": bus_clean, "energy": bus_clean}
+    tables[wrong] = test_bus_link.table(registered=registered)
+    found = equivalence.figures(tables, bus=True)
+    assert found[f"{wrong}_errors"] == 3
+    assert found["error_difference"] == 3
+    assert found["delay_difference_ps"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("lane", [1, 3])
+def test_bus_stuck_lane_is_named(bus_clean, lane):
+    stuck = [0] * len(prbs7.pattern())
+    mission = test_bus_link.table(received={lane: stuck})
+    found = equivalence.figures({"link": mission, "energy": bus_clean}, bus=True)
+    counted = prbs7.lane_pattern(lane)[FIRST:FIRST + prbs7.COUNT]
+    assert found["link_errors"] == found["error_difference"] == sum(counted) == 64
+    assert "delay_difference_ps" not in found
+    assert found["delay_problem"].startswith(f"lane {lane}: ")
     assert "holds in the other" in found["delay_problem"]

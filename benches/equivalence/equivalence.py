@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 
 import bus_link  # noqa: E402
+from bus_link import lane_view  # noqa: E402
 import delays  # noqa: E402
 import link  # noqa: E402
 from model import BenchError, build_deck, corner_header, simulate  # noqa: E402
@@ -58,14 +59,6 @@ def run_deck(folder, name, header, netlist, step, bus=False):
     if bus:
         return read_table(os.path.join(folder, "bus.txt"), bus_link.COLUMNS)
     return read_table(os.path.join(folder, "link.txt"), COLUMNS)
-
-
-def lane_view(table, lane):
-    """One bus lane's columns under the single link's names."""
-    view = {name: table[name] for name in ("time", "v(clk_tx)", "v(clk_rx)", "v(vdd)", "v(vl)")}
-    for net in ("din", "q_load", "line_rx", "dout"):
-        view[f"v({net})"] = table[f"v({net}_{lane})"]
-    return view
 
 
 def figures(tables, bus=False):

@@ -19,6 +19,14 @@ KICK_WINDOW = 3e-9
 CLOCK_WINDOW = 2e-9
 
 
+def lane_view(table, lane):
+    """One lane's columns under the single link's names."""
+    view = {name: table[name] for name in ("time", "v(clk_tx)", "v(clk_rx)", "v(vdd)", "v(vl)")}
+    for net in ("din", "q_load", "line_rx", "dout"):
+        view[f"v({net})"] = table[f"v({net}_{lane})"]
+    return view
+
+
 def lane_errors(table, lane):
     return link.count_errors(table, prbs7.lane_pattern(lane), f"v(din_{lane})", f"v(q_load_{lane})")
 
@@ -51,6 +59,14 @@ def vref_kick(table, edges):
     return largest
 
 
+def vref_error(table, edges):
+    """Largest difference of vref from VL/2 at a counted sampling edge, in volts with its sign."""
+    time, vref, vl = table["time"], table["v(xrx.xcore.vref)"], table["v(vl)"]
+    errors = [value_at(time, vref, edge) - value_at(time, vl, edge) / 2
+              for edge in edges[len(prbs7.PREAMBLE):]]
+    return max(errors, key=abs)
+
+
 def coupled_disturbance(table, edges):
     """Largest change of a quiet line end from one sample to the next, in volts with its sign,
     and its lane. A lane is quiet where it has held its level for three bits, so that its own
@@ -68,7 +84,7 @@ def coupled_disturbance(table, edges):
             if not any(pattern[bit] != pattern[bit - 1] for pattern in neighbours):
                 continue
             change = value_at(time, line, edges[bit]) - value_at(time, line, edges[bit - 1])
-            if abs(change) > abs(worst):
+            if worst_lane is None or abs(change) > abs(worst):
                 worst, worst_lane = change, lane
     if worst_lane is None:
         raise WaveError("no quiet bit with a switching neighbour")
@@ -100,6 +116,7 @@ def main(folder, energy=False):
         print(f"errors_lane{lane} = {errors[lane]}")
     edges = sample_edges(table)
     print(f"vref_kick_mv = {vref_kick(table, edges) * 1e3:.2f}")
+    print(f"vref_error_mv = {vref_error(table, edges) * 1e3:.2f}")
     disturbance, lane = coupled_disturbance(table, edges)
     print(f"coupled_mv = {disturbance * 1e3:.2f}")
     print(f"largest coupled disturbance on lane {lane}", file=sys.stderr)

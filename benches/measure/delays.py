@@ -3,6 +3,7 @@
 import os
 import sys
 
+import bus_link
 import link
 import prbs7
 from waveform import WaveError, crossings, read_table
@@ -84,10 +85,25 @@ def main(first_folder, second_folder):
     print(f"dout_delay_difference_ps = {difference['dout'] * 1e12:.2f}")
 
 
+def main_bus(first_folder, second_folder):
+    """The same for two bus runs, lane by lane."""
+    tables = [read_table(os.path.join(folder, "bus.txt"), bus_link.COLUMNS)
+              for folder in (first_folder, second_folder)]
+    for lane in bus_link.LANES:
+        views = [bus_link.lane_view(table, lane) for table in tables]
+        difference = compare(*views)
+        for table, name in zip(tables, ("first", "second")):
+            print(f"lane{lane}_{name}_errors = {bus_link.lane_errors(table, lane)}")
+        print(f"lane{lane}_line_delay_difference_ps = {difference['line'] * 1e12:.2f}")
+        print(f"lane{lane}_dout_delay_difference_ps = {difference['dout'] * 1e12:.2f}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: delays.py RUN_FOLDER RUN_FOLDER")
+    bus = sys.argv[1:2] == ["--bus"]
+    folders = sys.argv[2:] if bus else sys.argv[1:]
+    if len(folders) != 2:
+        sys.exit("usage: delays.py [--bus] RUN_FOLDER RUN_FOLDER")
     try:
-        main(*sys.argv[1:])
+        (main_bus if bus else main)(*folders)
     except WaveError as error:
         sys.exit(f"delays: {error}")
