@@ -39,7 +39,8 @@ rsource source line_tx {rsource}
 
 * Neighbours decide a steady 60 mV, lanes 0 and 2 above VL/2 and lane 3 below, so that every
 * StrongARM kicks vref and its line at each edge. Inputs that switched every bit cost a quarter
-* more time points and moved the offset of the nominal sample by 5 uV.
+* more time points and moved the offset of the nominal sample by 5 uV (tt, with the reference at
+* its first 3 pF, doc/design_notes.md).
 .param swing = 0.06
 vneighbour neighbour 0 {vl/2 + swing}
 vother other 0 {vl/2 - swing}
@@ -98,7 +99,7 @@ rdone done 0 1T
 bdone 0 done i = {done_current} * v(back)
 
 * the single lane's setting (benches/offset.sp), with KLU, which gave the same trip points in
-* four fifths of the time
+* four fifths of the time (the nominal sample at tt, reference at 3 pF)
 .param max_step = 5n
 .param reltol = 1e-4
 .options reltol={reltol}

@@ -6,6 +6,7 @@ import shutil
 import pytest
 
 import bus_link
+import delays
 import link
 import prbs7
 import synthetic
@@ -378,3 +379,41 @@ def test_columns_are_what_the_deck_writes():
         text = handle.read()
     written = re.search(r"^wrdata bus\.txt (.*?)\n(?!\+)", text, re.M | re.S).group(1)
     assert sorted(written.replace("+", " ").split()) == sorted(bus_link.COLUMNS)
+
+
+# two bus runs compared lane by lane (benches/measure/delays.py --bus)
+
+def lane_bit(lane, index):
+    """The index-th counted bit at which the lane's line moves."""
+    bits = prbs7.lane_pattern(lane)
+    return [bit for bit in range(FIRST, FIRST + prbs7.COUNT) if bits[bit] != bits[bit - 1]][index]
+
+
+def moved_on(lane, index, nanoseconds, shift):
+    values = [nanoseconds] * BITS
+    values[lane_bit(lane, index)] += shift
+    return values
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_bus_delays_known_answer_on_its_own_lane(tmp_path, capsys, order):
+    shifted = table(line_ns={2: moved_on(2, 5, LINE_NS, 0.015)}, dout_ns={3: moved_on(3, 30, DOUT_NS, -0.007)})
+    folders = [tmp_path / "first", tmp_path / "second"]
+    for folder, columns in zip(folders, [table(), shifted][::1 if order == 0 else -1]):
+        folder.mkdir()
+        synthetic.write(columns, bus_link.COLUMNS, folder / "bus.txt")
+    delays.main_bus(str(folders[0]), str(folders[1]))
+    figures = printed(capsys.readouterr().out)
+    for lane in LANES:
+        assert figures[f"lane{lane}_first_errors"] == figures[f"lane{lane}_second_errors"] == "0"
+        line = float(figures[f"lane{lane}_line_delay_difference_ps"])
+        dout = float(figures[f"lane{lane}_dout_delay_difference_ps"])
+        assert line == pytest.approx(15.0 if lane == 2 else 0.0, abs=0.5)
+        assert dout == pytest.approx(7.0 if lane == 3 else 0.0, abs=0.5)
+
+
+def test_bus_delays_missing_run_fails(tmp_path):
+    (tmp_path / "first").mkdir()
+    synthetic.write(table(), bus_link.COLUMNS, tmp_path / "first" / "bus.txt")
+    with pytest.raises(WaveError, match="cannot read"):
+        delays.main_bus(str(tmp_path / "first"), str(tmp_path / "second"))

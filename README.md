@@ -245,6 +245,54 @@ samples at 50 ps. At 18.51 ns every sample passed. At 1.01 ns two of the 20 coun
 and at 1.11 ns every sample passed, so the window that all 20 samples pass at tt is 1.11 to
 18.51 ns, with margins of 8.90 and 8.50 ns.
 
+## Four-lane bus
+
+The bus carries four bits at 50 Mb/s each over four shielded 5 mm met3 routes, with one clk_tx,
+one clk_rx, one VL and one reference for all lanes, and has a configuration of its own,
+signoff/ellsi_bus.toml, with its own limits file (signoff/ellsi_bus.limits.toml, the project's,
+not locked), whose rows apply the specification's limits to every lane.
+
+```
+ din[3:0] ─► 4 x (mux ─► flop ─► driver) ══ 4 shielded met3 routes ═► 4 x (StrongARM ─► SR latch) ─► dout[3:0]
+ PRBS7 gen, lane k = state bit 2k   ▲ clk_tx, VL                         ▲ one vref (divider, 12 pF) ─► checker ─► err[7:0], lane_err[3:0], done, pass
+                                                                         ▲ one clk_rx, a buffer in each lane
+```
+
+| Block | Source | Content |
+|---|---|---|
+| ellsi_bus_tx | spice/ellsi_bus_tx.spice | bus test logic, four kit launch flops and four ellsi_driver |
+| ellsi_bus_route | spice/ellsi_bus_route.spice | four met3 lines and five grounded met3 shields in 20 sections, from `scripts/route_caps.py --bus-spice` |
+| ellsi_lane | spice/ellsi_lane.spice, layout from layout/ellsi_lane.tcl | StrongARM with its clock buffer, and SR latch: the drawn core's lane cell |
+| ellsi_bus_rx_core | spice/ellsi_bus_rx_core.spice | one drawn ellsi_ref with 9 pF of MIM added (12 pF), and four ellsi_lane on one clk_rx |
+| ellsi_bus_rx | spice/ellsi_bus_rx.spice | receiver core and bus test logic |
+| ellsi_bus_tx_logic, ellsi_bus_rx_logic | rtl/ellsi_bus_tx_logic.sv, rtl/ellsi_bus_rx_logic.sv, rtl/ellsi_bus_prbs7.sv, rtl/ellsi_bus_checker.sv | one generator whose lanes 0 to 3 take its state bits 0, 2, 4 and 6, and one checker for all lanes |
+| ellsi_bus_test_logic | rtl/ellsi_bus_test_logic.sv | both ends in one top, for the stock flow (flow/bus_config.mk) |
+
+The bus simulates the extracted lane and reference cells (ellsi_lane and ellsi_ref are the
+configuration's drawn cells, each with the GDS that `make layout` writes), and `make signoff`
+reads every bus run's netlist to confirm it. The wiring between the four lanes and the
+reference is not extracted yet: it is drawn in the next step, with the bus's own core. The 9 pF
+added to the reference is twelve MIM squares of the reference's own size in hand SPICE, not
+drawn yet. The driver, the launch flops and the kit cells are schematics, as in the single
+link.
+
+@@BUS_RESULTS@@
+
+Each lane's route, from `scripts/route_caps.py --bus` (the kit's OpenRCX rules, no simulation):
+
+| Corner | Resistance | Capacitance to ground | Coupling to each next lane (upper bound) |
+|---|---|---|---|
+| tt | 828 Ohm | 1.150 pF | 331.1 fF |
+| ss_cold | 955 Ohm | 1.157 pF | 322.3 fF |
+| ss_hot | 1497 Ohm | 1.157 pF | 322.3 fF |
+| ff_hot | 680 Ohm | 0.967 pF | 278.9 fF |
+
+Every lane has the single route's capacitance to ground. The rules have no table for a line
+screened by a grounded wire, so the coupling to the next lane beyond a shield takes the rules'
+row for the same 0.90 um edge-to-edge distance with nothing between, which a grounded shield
+can only lower; a two-dimensional field estimate, not part of the project, put it at about 11%
+of that. Lanes 0 and 3 have one next lane, lanes 1 and 2 two.
+
 ## Running it
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE),

@@ -203,6 +203,23 @@ failed. The deck turns at a falling edge of clk_rx, midway between samples, and 
 past the trip, since the falling trip point depends on the decisions of 1 before it (section
 "Settling wait, solver and trip search").
 
+### Bus reference short by its whole budget at 3 pF
+The first bus link run (tt, VL 0.35 V, extracted lanes and reference) had the reference's MIM at
+the single link's 3 pF and counted no errors, but vref sat 9.6 mV below VL/2 at the sampling
+edges, the whole 10 mV reference budget. The divider holds vref's mean over a bit, and the four
+latches lift it during each evaluation, so at each sample vref sits low by about half the lift,
+which falls as 1/C. The bus core (spice/ellsi_bus_rx_core.spice) adds 12 squares of
+cap_mim_m3_1 beside ellsi_ref's to make 12 pF, and every bus bench waits 8 us, six time
+constants of 110 kOhm and 12 pF, before the first clock edge. At 12 pF the same run read
+-2.34 mV at the sampling edges and a kick of 4.66 mV. The added squares are not drawn yet.
+
+### Reference cell's GDS without its resistor layer
+layout/ellsi_rx_core.tcl first wrote the lane's and the reference's GDS in the same Magic session
+as the core's. The reference's GDS then lost the poly resistor's implant layer (RPM), and its
+extraction found no res_high_po. The cells are now written by layout/ellsi_cells.tcl in a second
+Magic session (Makefile target layout), and `signoff extract signoff/ellsi_bus.toml ellsi_lane
+ellsi_ref` matches both cells.
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
@@ -1037,3 +1054,82 @@ decision went the other way, so its falling ramp began at 0 and the measurement 
 kept deck turns at a falling edge of clk_rx, midway between samples, so that every later sample
 meets a level of the whole ramp's way down (the same grid within 10 uV). A sample that has not
 tripped at VL/2 + 22 mV turns there all the same and fails the measurement, as before.
+
+### Four-lane bus: the link deck's setting on the bus
+The bus link deck (benches/bus_link.sp with benches/bus_link_common.inc) takes the single link
+deck's setting: 50 ps largest step with bypass, KLU, and the settling wait at large steps with
+the clocks stopped, here 8 us. It was checked as the single deck was, against a reference at a
+50 ps largest step without bypass and with the whole wait at 50 ps, at all nine points of the
+bus's error rows, every lane's line and dout delay of the 127 counted bits compared by
+`python3 benches/measure/delays.py --bus REFERENCE_RUN RUN` (tree of 7687382 with the extracted
+lane and reference cells, one call per corner):
+
+```
+signoff sim signoff/ellsi_bus.toml link --corner C --at max_step=50p --at bypass=0 --at coarse_wait=0 -j 2 --out FOLDER
+signoff sim signoff/ellsi_bus.toml link --corner C --at vl=0.35,0.6 -j 2 --out FOLDER
+```
+
+Largest difference over the four lanes, line / dout, and each run's wall time with 8 to 10
+ngspice runs on the 8-core machine:
+
+| Corner | VL | Line | Dout | Reference | Bench setting |
+|---|---|---|---|---|---|
+| tt | 0.30 V | 0.04 ps | 0.25 ps | 836 s | 303 s |
+| tt | 0.35 V | 0.08 ps | 0.43 ps | 969 s | 414 s |
+| tt | 0.60 V | 0.10 ps | 0.54 ps | 987 s | 431 s |
+| ss_cold | 0.35 V | 0.17 ps | 1.27 ps | 965 s | 405 s |
+| ss_cold | 0.60 V | 0.11 ps | 2.43 ps | 976 s | 414 s |
+| ss_hot | 0.35 V | 0.06 ps | 0.69 ps | 913 s | 437 s |
+| ss_hot | 0.60 V | 0.08 ps | 0.60 ps | 1000 s | 421 s |
+| ff_hot | 0.35 V | 0.07 ps | 0.15 ps | 990 s | 399 s |
+| ff_hot | 0.60 V | 0.06 ps | 0.31 ps | 931 s | 412 s |
+
+Every run of both settings counted no error on any lane, and every bit is within 2.43 ps of the
+reference against the 10 ps bound, so the bus link deck keeps the setting. An earlier run of the
+same deck at tt and VL 0.35 V with few other runs on the machine took 305 s (tree of 96d3e41).
+
+The single link's step guide (section "Time step of the link bench on the redrawn core": 1.05
+ns largest step, a 0.4 ns sine burst on a dummy capacitor after each clock edge), widened to 6
+ns after clk_tx and 5 ns after clk_rx, was run on the bus at its worst single-link point,
+ss_cold and VL 0.35 V, from a copy of the tree that was not committed. It counted no error but
+put every lane's line 18.7 ps and dout 5.3 ps off the reference, and took 4 min 16 s with 8
+other runs on the machine, so it was not run at the other points.
+
+### Four-lane bus: crossed lanes and lane coupling
+The planted fault bus_lanes_crossed (tests/faults/bus_lanes_crossed.patch: line_1 and line_2
+swapped into lanes 1 and 2 at the receiver) was applied by hand to a copy of the tree of
+7687382 and its link bench run at tt and VL 0.35 V: 64 errors on lanes 1 and 2, none on lanes 0
+and 3. CI plants it through signoff's fault check, aimed at errors_typical_lane1.
+
+The bus link bench prints coupled_mv, the largest change of a quiet line end (one that has held
+its level for three bits) from one sample to the next while a neighbour switched. In the runs
+of the bench setting above it was -1.89 mV at tt and VL 0.35 V, -3.96 mV at tt and 0.60 V,
+-14.91 and +47.81 mV at ss_hot and 0.35 and 0.60 V, -3.10 and +31.10 mV at ss_cold, and -0.30
+and -0.59 mV at ff_hot. No row judges it; no run counted an error. The figure holds two
+effects. Read from the same ss_hot, VL 0.60 V run by a one-off script that is not kept, quiet
+bits with no switching neighbour changed by up to 14.0 mV (the line still creeping to its level
+through the pull-up), and quiet bits held for four bits or more with a switching neighbour by up
+to 25.0 mV. The coupling in spice/ellsi_bus_route.spice is the rules' upper bound, the
+capacitance of two wires 0.90 um apart with no shield between, so these figures overstate what a
+shielded route couples. Against the 15 mV residue budget of the plan they are over it at the
+slow corners at VL 0.60 V, where the input is 300 mV either side of VL/2.
+
+### Four-lane bus: energy per lane and the lane coupling
+With the route's upper-bound coupling the bus takes more energy per lane than the single link
+(462.15 fJ against 451.21 fJ at tt and VL 0.40 V, energy bench, tree of 96d3e41), where the plan
+expects less, since the reference's static current is shared by four lanes. Each lane keeps the
+clock buffer drawn in its own StrongARM, so the clock driver is not shared. The energy bench was
+run once more on a copy of the tree of 7687382, not committed, in which a parameter scaled every
+lane-to-lane capacitor of spice/ellsi_bus_route.spice:
+
+```
+signoff sim signoff/ellsi_bus.toml energy --corner tt --at lane_scale=0.11,0 -j 2 --out FOLDER
+```
+
+At 11% of the upper bound, near what a two-dimensional field estimate made while choosing the
+route gave for a shielded pair (the estimate is not part of the project), the bus took 444.35
+fJ per lane; with no coupling, 442.14 fJ; no error in either run. The 18 fJ above that come from
+charging the coupling between lanes that switch the other way. The bus's energy row (at most 750
+fJ) is met either way; the bus undercuts the single link only once the coupling is known better
+than its bound, which the drawn bus route's extraction will give. signoff/pending keeps the
+comparison as a row of the project's own.
