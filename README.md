@@ -16,6 +16,8 @@ bench carries each end's mission netlist (the cells on din, d, clk_tx, clk_rx an
 tied at their mission-mode levels), the energy bench the whole logic, and the equivalence bench
 runs the two side by side and compares every bit's line and dout delay. A real-number model of
 the link (model/ellsi_link.sv) takes its parameters from block simulations at the same corner.
+The four-lane bus (section "Four-lane bus") places the same cells four times on one clock, one
+VL and one reference, with a configuration of its own.
 
 ## Block diagram
 
@@ -115,8 +117,9 @@ deck's settling wait ran at large steps, the link and energy decks took the KLU 
 offset bench became a trip search (section "Running it", CI time). Both simulate the extracted core with the synthesised test logic on
 transistors in mission mode, the link bench on each end's mission netlist and the energy bench
 on each end's whole logic. Each figure is the worst over the row's corners, VL values and
-mismatch samples, and the margin is that of the new run. Later commits change only documents
-and a comment in benches/link.sp.
+mismatch samples, and the margin is that of the new run. The circuits and benches of the link
+configuration have not changed since; the CI run of 72812a0, held to two cores with the bus
+added, gave every figure of this table and the same caught faults again.
 
 signoff prints the link configuration's figures as "on the schematic", because the driver, the
 launch flop and the kit cells in each run are schematics. `make signoff` reads every run's
@@ -172,8 +175,9 @@ netlist's generator (scripts/netlist_spice.py) fail equivalence_errors_ss_cold (
 mission deck against 0 on the whole logic), and the StrongARM outputs sent to the wrong SR latch
 inputs in layout/ellsi_sa.tcl fails LVS.
 
-signoff/pending holds only the stretch row on offset sigma and a row of our own for the "on
-the schematic" label above. Design runs outside CI are recorded in doc/design_notes.md.
+signoff/pending holds the stretch row on offset sigma, a row of our own for the "on the
+schematic" label above (which covers the bus configuration too), and two rows of the bus: its
+energy per lane above the single link's, and CI's time with the bus (section "Four-lane bus"). Design runs outside CI are recorded in doc/design_notes.md.
 
 ## Energy
 
@@ -247,16 +251,87 @@ and at 1.11 ns every sample passed, so the window that all 20 samples pass at tt
 
 ## Four-lane bus
 
-The bus carries four bits at 50 Mb/s each over four shielded 5 mm met3 routes, with one clk_tx,
-one clk_rx, one VL and one reference for all lanes, and has a configuration of its own,
-signoff/ellsi_bus.toml, with its own limits file (signoff/ellsi_bus.limits.toml, the project's,
-not locked), whose rows apply the specification's limits to every lane.
-
 ```
  din[3:0] ─► 4 x (mux ─► flop ─► driver) ══ 4 shielded met3 routes ═► 4 x (StrongARM ─► SR latch) ─► dout[3:0]
  PRBS7 gen, lane k = state bit 2k   ▲ clk_tx, VL                         ▲ one vref (divider, 12 pF) ─► checker ─► err[7:0], lane_err[3:0], done, pass
                                                                          ▲ one clk_rx, a buffer in each lane
 ```
+
+Rows of signoff/ellsi_bus.toml and figures from the CI run of 72812a0 (.ci/run on a clean clone,
+empty HOME, held to two cores), which ended in SIGNOFF PASS for all three configurations. Each
+figure is the worst over the row's lanes, corners, VL values and samples; every bus run simulates
+the extracted lane and reference cells (scripts/check_extracted.py, 220 runs).
+
+| Row (one per lane where named _laneK) | Limit | CI 72812a0 | Margin | Where | Status |
+|---|---|---|---|---|---|
+| errors_typical_lane0 to 3 | at most 0 bits | 0 on every lane | | tt, VL 0.35 V | met |
+| errors_lane0 to 3 | at most 0 bits | 0 on every lane | | every corner, VL 0.35 and 0.60 V | met |
+| errors_vl030_lane0 to 3 | at most 0 bits | 0 on every lane | | tt, VL 0.30 V | met |
+| offset_sigma | at most 12 mV | 9.30 mV (mean -10.14 mV) | 2.70 mV | inner lane 1, neighbours deciding 60 mV, tt, 100 samples | met |
+| decision_lane0 to 3 | at most 0 decisions | 0 on every lane | | ss_cold, VL 0.35 V, 100 samples, every lane against both neighbours | met |
+| clock_to_output_lane0 to 3 | at most 5 ns | 3.154 ns | 1.85 ns | ss_cold, VL 0.60 V (3.107 ns at 0.35 V; 2.14 to 2.18 ns at ss_hot) | met |
+| energy_per_bit_per_lane | at most 750 fJ | 462.15 fJ | 288 fJ | tt, VL 0.40 V, whole bus with its test logic in mission mode | met; above the single link's 451.21 fJ of the same run (below) |
+| energy_errors | at most 0 bits | 0 | | tt, VL 0.40 V, whole bus | met |
+| reference_current | at most 2 uA | 1.481 uA | 0.52 uA | ff_hot, VL 0.60 V, one divider for four lanes | met |
+| idle_vdd_current_per_lane | at most 1 uA | 0.104 uA | 0.90 uA | ff_hot, VL 0.60 V | met |
+| logic_bench | at most 0 checks | 0 | | the bus cases of tb/ellsi_bus_tb.sv, RTL and gate netlists | met |
+| flow_violations | at most 0 violations | 0 | | stock flow, flow/bus_config.mk | met |
+| flow_slack | at least 0 ns | 0.184 ns | 0.184 ns | slow and fast corners of the flow | met |
+| equivalence_delay_ss_cold | at most 20 ps | 9.42 ps | 10.6 ps | ss_cold, VL 0.35 V, 127 bits, four lanes | met |
+| equivalence_errors_ss_cold | at most 0 bits | 0 | | both decks 0 | met |
+| equivalence_delay_ss_hot | at most 20 ps | 9.93 ps | 10.1 ps | ss_hot, VL 0.60 V | met |
+| equivalence_errors_ss_hot | at most 0 bits | 0 | | both decks 0 | met |
+
+The offset row's deck ramps lane 1 through its route while lanes 0 and 2 decide a steady 60 mV
+above VL/2 and lane 3 60 mV below; the decision row's deck puts 60 mV on every lane, each lane
+against both neighbours. The decision row runs at VL 0.35 V, the row's VL, and not at 0.60 V.
+The equivalence bench takes the single link's setting (20 ns, bypass, reltol 1e-4); it was not
+validated again against a 50 ps reference on the bus, and its differences, 9.4 and 9.9 ps, are
+larger than the single link's 1.4 and 2.2 ps of the same run.
+
+The bus benches also print figures that no row judges (same CI run):
+
+| Figure | Bench | Value | Where |
+|---|---|---|---|
+| vref kick of the four lanes at a sampling edge | link | 2.18 to 7.08 mV | 7.08 mV at ff_hot, VL 0.35 V |
+| vref's error from VL/2 at the sampling edges | link | -1.55 to -3.54 mV | against the 10 mV reference budget |
+| coupled disturbance on a quiet lane between samples | link | -14.91 to +47.81 mV | +47.81 mV at ss_hot, +31.10 mV at ss_cold, both VL 0.60 V; -1.89 mV at tt, VL 0.35 V |
+| skew between the lanes' clock edges at the StrongARM tails | link | 0.06 to 0.22 ps | against 0.1 ns |
+| line kick, nominal sample | decide | 8.60 to 15.51 mV | 15.51 mV at ss_hot, VL 0.35 V |
+| vref kick, nominal sample | decide | 2.05 to 3.59 mV | |
+
+The coupled figure is the largest change of a line end that has held its level for three bits,
+from one sample to the next, while a neighbour switched. At the slow corners and VL 0.60 V it is
+above the plan's 15 mV residue budget: part of it is the line still creeping to its level
+through the pull-up (14.0 mV on quiet bits with no switching neighbour at ss_hot, VL 0.60 V), and
+the route's coupling between lanes is an upper bound (below). No run counted an error, and at VL
+0.60 V the input is 300 mV either side of VL/2 (doc/design_notes.md, "Four-lane bus: crossed
+lanes and lane coupling").
+
+Energy per bit per lane is 462.15 fJ against the single link's 451.21 fJ in the same CI run, so
+the bus does not undercut the single link as the plan expects. The reference's static current is
+shared by four lanes, but each lane keeps the clock buffer drawn in its own StrongARM, and the
+route carries the upper bound of the coupling between lanes. A one-off energy run with that
+coupling at 11% of its bound gave 444.35 fJ, and with none 442.14 fJ (doc/design_notes.md,
+"Four-lane bus: energy per lane and the lane coupling"); signoff/pending keeps the comparison as
+a row of the project's own until the drawn bus route is extracted.
+
+The two planted bus faults are caught in the same run: lanes 1 and 2 crossed at the receiver
+(tests/faults/bus_lanes_crossed.patch) fail errors_typical_lane1 with 64 errors, and the bus
+generator's lanes tapped from the wrong state bits (tests/faults/bus_lanes_tapped_wrong.patch)
+fail logic_bench with 2 failed checks.
+
+The bus's share of CI in that run: spec 4658 s and faults 361 s of wall time on two cores, 159.6
+of the run's 244.8 core-minutes (section "CI time"), against about 140 estimated from one
+timed run of each bench beforehand. With it the whole CI misses the plan's bounds (120
+core-minutes, and 100 minutes held to two cores: it took 127.5), after the three attempts that
+doc/design_notes.md records ("CI time with the four-lane bus"). The 8-core figures were not
+measured.
+
+The bus carries four bits at 50 Mb/s each over four shielded 5 mm met3 routes, with one clk_tx,
+one clk_rx, one VL and one reference for all lanes, and has a configuration of its own,
+signoff/ellsi_bus.toml, with its own limits file (signoff/ellsi_bus.limits.toml, the project's,
+not locked), whose rows apply the specification's limits to every lane.
 
 | Block | Source | Content |
 |---|---|---|
@@ -275,8 +350,6 @@ reference is not extracted yet: it is drawn in the next step, with the bus's own
 added to the reference is twelve MIM squares of the reference's own size in hand SPICE, not
 drawn yet. The driver, the launch flops and the kit cells are schematics, as in the single
 link.
-
-@@BUS_RESULTS@@
 
 Each lane's route, from `scripts/route_caps.py --bus` (the kit's OpenRCX rules, no simulation):
 
@@ -309,8 +382,8 @@ make test    # the tests and the whole sign-off
 
 `make link` builds the netlists and the layout and runs the main job. `make test` runs the
 measurement tests, prints signoff/pending and runs `signoff run` on every configuration in
-signoff/ (signoff/ellsi.toml for the link, signoff/ellsi_core.toml for the drawn core), and
-fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing, calls
+signoff/ (signoff/ellsi.toml for the link, signoff/ellsi_bus.toml for the four-lane bus,
+signoff/ellsi_core.toml for the drawn core), and fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing, calls
 `make test` and prints its wall time and core-minutes (the user and system time of every
 process it waited for).
 
@@ -332,6 +405,7 @@ with an empty HOME, on this 8-core machine, or held to two cores with `taskset -
 | settling wait at large steps, KLU, offset trip search, nothing else running | 16d1cfe | 8 | 1083 s | 79.5 | PASS |
 | the same CI content, nothing else running on the machine | 9431f02 | 2 | 2603 s | 83.0 | PASS |
 | the same CI content again, nothing else running | 3481bfa | 8 | 960 s | 73.8 | PASS |
+| the four-lane bus added (signoff/ellsi_bus.toml), nothing else on cores 0 and 1, a short code scan on others near its start | 72812a0 | 2 | 7652 s | 244.8 | PASS |
 
 fb9ea73, 7e6774d and 25fc863 run the same CI (7e6774d changed only the test-mode deck, which CI
 does not run), as do 16d1cfe, 9431f02 and 3481bfa (9431f02 changed only documents, 3481bfa documents and a
@@ -385,6 +459,33 @@ energy and model benches, both equivalence points and two faults), 4 to 6 minute
 which about 40 s is ngspice's subcircuit expansion of the kit cells, the link bench's 50 ps
 step over the 127 bits, and 202 sampled offset and decide runs. doc/design_notes.md ("CI time
 against the budget") records each attempt and what was measured and not tried.
+
+The CI run of 72812a0, held to two cores, added the bus configuration. The link configuration
+took 2145 s of spec and 437 s of faults, as before, with every figure the same as in the run of
+16d1cfe; the bus took 4658 s of spec and 361 s of faults, and the drawn core 18 s. Run time by
+bench of the bus configuration in that run (two runs at once):
+
+| Bench or fault | Runs | Time each, s (mean, least to most) | Total, minutes |
+|---|---|---|---|
+| link | 9 | 304 (280 to 355) | 45.6 |
+| offset | 100 | 22 (17 to 33) | 37.3 |
+| equivalence (two decks side by side at each point) | 2 | 947 (891 to 1004) | 31.6 |
+| decide | 104 | 15 (11 to 22) | 25.7 |
+| energy | 1 | 379 | 6.3 |
+| idle | 4 | 78 (76 to 80) | 5.2 |
+| flow | 1 | 100 | 1.7 |
+| logic | 1 | 1 | 0.0 |
+| fault bus_lanes_crossed (link at tt) | 1 | 361 | 6.0 |
+| fault bus_lanes_tapped_wrong (logic) | 1 | 11 | 0.2 |
+| all | 224 | | 159.6 |
+
+With the bus the plan's budget is 120 core-minutes and 30 minutes on 8 cores, and 100 minutes
+held to two cores. The run of 72812a0 took 244.8 core-minutes and 127.5 minutes on two cores, so
+both the core-minutes and the two-core bound are missed, and on two cores the run is past the
+two hours in which a CI run must finish to land. The 8-core wall time was not measured: only one
+whole CI run was made, held to two cores. The bus's 159.6 core-minutes alone exceed what the
+plan left it (about 40); the three attempts and what remains are in doc/design_notes.md ("CI
+time with the four-lane bus").
 
 | Target | What it does | In CI |
 |---|---|---|

@@ -429,10 +429,33 @@ shield, would leave an inner lane about 0.1 pF to ground and is not covered.
 
 vref's time constant is 110 kOhm times 12 pF, about 1.3 us, so the bus waits 8 us (six time
 constants) after VDD and VL are up before the first counted bit, where the single link waits
-2 us. Every bus bench ramps VDD and VL from zero or starts at the operating point, and waits 8
-us before the first clock edge where it ramps.
+2 us. The bus link, energy and idle benches ramp VDD and VL from zero with the clocks stopped
+and give the first clock edge 8 us or more later; the offset and decide benches start from the
+operating point, where vref has settled.
 
-@@BUS_DATASHEET_FIGURES@@
+### Figures
+
+From `signoff run signoff/ellsi_bus.toml` in the CI run of 72812a0 (clean clone, held to two
+cores): the extracted lane and reference cells, the driver and kit cells as schematics, the
+test logic synthesised on transistors. Each figure is the worst over the four lanes.
+
+| Figure | Min | Typ | Max | Limit | Where |
+|---|---|---|---|---|---|
+| bit errors per lane, 127 bits, every corner at VL 0.35 and 0.60 V, tt at 0.30 V | 0 | 0 | 0 | 0 | link bench, mission netlists |
+| offset sigma of inner lane 1, neighbours deciding | | 9.30 mV | | at most 12 mV | tt, 100 samples; mean -10.14 mV |
+| wrong decisions, 60 mV on every lane against both neighbours | 0 | not run at tt | 0 | 0 | ss_cold, VL 0.35 V, 100 samples |
+| clock to output per lane | 2.14 ns | not run at tt | 3.15 ns | at most 5 ns | ss_cold and ss_hot, VL 0.35 and 0.60 V |
+| energy per bit per lane | | 462.15 fJ | | at most 750 fJ | tt, VL 0.40 V, whole bus, test logic in mission mode; single link 451.21 fJ in the same run |
+| reference current, whole bus | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | VL 0.60 V, every corner |
+| VDD current with the clocks stopped, per lane | 0.0025 uA | 0.0027 uA | 0.104 uA | at most 1 uA | VL 0.60 V, every corner |
+| vref error from VL/2 at the sampling edges | -3.54 mV | -2.34 mV | -1.55 mV | | link bench, every corner; typ at tt, VL 0.35 V |
+| skew between the lanes' clock edges | 0.06 ps | 0.10 ps | 0.22 ps | under 0.1 ns | link bench |
+
+Energy per lane is above the single link's because the route model carries the kit rules' upper
+bound for the coupling between lanes beyond a shield (above); a one-off run at 11% of that bound
+gave 444.35 fJ. A quiet lane's end moved by up to 47.8 mV between samples while a neighbour
+switched at ss_hot and VL 0.60 V (14.9 mV at VL 0.35 V, 1.9 mV at tt), with the same upper
+bound; no run counted an error.
 
 ### Production test of the bus
 

@@ -1133,3 +1133,40 @@ charging the coupling between lanes that switch the other way. The bus's energy 
 fJ) is met either way; the bus undercuts the single link only once the coupling is known better
 than its bound, which the drawn bus route's extraction will give. signoff/pending keeps the
 comparison as a row of the project's own.
+
+### CI time with the four-lane bus
+The plan's budget with the bus is 120 core-minutes and 30 minutes on 8 cores, and 100 minutes
+held to two cores. Before its rows were written, one run of each bus bench was timed on the tree
+of 96d3e41 with few other runs on the machine: a link run 305 s, an energy run 390 s, an idle run
+74 s, an offset sample 23 s (with the reference at 3 pF) and a decide sample 12 s. At those
+timings the bus alone needs about 140 core-minutes (ten link runs about 51, 100 offset samples
+about 38, 104 decide runs about 21, the two equivalence points, energy, idle, flow and the
+crossed-lane fault the rest), on top of the single link's 74 to 83, so 120 core-minutes cannot
+hold with every row, sample and fault kept. The attempts on the bus's share:
+
+1. The bus decks start from the single link's cheaper settings: the settling wait at large steps
+   with the clocks stopped, KLU, the offset trip search, and steady neighbours in the offset deck
+   (a quarter fewer time points than neighbours that switch every bit, and 5 uV on the nominal
+   sample's offset).
+2. The single link's step guide on the bus link deck, which would have cut its run to about two
+   thirds: it missed the 10 ps bound by 8.7 ps at ss_cold (section "Four-lane bus: the link
+   deck's setting on the bus"), and was dropped.
+3. The bus's rows are ordered so that signoff starts the longest runs first (the equivalence
+   points and the energy run on the whole test logic) and the short sampled runs fill the cores
+   at the end.
+
+The CI run of 72812a0 (whole .ci/run on a clean clone, held to two cores with `taskset -c 0,1`,
+README "CI time") measured the result: 7652 s (127.5 minutes) and 244.8 core-minutes, SIGNOFF
+PASS on all three configurations. The bus took 159.6 core-minutes of it: link 45.6 (304 s a
+run), offset 37.3 (22 s a sample), equivalence 31.6 (947 s a point, its whole-logic deck about 15
+minutes), decide 25.7 (15 s a run, where the timing beforehand gave 12), energy 6.3, idle 5.2,
+the two faults 6.2 and flow 1.7. The equivalence points cost about twice what was estimated.
+Both the 120 core-minute bound and the two-core bound of 100 minutes are missed after the three
+attempts above, and the two-core run is past the two hours in which CI must end to land. The
+8-core wall time was not measured.
+
+What was not tried, each because it needs its own validation against the 50 ps reference or
+changes what a deck carries: a bus offset deck without lane 3, which is not a neighbour of lane
+1 but kicks the shared vref (about a quarter of the offset's 37 core-minutes); a cheaper setting
+for the bus equivalence decks, whose whole-logic deck now costs most per run; and for the link
+deck, a setting between the step guide and 50 ps.
