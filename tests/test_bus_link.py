@@ -417,3 +417,11 @@ def test_bus_delays_missing_run_fails(tmp_path):
     synthetic.write(table(), bus_link.COLUMNS, tmp_path / "first" / "bus.txt")
     with pytest.raises(WaveError, match="cannot read"):
         delays.main_bus(str(tmp_path / "first"), str(tmp_path / "second"))
+
+
+def test_lane_view_takes_the_lanes_own_columns(clean):
+    view = bus_link.lane_view(clean, 3)
+    assert set(delays.COLUMNS + link.COLUMNS) - {"i(vvdd)", "i(vvl)"} <= set(view)
+    for net in ("din", "q_load", "line_rx", "dout"):
+        assert view[f"v({net})"] is clean[f"v({net}_3)"]
+    assert view["v(clk_rx)"] is clean["v(clk_rx)"]

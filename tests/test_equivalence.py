@@ -3,8 +3,6 @@ import sys
 
 import pytest
 
-import delays
-import link
 import prbs7
 import test_bus_link
 from test_delays import DOUT_NS, FIRST, LINE_NS, changing_bits, moved, table
@@ -114,14 +112,6 @@ def lane_moved(lane, nanoseconds, shifts):
 @pytest.fixture(scope="module")
 def bus_clean():
     return test_bus_link.table()
-
-
-def test_lane_view_takes_the_lanes_own_columns(bus_clean):
-    view = equivalence.lane_view(bus_clean, 3)
-    assert set(delays.COLUMNS + link.COLUMNS) - {"i(vvdd)", "i(vvl)"} <= set(view)
-    for net in ("din", "q_load", "line_rx", "dout"):
-        assert view[f"v({net})"] is bus_clean[f"v({net}_3)"]
-    assert view["v(clk_rx)"] is bus_clean["v(clk_rx)"]
 
 
 def test_bus_figures_known_answer(bus_clean):

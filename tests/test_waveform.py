@@ -1,6 +1,6 @@
 import pytest
 
-from waveform import WaveError, crossings, integral, read_table, value_at
+from waveform import WaveError, crossings, integral, largest_move, read_table, value_at
 
 
 def write(path, text):
@@ -49,3 +49,30 @@ def test_integral_of_a_ramp():
     assert integral([0, 2], [0, 4], 1, 2) == pytest.approx(3)
     with pytest.raises(WaveError):
         integral([0, 2], [0, 4], 1, 3)
+
+
+def test_largest_move_keeps_its_sign_and_is_read_from_the_edge():
+    time = [0, 1, 2, 3, 4, 5, 6]
+    values = [1, 1, 3, 1, 1, -2, 1]
+    # after edge 1 the window (1, 2] holds 3, a move of +2 from the value 1 at the edge
+    assert largest_move(time, values, [1], 1) == pytest.approx(2)
+    # after edge 4 the window (4, 6] holds -2 and 1: the move is -3, the larger
+    assert largest_move(time, values, [4], 2) == pytest.approx(-3)
+    # edge 1.5 sits on the way up at 2, and the window (1.5, 2.5] holds 3, one above it
+    assert largest_move(time, values, [1.5], 1) == pytest.approx(1)
+
+
+def test_largest_move_takes_the_larger_in_either_order():
+    time = [0, 1, 2, 3, 4, 5, 6]
+    values = [1, 1, 3, 1, 1, -2, 1]
+    assert largest_move(time, values, [1, 4], 1.5) == pytest.approx(-3)
+    assert largest_move(time, values, [4, 1], 1.5) == pytest.approx(-3)
+
+
+def test_largest_move_leaves_out_the_edge_itself_and_has_none_without_samples():
+    time = [0, 1, 2, 3]
+    values = [0, 5, 0, 0]
+    # the window opens just after the edge: the sample at t = 1 is the edge's own value
+    assert largest_move(time, values, [1], 0.5) is None
+    assert largest_move(time, values, [1], 1) == pytest.approx(-5)
+    assert largest_move(time, values, [], 1) is None

@@ -13,7 +13,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 
 import bus_link  # noqa: E402
-from bus_link import lane_view  # noqa: E402
 import delays  # noqa: E402
 import link  # noqa: E402
 from model import BenchError, build_deck, corner_header, simulate  # noqa: E402
@@ -71,7 +70,8 @@ def figures(tables, bus=False):
     if bus:
         errors = {name: sum(bus_link.lane_errors(table, lane) for lane in bus_link.LANES)
                   for name, table in tables.items()}
-        pairs = [(lane_view(tables["link"], lane), lane_view(tables["energy"], lane), f"lane {lane}: ")
+        pairs = [(bus_link.lane_view(tables["link"], lane), bus_link.lane_view(tables["energy"], lane),
+                  f"lane {lane}: ")
                  for lane in bus_link.LANES]
     else:
         errors = {name: link.count_errors(table) for name, table in tables.items()}

@@ -4,7 +4,7 @@ import os
 import sys
 
 import decide
-from waveform import WaveError, crossings, read_table, value_at
+from waveform import WaveError, crossings, largest_move, read_table
 
 LANES = range(4)
 COLUMNS = (["v(clk_rx)", "v(vl)", "v(vdd)", "v(xrx.vref)"]
@@ -22,15 +22,9 @@ def lane_table(table, lane):
 def vref_kick(table):
     """Largest move of vref within decide.KICK_WINDOW after a rising clk_rx edge, from its value
     at the edge, in volts with its sign."""
-    time, vref = table["time"], table["v(xrx.vref)"]
-    largest = None
-    for edge in crossings(time, table["v(clk_rx)"], table["v(vdd)"][-1] / 2, rising=True):
-        start = value_at(time, vref, edge)
-        window = [value - start for instant, value in zip(time, vref)
-                  if edge < instant <= edge + decide.KICK_WINDOW]
-        if window:
-            move = max(window, key=abs)
-            largest = move if largest is None or abs(move) > abs(largest) else largest
+    time = table["time"]
+    edges = crossings(time, table["v(clk_rx)"], table["v(vdd)"][-1] / 2, rising=True)
+    largest = largest_move(time, table["v(xrx.vref)"], edges, decide.KICK_WINDOW)
     if largest is None:
         raise WaveError("no rising clk_rx edge with vref samples after it")
     return largest

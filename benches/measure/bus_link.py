@@ -6,7 +6,7 @@ import sys
 
 import link
 import prbs7
-from waveform import WaveError, crossings, read_table, value_at
+from waveform import WaveError, crossings, largest_move, read_table, value_at
 
 LANES = range(prbs7.LANES)
 COLUMNS = (["v(clk_tx)", "v(clk_rx)", "v(vdd)", "v(vl)", "i(vvdd)", "i(vvl)", "v(xrx.xcore.vref)"]
@@ -49,14 +49,9 @@ def sample_edges(table):
 def vref_kick(table, edges):
     """Largest move of vref within KICK_WINDOW after a counted sample, from its value at the
     edge, in volts with its sign."""
-    time, vref = table["time"], table["v(xrx.xcore.vref)"]
-    largest = 0.0
-    for edge in edges[len(prbs7.PREAMBLE):]:
-        start = value_at(time, vref, edge)
-        for instant, value in zip(time, vref):
-            if edge < instant <= edge + KICK_WINDOW and abs(value - start) > abs(largest):
-                largest = value - start
-    return largest
+    counted = edges[len(prbs7.PREAMBLE):]
+    largest = largest_move(table["time"], table["v(xrx.xcore.vref)"], counted, KICK_WINDOW)
+    return largest if largest else 0.0
 
 
 def vref_error(table, edges):

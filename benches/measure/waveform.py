@@ -1,5 +1,6 @@
 """Tables written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
 
+import bisect
 import math
 
 
@@ -72,6 +73,21 @@ def value_at(time, values, instant):
     span = time[high] - time[low]
     share = (instant - time[low]) / span
     return values[low] + share * (values[high] - values[low])
+
+
+def largest_move(time, values, edges, window):
+    """Largest move of a waveform within window after any of the edges, from its value at that
+    edge, with its sign; None where no sample lies in any window."""
+    largest = None
+    for edge in edges:
+        first, last = bisect.bisect_right(time, edge), bisect.bisect_right(time, edge + window)
+        if first == last:
+            continue
+        start = value_at(time, values, edge)
+        move = max((value - start for value in values[first:last]), key=abs)
+        if largest is None or abs(move) > abs(largest):
+            largest = move
+    return largest
 
 
 def crossings(time, values, level, rising=True):
