@@ -105,7 +105,9 @@ The first build of the core as a lane cell and a reference cell wrote ellsi_lane
 ellsi_ref.gds before ellsi_rx_core.gds, in one Magic session. LVS of the core then found two
 res_generic_po in place of two res_high_po, and vref and vl unmatched, although the reference
 cell itself had not changed. Writing the core's GDS first, and its two cells after it, gave a
-clean match. layout/ellsi_rx_core.tcl keeps that order and says why.
+clean match. That order then cost the reference's own GDS its RPM layer when the bus needed it,
+so the two cells are now written in a Magic of their own ("Reference cell's GDS without its
+resistor layer" below).
 
 ### Narrow tail against its gate contacts
 With the tail at 1 um a finger, its source and drain vias stayed 0.5 um from the row centre,
