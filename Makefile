@@ -98,14 +98,34 @@ pytest:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs to its verdict, and any FAIL or ERROR fails the target. The link's and
-# the bus's runs are then read to confirm that they simulated the extracted core, lanes and reference.
+# Every configuration runs to its verdict, and any FAIL or ERROR fails the target. With four cores
+# or more the bus's configuration runs beside the others on five eighths of them, about its share
+# of the runs, and its output follows theirs; with fewer, one configuration after another takes
+# every core. The link's and the bus's runs are then read to confirm that they simulated the
+# extracted core, lanes and reference.
+JOBS ?= $(shell nproc)
+BUS_CONFIG := signoff/ellsi_bus.toml
+
 signoff: all
 	@echo "signoff/pending:"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; \
+	@status=0; \
+	if [ $(JOBS) -ge 4 ]; then \
+		bus_jobs=$$(( $(JOBS) * 5 / 8 )); other_jobs=$$(( $(JOBS) - bus_jobs )); \
+		mkdir -p build/signoff; \
+		echo "== signoff run $(BUS_CONFIG) -j $$bus_jobs, beside the others"; \
+		signoff run $(BUS_CONFIG) -j $$bus_jobs > build/signoff/bus_run.log 2>&1 & bus=$$!; \
+		for config in $(filter-out $(BUS_CONFIG),$(CONFIGS)); do \
+			echo "== signoff run $$config -j $$other_jobs"; \
+			signoff run $$config -j $$other_jobs || status=1; \
+		done; \
+		wait $$bus || status=1; \
+		echo "== signoff run $(BUS_CONFIG) -j $$bus_jobs"; cat build/signoff/bus_run.log; \
+	else \
+		for config in $(CONFIGS); do \
+			echo "== signoff run $$config -j $(JOBS)"; \
+			signoff run $$config -j $(JOBS) || status=1; \
+		done; \
+	fi; \
 	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi/spec ellsi_rx_core ellsi_ref ellsi_sa ellsi_srlatch \
 		|| status=1; \
 	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi_bus/spec ellsi_lane ellsi_sa ellsi_srlatch \

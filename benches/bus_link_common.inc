@@ -26,7 +26,8 @@ xload2 clk_tx dout_2 0 0 vdd_bench vdd_bench q_load_2 sky130_fd_sc_hd__dfxtp_1
 xload3 clk_tx dout_3 0 0 vdd_bench vdd_bench q_load_3 sky130_fd_sc_hd__dfxtp_1
 
 * The 8 us wait before the first clock edge is six time constants of vref (110 kOhm and 12 pF).
-* Each deck sets max_step, bypass and coarse_wait, as benches/link_common.inc describes.
+* Each deck sets max_step, bypass, coarse_wait, fine and lead, as benches/link_common.inc
+* describes.
 .options bypass={bypass}
 .options klu
 .tran 200p {tfinal} 8u {max_step}
@@ -34,6 +35,10 @@ xload3 clk_tx dout_3 0 0 vdd_bench vdd_bench q_load_3 sky130_fd_sc_hd__dfxtp_1
 .csparam coarse_wait = {coarse_wait}
 .csparam max_step = {max_step}
 .csparam tfinal = {tfinal}
+.csparam fine = {fine}
+.csparam lead = {lead}
+.csparam tedge0 = {tedge0}
+.csparam tbit = {tbit}
 
 .control
 set num_threads=1
@@ -46,10 +51,30 @@ save v(clk_tx) v(clk_rx) v(vdd) v(vl) i(vvdd) i(vvl) v(xrx.xcore.vref)
 + v(xrx.xcore.xlane3.xsa_clkb)
 if coarse_wait
   set nostepsizelimit
-  stop when time = 8u
-  tran $&max_step $&tfinal 8u
-  unset nostepsizelimit
-  resume
+  if fine > 0
+    let edge = tedge0 - 50p - lead
+    stop when time = $&edge
+    tran $&max_step $&tfinal 8u
+    while edge < tfinal
+      unset nostepsizelimit
+      let edge = edge + lead + fine
+      if edge < tfinal
+        stop when time = $&edge
+      end
+      resume
+      set nostepsizelimit
+      let edge = edge - lead - fine + tbit / 2
+      if edge < tfinal
+        stop when time = $&edge
+        resume
+      end
+    end
+  else
+    stop when time = 8u
+    tran $&max_step $&tfinal 8u
+    unset nostepsizelimit
+    resume
+  end
 else
   run
 end

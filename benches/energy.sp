@@ -9,6 +9,9 @@
 .param max_step = 20n
 .param bypass = 1
 .param coarse_wait = 0
+* no windows: with coarse_wait = 0 every bit runs at max_step
+.param fine = 0
+.param lead = 0
 
 .include $ROOT/benches/link_common.inc
 

@@ -14,6 +14,14 @@
 * (doc/design_notes.md).
 .param coarse_wait = 1
 
+* The bits run at 50 ps only from 1 ns before each clock source edge to 5 ns after it, which
+* covers the line's crossing (at most 2.1 ns after clk_tx here, 3.7 ns on the bus) and dout's
+* (at most 2.7 ns after clk_rx), with a third fewer time points in all. At all ten points of the
+* link rows every bit's line and dout delay stays within 1.72 ps of the reference, and the
+* errors are the same (doc/design_notes.md, "Windows at the clock edges").
+.param fine = 5n
+.param lead = 1n
+
 .include $ROOT/benches/link_common.inc
 
 .end

@@ -33,9 +33,20 @@ xload clk_tx dout 0 0 vdd_bench vdd_bench q_load sky130_fd_sc_hd__dfxtp_1
 * sets the step there, up to (tfinal - 2 us) / 50. The run pauses at 2 us, before the first clock
 * edge, and on resuming ngspice takes max_step as its largest step again for every bit. The
 * print step is then max_step, since a largest step on the tran line would hold in the wait too.
+* With fine > 0 the bits run at max_step only in windows around the clock edges as well. A
+* window opens lead before each clock source edge, clk_tx's rise (with clk_rx's fall 10 ps later)
+* and its fall at the half bit (with clk_rx's rise 10 ps later and the data change), and closes
+* fine after it; between windows, where the line and vref only settle, the truncation-error
+* control sets the step again. Each window is a pause and a resume, and the pause at a time
+* lands on it exactly. The windows follow the default clk_rx phase, so a run at another phase
+* (scripts/phase_sweep.py) sets fine = 0.
 .csparam coarse_wait = {coarse_wait}
 .csparam max_step = {max_step}
 .csparam tfinal = {tfinal}
+.csparam fine = {fine}
+.csparam lead = {lead}
+.csparam tedge0 = {tedge0}
+.csparam tbit = {tbit}
 
 .control
 set num_threads=1
@@ -44,10 +55,30 @@ set wr_vecnames
 save v(clk_tx) v(din) v(q_load) v(vdd) v(vl) i(vvdd) i(vvl) v(clk_rx) v(line_rx) v(dout)
 if coarse_wait
   set nostepsizelimit
-  stop when time = 2u
-  tran $&max_step $&tfinal 2u
-  unset nostepsizelimit
-  resume
+  if fine > 0
+    let edge = tedge0 - 50p - lead
+    stop when time = $&edge
+    tran $&max_step $&tfinal 2u
+    while edge < tfinal
+      unset nostepsizelimit
+      let edge = edge + lead + fine
+      if edge < tfinal
+        stop when time = $&edge
+      end
+      resume
+      set nostepsizelimit
+      let edge = edge - lead - fine + tbit / 2
+      if edge < tfinal
+        stop when time = $&edge
+        resume
+      end
+    end
+  else
+    stop when time = 2u
+    tran $&max_step $&tfinal 2u
+    unset nostepsizelimit
+    resume
+  end
 else
   run
 end

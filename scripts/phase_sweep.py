@@ -470,9 +470,12 @@ class Runner:
         self.calls = []
 
     def command(self, corner, phases, vls, setting, folder, samples=None):
+        # fine = 0: the link bench's windows at the clock edges follow the default clk_rx phase
+        # (benches/link_common.inc), so every stage here runs each bit at its own largest step
         command = ["signoff", "sim", CONFIG, "link", "--corner", corner,
                    "--at", "vl=" + ",".join(f"{vl:.2f}" for vl in vls),
-                   "--at", "clk_rx_phase=" + ",".join(f"{wrapped(phase):g}n" for phase in phases)]
+                   "--at", "clk_rx_phase=" + ",".join(f"{wrapped(phase):g}n" for phase in phases),
+                   "--at", "fine=0"]
         for name, value in (setting or {}).items():
             command += ["--at", f"{name}={value}"]
         if samples:

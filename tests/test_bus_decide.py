@@ -166,7 +166,7 @@ def test_garbled_file_fails(tmp_path, case, message):
 
 
 def test_columns_are_what_the_deck_writes():
-    with open(os.path.join(ROOT, "benches", "bus_decide.sp")) as handle:
+    with open(os.path.join(ROOT, "benches", "bus_decide_common.inc")) as handle:
         text = handle.read()
     written = re.search(r"^wrdata decide\.txt (.*?)\n(?!\+)", text, re.M | re.S).group(1)
     assert sorted(written.replace("+", " ").split()) == sorted(bus_decide.COLUMNS)

@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -115,11 +114,10 @@ def main(arguments=()):
         step = setting(os.environ)
         header = os.path.join(folder, "header.spice")
         corner_header(header_source, vl, header)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {name: pool.submit(run_deck, os.path.join(folder, name), name, header, netlist,
-                                      step, bus)
-                    for name in DECKS}
-            tables = {name: run.result() for name, run in runs.items()}
+        # one deck after the other, so that the bench, which signoff counts as one run, keeps to
+        # one core
+        tables = {name: run_deck(os.path.join(folder, name), name, header, netlist, step, bus)
+                  for name in DECKS}
         found = figures(tables, bus)
     except (BenchError, WaveError, OSError) as problem:
         sys.exit(f"equivalence: {problem}")

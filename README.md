@@ -14,7 +14,7 @@ are still simulated from their schematics. The self-test logic is SystemVerilog,
 sky130_fd_sc_hd by `make logic`, and both ends include its gate netlist as kit cells. The link
 bench carries each end's mission netlist (the cells on din, d, clk_tx, clk_rx and dout, the rest
 tied at their mission-mode levels), the energy bench the whole logic, and the equivalence bench
-runs the two side by side and compares every bit's line and dout delay. A real-number model of
+runs the two at one setting and compares every bit's line and dout delay. A real-number model of
 the link (model/ellsi_link.sv) takes its parameters from block simulations at the same corner.
 The four-lane bus (section "Four-lane bus") places the same cells four times on one clock, one
 VL and one reference, with a configuration of its own.

@@ -1097,6 +1097,118 @@ ss_cold and VL 0.35 V, from a copy of the tree that was not committed. It counte
 put every lane's line 18.7 ps and dout 5.3 ps off the reference, and took 4 min 16 s with 8
 other runs on the machine, so it was not run at the other points.
 
+### Windows at the clock edges (link and bus link decks)
+The link decks spent their time at their 50 ps largest step: a bus run at ss_cold and VL 0.35 V
+took 63727 time points, none rejected, at 3.3 iterations each, and 212 of its 317 s in loading
+the devices (ngspice's `rusage all` added to a copy of that CI run's deck, tree of 72812a0, run
+by hand with few other runs on the machine). Between the clock edges the line and vref only
+settle. So benches/link.sp and benches/bus_link.sp now hold the 50 ps step only in a window
+around each clock source edge, from `lead` before it to `fine` after it: clk_tx's rise (clk_rx
+falls 10 ps later) and clk_tx's fall at the half bit (clk_rx rises 10 ps later and the data
+source changes). Between windows the truncation-error control sets the step, which doubled from
+80 ps to about 2.4 ns before the next window in a run at tt and VL 0.35 V. Each window edge is a
+pause and a resume of the run, `stop when time = T` (ngspice lands on T exactly, as a check on a
+small RC deck showed) with `nostepsizelimit` unset inside the windows and set outside them, the
+mechanism of the settling wait ("Settling wait, solver and trip search"). The energy and
+equivalence decks keep coarse_wait = 0 and so run without windows, and the phase sweep, whose
+clk_rx phase moves away from the windows, sets fine = 0.
+
+The windows must hold the line's crossing and dout's. In the 50 ps references the line crossed
+VL/2 at most 2.09 ns after clk_tx on the single link and 3.68 ns on the bus (ss_hot, VL 0.60 V),
+and dout crossed VDD/2 at most 2.70 ns after clk_rx (ss_cold, VL 0.35 V). The candidates ran
+from a copy of the tree of 8647d54 with the windows as deck parameters, not committed, each point
+as
+
+```
+signoff sim signoff/ellsi_bus.toml link --corner C --at vl=V --at fine=F --at lead=L -j N --out FOLDER
+python3 benches/measure/delays.py --bus REFERENCE_RUN FOLDER
+```
+
+against the bus references of "Four-lane bus: the link deck's setting on the bus". Screened at
+ss_cold and VL 0.35 V with lead 0: fine 6 ns put every lane within 1.21 ps and fine 4 ns within
+2.11 ps, but 4 ns closes before the line's latest crossing at ss_hot. Fine 5 ns with lead 0 ran
+at all nine points: every bit within 2.26 ps, no error, and about 36700 output rows a bus run
+against about 63600. It moved the bench's printed coupled_mv by up to 1.07 mV from the
+reference, -2.88 against -3.95 mV at tt and VL 0.60 V: the quiet line's settling between windows
+is read at the next sampling instant. At that point lead 1 ns gave -3.65 mV (42006 rows) and lead
+2 ns -3.82 mV (47546 rows). The decks keep fine 5 ns and lead 1 ns. Largest difference from the
+reference over the four lanes, and the bench's printed figures:
+
+| Corner | VL | Line | Dout | coupled_mv, reference / windows | vref_error_mv, reference / windows | Output rows |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.30 V | 0.07 ps | 0.30 ps | -1.58 / -1.44 | -2.22 / -2.21 | 42006 |
+| tt | 0.35 V | 0.08 ps | 0.46 ps | -1.89 / -1.72 | -2.32 / -2.35 | 42006 |
+| tt | 0.60 V | 0.10 ps | 0.51 ps | -3.95 / -3.65 | -2.24 / -2.33 | 42006 |
+| ss_cold | 0.35 V | 0.11 ps | 1.23 ps | -3.10 / -2.88 | -1.55 / -1.54 | 41869 |
+| ss_cold | 0.60 V | 0.12 ps | 2.35 ps | 30.85 / 30.60 | -2.50 / -2.17 | 41869 |
+| ss_hot | 0.35 V | 0.13 ps | 0.85 ps | -14.91 / -14.69 | -2.03 / -2.03 | 41869 |
+| ss_hot | 0.60 V | 0.17 ps | 0.76 ps | 47.59 / 47.46 | -3.29 / -2.88 | 41869 |
+| ff_hot | 0.35 V | 0.07 ps | 0.16 ps | -0.30 / -0.23 | -3.44 / -3.55 | 42019 |
+| ff_hot | 0.60 V | 0.08 ps | 0.16 ps | -0.59 / -0.47 | -3.31 / -3.46 | 42019 |
+
+Every run counted no error on any lane. The earlier setting, 50 ps throughout the bits, also put
+vref_error_mv off the reference by up to 0.36 mV (-2.93 against -3.29 mV at ss_hot, VL 0.60 V,
+CI run of 72812a0).
+
+The single link's references were run again on 8647d54 (`signoff sim signoff/ellsi.toml link
+--at max_step=50p --at bypass=0 --at coarse_wait=0 -j 4 --out FOLDER`, all ten points, every run
+without error), and the windows at fine 5 ns and lead 1 ns were compared with them by
+`python3 benches/measure/delays.py REFERENCE_RUN RUN`:
+
+| Corner | VL | Line | Dout | Output rows, windows / 50 ps throughout |
+| --- | --- | --- | --- | --- |
+| tt | 0.25 V | 0.03 ps | 0.29 ps | 41627 / 63324 |
+| tt | 0.30 V | 0.04 ps | 0.54 ps | 41627 / 63324 |
+| tt | 0.35 V | 0.04 ps | 0.16 ps | 41627 / 63324 |
+| tt | 0.60 V | 0.06 ps | 0.33 ps | 41627 / 63324 |
+| ss_cold | 0.35 V | 0.03 ps | 1.06 ps | 41491 / 63187 |
+| ss_cold | 0.60 V | 0.06 ps | 1.72 ps | 41491 / 63187 |
+| ss_hot | 0.35 V | 0.08 ps | 0.29 ps | 41490 / 63187 |
+| ss_hot | 0.60 V | 0.13 ps | 0.44 ps | 41490 / 63187 |
+| ff_hot | 0.35 V | 0.06 ps | 0.05 ps | 41764 / 63461 |
+| ff_hot | 0.60 V | 0.10 ps | 0.54 ps | 41764 / 63461 |
+
+Every run of both counted no error. Both decks take about a third fewer time points. The output
+rows count the time points from the end of the settling wait (2 us on the single link, 8 us on
+the bus); the wait itself runs at large steps in both settings. The CPU time of the runs above
+is not given, because they shared the machine with 8 to 12 other runs; CI's time by bench gives
+it ("CI time with the four-lane bus").
+
+### Four-lane bus: decisions and clock to output
+Each bus decide sample took about 12 s at the single lane's setting, 2 ns largest step and
+reltol 1e-5, which the single lane keeps because reltol 1e-4 moved its clock to output by up to
+1.4% ("Time step of the offset and decide benches on the redrawn core"). The bus's decision rows
+read only the wrong decisions of the 100 samples at ss_cold, with 60 mV on every lane against an
+offset sigma of about 9 mV, and its clock-to-output rows read only the four runs at ss_cold and
+ss_hot, VL 0.35 and 0.60 V, without samples. The bus decide bench ran whole at reltol 1e-4 on
+8647d54 (`signoff sim signoff/ellsi_bus.toml decide --at reltol=1e-4 -j 5 --out FOLDER`) and was
+compared run by run with the CI run of 72812a0 by a one-off script outside the project:
+
+- every decision of every lane in all 104 runs was the same (no wrong decision in either);
+- the four clock-to-output runs moved by 0.75% at most (2.161 against 2.145 ns, ss_hot, VL 0.60
+  V), and the worst of them, 3.154 ns at ss_cold and VL 0.60 V, read 3.151 ns;
+- the samples' delays moved by up to 2.0% (sample 83, lane 2, 3.101 to 3.039 ns), beyond the 1%
+  that a decide deck keeps;
+- a sample took 1400 time points against about 3400, and 6.2 s of run time (mean of the 104,
+  five runs at once beside other runs) against 12.1 s for sample 1 at tt run by hand.
+
+At reltol 1e-3 (samples 1 to 3 and the ss_cold runs) a sample took 700 points and its delays
+moved by up to 9%. The bus's decide rows were therefore split: the decide bench
+(benches/bus_decide.sp) runs the samples at reltol 1e-4 for the decision rows, and the clock
+bench (benches/bus_clock.sp) runs the four corner runs at the kept 1e-5 for the clock-to-output
+rows, both from benches/bus_decide_common.inc. The samples still print their delay, which no
+row reads: signoff takes a sampled row whose samples all print the same count as unmeasured
+unless an analog figure beside it shows the mismatch acting, as a trial with decisions alone
+showed ("all 2 samples at ss_cold gave the same, so nothing shows that mismatch acts"). The
+single link's decide rows are locked to one bench and keep one deck.
+
+### Four-lane bus: the trapezoidal rule against Gear in the sampled decks
+A copy of the bus offset and decide decks with `.options method=gear` added, not committed,
+ran the first four samples of each (offset at tt, decide at ss_cold and ss_hot) on 8647d54. Both
+took more time points than the trapezoidal rule: offset sample 1 took 9410 against 7047 and
+40 s, decide sample 1 at ss_cold 4728 against 3385. Offset samples 1 and 2 moved their rising
+trip point by one ramp step (-18.56 against -17.58 mV on sample 1). Gear was dropped.
+
 ### Four-lane bus: crossed lanes and lane coupling
 The planted fault bus_lanes_crossed (tests/faults/bus_lanes_crossed.patch: line_1 and line_2
 swapped into lanes 1 and 2 at the receiver) was applied by hand to a copy of the tree of
