@@ -260,8 +260,12 @@ that held, how the plan changed, and the run or test that now covers it.
      - The bus times one offset and one decide sample before its rows are written, keeps 100
        samples a row, carries in each sampled deck only what its row needs, and stays within
        120 core-minutes on 8 cores and 100 minutes on two.
-     - Not built yet. The four-lane bus is the next step, and its CI time and a two-core run
-       will cover this. The single link's cheaper offset and decide decks (R21) are its start.
+     - Partly met. The bus's samples were timed before its rows were written (design notes,
+       "CI time with the four-lane bus"), each row keeps 100 samples, and the decide samples run
+       at a tolerance that keeps every decision while clock to output comes from four runs at
+       the kept one. The CI run of 9b76986 took 28.6 minutes on 8 cores, within 30, and 185.5
+       core-minutes, over 120 after eight recorded attempts (signoff/pending,
+       ci_time_with_bus); the two-core wall time of that content was not measured.
    * - R24
      - The equivalence bench's planted fault "the mission netlist leaves out the checker's cell
        on dout" removes about 1.8 fF from a weak output buffer and moves dout by about 16 to

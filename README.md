@@ -119,7 +119,9 @@ transistors in mission mode, the link bench on each end's mission netlist and th
 on each end's whole logic. Each figure is the worst over the row's corners, VL values and
 mismatch samples, and the margin is that of the new run. The circuits and benches of the link
 configuration have not changed since; the CI run of 72812a0, held to two cores with the bus
-added, gave every figure of this table and the same caught faults again.
+added, and the CI run of 9b76986 on 8 cores, with the link deck's 50 ps step held only in windows
+at the clock edges (doc/design_notes.md, "Windows at the clock edges"), gave every figure of this
+table and the same caught faults again.
 
 signoff prints the link configuration's figures as "on the schematic", because the driver, the
 launch flop and the kit cells in each run are schematics. `make signoff` reads every run's
@@ -257,12 +259,13 @@ and at 1.11 ns every sample passed, so the window that all 20 samples pass at tt
                                                                          ▲ one clk_rx, a buffer in each lane
 ```
 
-Rows of signoff/ellsi_bus.toml and figures from the CI run of 72812a0 (.ci/run on a clean clone,
-empty HOME, held to two cores), which ended in SIGNOFF PASS for all three configurations. Each
-figure is the worst over the row's lanes, corners, VL values and samples; every bus run simulates
-the extracted lane and reference cells (scripts/check_extracted.py, 220 runs).
+Rows of signoff/ellsi_bus.toml and figures from the CI run of 9b76986 (.ci/run on a clean clone,
+empty HOME, 8 cores), which ended in SIGNOFF PASS for all three configurations. Every row gave the
+figure of the CI run of 72812a0 (held to two cores) again. Each figure is the worst over the row's
+lanes, corners, VL values and samples; every bus run simulates the extracted lane and reference
+cells (scripts/check_extracted.py, 220 runs).
 
-| Row (one per lane where named _laneK) | Limit | CI 72812a0 | Margin | Where | Status |
+| Row (one per lane where named _laneK) | Limit | CI 9b76986 | Margin | Where | Status |
 |---|---|---|---|---|---|
 | errors_typical_lane0 to 3 | at most 0 bits | 0 on every lane | | tt, VL 0.35 V | met |
 | errors_lane0 to 3 | at most 0 bits | 0 on every lane | | every corner, VL 0.35 and 0.60 V | met |
@@ -285,20 +288,25 @@ the extracted lane and reference cells (scripts/check_extracted.py, 220 runs).
 The offset row's deck ramps lane 1 through its route while lanes 0 and 2 decide a steady 60 mV
 above VL/2 and lane 3 60 mV below; the decision row's deck puts 60 mV on every lane, each lane
 against both neighbours. The decision row runs at VL 0.35 V, the row's VL, and not at 0.60 V.
+The decision rows read the decide bench's 100 samples at reltol 1e-4, which keeps every decision,
+and the clock-to-output rows the clock bench's four runs at 1e-5, the single lane's setting, on
+the same circuit (doc/design_notes.md, "Four-lane bus: decisions and clock to output").
 The equivalence bench takes the single link's setting (20 ns, bypass, reltol 1e-4); it was not
 validated again against a 50 ps reference on the bus, and its differences, 9.4 and 9.9 ps, are
 larger than the single link's 1.4 and 2.2 ps of the same run.
 
-The bus benches also print figures that no row judges (same CI run):
+The bus benches also print figures that no row judges (same CI run; the link bench's windows
+moved the coupled figure by up to 0.50 mV and vref's error by up to 0.10 mV from the run of
+72812a0):
 
 | Figure | Bench | Value | Where |
 |---|---|---|---|
 | vref kick of the four lanes at a sampling edge | link | 2.18 to 7.08 mV | 7.08 mV at ff_hot, VL 0.35 V |
-| vref's error from VL/2 at the sampling edges | link | -1.55 to -3.54 mV | against the 10 mV reference budget |
-| coupled disturbance on a quiet lane between samples | link | -14.91 to +47.81 mV | +47.81 mV at ss_hot, +31.10 mV at ss_cold, both VL 0.60 V; -1.89 mV at tt, VL 0.35 V |
+| vref's error from VL/2 at the sampling edges | link | -1.54 to -3.55 mV | against the 10 mV reference budget |
+| coupled disturbance on a quiet lane between samples | link | -14.69 to +47.46 mV | +47.46 mV at ss_hot, +30.60 mV at ss_cold, both VL 0.60 V; -1.72 mV at tt, VL 0.35 V |
 | skew between the lanes' clock edges at the StrongARM tails | link | 0.06 to 0.22 ps | against 0.1 ns |
-| line kick, nominal sample | decide | 8.60 to 15.51 mV | 15.51 mV at ss_hot, VL 0.35 V |
-| vref kick, nominal sample | decide | 2.05 to 3.59 mV | |
+| line kick, nominal sample | clock | 8.60 to 15.51 mV | 15.51 mV at ss_hot, VL 0.35 V |
+| vref kick, nominal sample | clock | 2.05 to 3.59 mV | |
 
 The coupled figure is the largest change of a line end that has held its level for three bits,
 from one sample to the next, while a neighbour switched. At the slow corners and VL 0.60 V it is
@@ -316,17 +324,17 @@ coupling at 11% of its bound gave 444.35 fJ, and with none 442.14 fJ (doc/design
 "Four-lane bus: energy per lane and the lane coupling"); signoff/pending keeps the comparison as
 a row of the project's own until the drawn bus route is extracted.
 
-The two planted bus faults are caught in the same run: lanes 1 and 2 crossed at the receiver
-(tests/faults/bus_lanes_crossed.patch) fail errors_typical_lane1 with 64 errors, and the bus
-generator's lanes tapped from the wrong state bits (tests/faults/bus_lanes_tapped_wrong.patch)
-fail logic_bench with 2 failed checks.
+The two planted bus faults are caught in the same run, as in the run of 72812a0: lanes 1 and 2
+crossed at the receiver (tests/faults/bus_lanes_crossed.patch) fail errors_typical_lane1 with 64
+errors, and the bus generator's lanes tapped from the wrong state bits
+(tests/faults/bus_lanes_tapped_wrong.patch) fail logic_bench with 2 failed checks.
 
-The bus's share of CI in that run: spec 4658 s and faults 361 s of wall time on two cores, 159.6
-of the run's 244.8 core-minutes (section "CI time"), against about 140 estimated from one
-timed run of each bench beforehand. With it the whole CI misses the plan's bounds (120
-core-minutes, and 100 minutes held to two cores: it took 127.5), after the three attempts that
-doc/design_notes.md records ("CI time with the four-lane bus"). The 8-core figures were not
-measured.
+The bus's share of CI in the run of 9b76986 on 8 cores: 1508 s of spec and 180 s of faults of
+wall time, on five of the eight cores beside the link's and the drawn core's configurations on
+the other three, and 123.7 of the run's 185.5 core-minutes (section "CI time"). The whole CI took
+1714 s (28.6 minutes), within the plan's 30 minutes on 8 cores; its core-minutes are over the
+120 of the plan after the attempts that doc/design_notes.md records ("CI time with the four-lane
+bus"), and the two-core wall time of this content was not measured.
 
 The bus carries four bits at 50 Mb/s each over four shielded 5 mm met3 routes, with one clk_tx,
 one clk_rx, one VL and one reference for all lanes, and has a configuration of its own,
@@ -383,7 +391,8 @@ make test    # the tests and the whole sign-off
 `make link` builds the netlists and the layout and runs the main job. `make test` runs the
 measurement tests, prints signoff/pending and runs `signoff run` on every configuration in
 signoff/ (signoff/ellsi.toml for the link, signoff/ellsi_bus.toml for the four-lane bus,
-signoff/ellsi_core.toml for the drawn core), and fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing, calls
+signoff/ellsi_core.toml for the drawn core; with four cores or more the bus's beside the
+others), and fails if any verdict is FAIL or ERROR. CI runs .ci/run, which installs what is missing, calls
 `make test` and prints its wall time and core-minutes (the user and system time of every
 process it waited for).
 
@@ -406,6 +415,7 @@ with an empty HOME, on this 8-core machine, or held to two cores with `taskset -
 | the same CI content, nothing else running on the machine | 9431f02 | 2 | 2603 s | 83.0 | PASS |
 | the same CI content again, nothing else running | 3481bfa | 8 | 960 s | 73.8 | PASS |
 | the four-lane bus added (signoff/ellsi_bus.toml), nothing else on cores 0 and 1, a short code scan on others near its start | 72812a0 | 2 | 7652 s | 244.8 | PASS |
+| link decks at 50 ps only in windows at the clock edges, bus decide rows split, equivalence decks one after the other, the bus's sign-off beside the others, nothing else running | 9b76986 | 8 | 1714 s | 185.5 | PASS |
 
 fb9ea73, 7e6774d and 25fc863 run the same CI (7e6774d changed only the test-mode deck, which CI
 does not run), as do 16d1cfe, 9431f02 and 3481bfa (9431f02 changed only documents, 3481bfa documents and a
@@ -460,32 +470,42 @@ which about 40 s is ngspice's subcircuit expansion of the kit cells, the link be
 step over the 127 bits, and 202 sampled offset and decide runs. doc/design_notes.md ("CI time
 against the budget") records each attempt and what was measured and not tried.
 
-The CI run of 72812a0, held to two cores, added the bus configuration. The link configuration
-took 2145 s of spec and 437 s of faults, as before, with every figure the same as in the run of
-16d1cfe; the bus took 4658 s of spec and 361 s of faults, and the drawn core 18 s. Run time by
-bench of the bus configuration in that run (two runs at once):
+The CI run of 72812a0, held to two cores, added the bus configuration: 244.8 core-minutes and
+7652 s, the bus 159.6 core-minutes of it (link 45.6, offset 37.3, equivalence 31.6, decide 25.7),
+past the plan's bounds and past the two hours in which a CI run must finish to land. Five changes
+followed (doc/design_notes.md, "CI time with the four-lane bus"): the link and bus link decks
+hold their 50 ps step only in windows around the clock edges, a third fewer time points, every
+bit within 2.35 ps of the 50 ps reference at every point of their rows; the bus's decision rows
+read 100 samples at reltol 1e-4 (every decision kept, 1400 time points a sample against 3400)
+and its clock-to-output rows four runs at the kept 1e-5 (benches/bus_clock.sp); the equivalence
+bench runs its two decks one after the other, so that it keeps to the one core that signoff
+counts for it; and with four cores or more `make signoff` runs the bus's configuration on five
+eighths of them beside the others (`make signoff JOBS=N` sets the count). Run time by bench in
+the CI run of 9b76986 on 8 cores (the time from each run's start to its log's end, with up to
+eight runs at once):
 
-| Bench or fault | Runs | Time each, s (mean, least to most) | Total, minutes |
-|---|---|---|---|
-| link | 9 | 304 (280 to 355) | 45.6 |
-| offset | 100 | 22 (17 to 33) | 37.3 |
-| equivalence (two decks side by side at each point) | 2 | 947 (891 to 1004) | 31.6 |
-| decide | 104 | 15 (11 to 22) | 25.7 |
-| energy | 1 | 379 | 6.3 |
-| idle | 4 | 78 (76 to 80) | 5.2 |
-| flow | 1 | 100 | 1.7 |
-| logic | 1 | 1 | 0.0 |
-| fault bus_lanes_crossed (link at tt) | 1 | 361 | 6.0 |
-| fault bus_lanes_tapped_wrong (logic) | 1 | 11 | 0.2 |
-| all | 224 | | 159.6 |
+| Bench or fault | Link configuration: runs, time each (s), total (min) | Bus configuration: runs, time each (s), total (min) |
+|---|---|---|
+| link | 10, 45 (42 to 49), 7.5 | 9, 227 (195 to 256), 34.0 |
+| offset | 100, 8 (5 to 12), 12.5 | 100, 20 (13 to 24), 32.8 |
+| equivalence (two decks one after the other at each point) | 2, 329 (317 to 340), 11.0 | 2, 876 (826 to 925), 29.2 |
+| decide | 102, 5 (4 to 8), 8.7 | 100, 6 (5 to 11), 10.7 |
+| clock (bus only) | | 4, 9 (9 to 10), 0.6 |
+| energy | 1, 245, 4.1 | 1, 416, 6.9 |
+| model | 1, 247, 4.1 | |
+| idle | 4, 30 (28 to 33), 2.0 | 4, 76 (70 to 78), 5.0 |
+| flow | 1, 113, 1.9 | 1, 76, 1.3 |
+| logic | 1, 2, 0.0 | 1, 1, 0.0 |
+| faults | 4: mission_pins_reversed 337 s, pullup_drain_on_vdd 162 s, launch_flop_pins_swapped 40 s, checker_latency_short 2 s; 9.0 | 2: bus_lanes_crossed 180 s, bus_lanes_tapped_wrong 7 s; 3.1 |
+| all | 226 runs, 60.8 | 224 runs, 123.7 |
 
-With the bus the plan's budget is 120 core-minutes and 30 minutes on 8 cores, and 100 minutes
-held to two cores. The run of 72812a0 took 244.8 core-minutes and 127.5 minutes on two cores, so
-both the core-minutes and the two-core bound are missed, and on two cores the run is past the
-two hours in which a CI run must finish to land. The 8-core wall time was not measured: only one
-whole CI run was made, held to two cores. The bus's 159.6 core-minutes alone exceed what the
-plan left it (about 40); the three attempts and what remains are in doc/design_notes.md ("CI
-time with the four-lane bus").
+The link configuration took 1140 s of spec and 338 s of faults on three cores and the drawn core
+9 s after it; the bus took 1508 s of spec and 180 s of faults on five, and set the wall time.
+Against the plan's budget with the bus: the 8-core wall time, 28.6 minutes, is within 30; the
+core-minutes, 185.5, are over 120, after the attempts recorded in doc/design_notes.md, and the
+bus's 123.7 alone exceed what the plan left it (about 40); the two-core wall time of this
+content was not measured, since only one whole CI run was made, on 8 cores. signoff/pending
+keeps the row.
 
 | Target | What it does | In CI |
 |---|---|---|

@@ -435,9 +435,10 @@ operating point, where vref has settled.
 
 ### Figures
 
-From `signoff run signoff/ellsi_bus.toml` in the CI run of 72812a0 (clean clone, held to two
-cores): the extracted lane and reference cells, the driver and kit cells as schematics, the
-test logic synthesised on transistors. Each figure is the worst over the four lanes.
+From `signoff run signoff/ellsi_bus.toml` in the CI run of 9b76986 (clean clone, 8 cores; every
+row gave the figure of the CI run of 72812a0 again): the extracted lane and reference cells, the
+driver and kit cells as schematics, the test logic synthesised on transistors. Each figure is the
+worst over the four lanes.
 
 | Figure | Min | Typ | Max | Limit | Where |
 |---|---|---|---|---|---|
@@ -448,13 +449,13 @@ test logic synthesised on transistors. Each figure is the worst over the four la
 | energy per bit per lane | | 462.15 fJ | | at most 750 fJ | tt, VL 0.40 V, whole bus, test logic in mission mode; single link 451.21 fJ in the same run |
 | reference current, whole bus | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | VL 0.60 V, every corner |
 | VDD current with the clocks stopped, per lane | 0.0025 uA | 0.0027 uA | 0.104 uA | at most 1 uA | VL 0.60 V, every corner |
-| vref error from VL/2 at the sampling edges | -3.54 mV | -2.34 mV | -1.55 mV | | link bench, every corner; typ at tt, VL 0.35 V |
+| vref error from VL/2 at the sampling edges | -3.55 mV | -2.35 mV | -1.54 mV | | link bench, every corner; typ at tt, VL 0.35 V |
 | skew between the lanes' clock edges | 0.06 ps | 0.10 ps | 0.22 ps | under 0.1 ns | link bench |
 
 Energy per lane is above the single link's because the route model carries the kit rules' upper
 bound for the coupling between lanes beyond a shield (above); a one-off run at 11% of that bound
-gave 444.35 fJ. A quiet lane's end moved by up to 47.8 mV between samples while a neighbour
-switched at ss_hot and VL 0.60 V (14.9 mV at VL 0.35 V, 1.9 mV at tt), with the same upper
+gave 444.35 fJ. A quiet lane's end moved by up to 47.5 mV between samples while a neighbour
+switched at ss_hot and VL 0.60 V (14.7 mV at VL 0.35 V, 1.7 mV at tt), with the same upper
 bound; no run counted an error.
 
 ### Production test of the bus

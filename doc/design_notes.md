@@ -1284,3 +1284,40 @@ changes what a deck carries: a bus offset deck without lane 3, which is not a ne
 1 but kicks the shared vref (about a quarter of the offset's 37 core-minutes); a cheaper setting
 for the bus equivalence decks, whose whole-logic deck now costs most per run; and for the link
 deck, a setting between the step guide and 50 ps.
+
+After that run, five more attempts, each checked on the figures its rows read:
+
+4. Windows at the clock edges for the link and bus link decks ("Windows at the clock edges"):
+   50 ps only from 1 ns before each clock source edge to 5 ns after it, a third fewer time
+   points, every bit within 2.35 ps of the reference at all nineteen points of both decks' rows.
+5. Gear in the bus offset and decide decks ("Four-lane bus: the trapezoidal rule against Gear in
+   the sampled decks"): more time points, dropped.
+6. The bus's decide rows split ("Four-lane bus: decisions and clock to output"): the 100
+   samples at reltol 1e-4, every decision kept, and clock to output from four runs at the kept
+   1e-5.
+7. The equivalence bench runs its two decks one after the other. signoff counts it as one run
+   on one core; in the two-core CI run of 72812a0 the bus's two equivalence points started
+   together, four ngspice runs on the two cores.
+8. With four cores or more, `make signoff` runs the bus's configuration on five eighths of the
+   cores beside the link's and the drawn core's on the rest. Run one after another, each
+   configuration's faults, which signoff runs after its spec check, left most cores idle: the
+   two-core run of 72812a0 spent 437 s on the link's faults and 361 s on the bus's with one
+   long run each.
+
+The CI run of 9b76986 (whole .ci/run on a clean clone, empty HOME, 8 cores, nothing else
+running, README "CI time") measured the result: 1714 s (28.6 minutes) and 185.5 core-minutes,
+SIGNOFF PASS on all three configurations, every row's figure and every fault as in the run of
+72812a0. The bus took 123.7 core-minutes of it: link 34.0 (227 s a run, with five runs at once),
+offset 32.8, equivalence 29.2 (876 s a point), decide 10.7 and clock 0.6, energy 6.9, idle 5.0,
+faults 3.1 and flow 1.3; the link configuration 60.8. The 8-core wall time is within the plan's
+30 minutes. The 120 core-minutes are missed after the eight attempts above, with 185.5 the best
+figure. The two-core wall time of this content was not measured, since the run was made once,
+on 8 cores; at the 1.92 cores that the two-core run of 72812a0 kept busy, 185.5 core-minutes
+would take about 97 minutes, an estimate and not a measurement, against the bound of 100.
+
+What remains is in the decks that no attempt here made cheaper: the bus offset's 100 samples
+(four extracted lanes, about 20 s a sample at reltol 1e-4, which the trip points need), the bus
+equivalence's whole-logic deck (about 10 minutes a point), and the link decks' 50 ps windows.
+Not tried: a bus offset deck without lane 3, a cheaper setting for the bus equivalence decks
+(validating it needs 50 ps runs of the whole bus logic, an estimated hour each), and windows in the
+idle decks.
