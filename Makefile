@@ -5,6 +5,9 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# ngspice runs at once in every target that starts several (one thread each)
+JOBS ?= $(shell nproc)
+
 .PHONY: all netlists stimulus logic layout layout-picture link test pytest signoff clean crossings phase-sweep test-mode \
 	model-record datasheet-plots noise energy-split energy-corners
 
@@ -102,8 +105,7 @@ pytest:
 # or more the bus's configuration runs beside the others on five eighths of them, about its share
 # of the runs, and its output follows theirs; with fewer, one configuration after another takes
 # every core. The link's and the bus's runs are then read to confirm that they simulated the
-# extracted core, lanes and reference.
-JOBS ?= $(shell nproc)
+# extracted core, lanes, reference and driver.
 BUS_CONFIG := signoff/ellsi_bus.toml
 
 signoff: all
@@ -131,6 +133,8 @@ signoff: all
 	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi_bus/spec ellsi_lane ellsi_sa ellsi_srlatch \
 		|| status=1; \
 	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi_bus/spec ellsi_ref || status=1; \
+	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi/spec ellsi_driver || status=1; \
+	$(PYTHON) scripts/check_extracted.py build/signoff/ellsi_bus/spec ellsi_driver || status=1; \
 	exit $$status
 
 test: all pytest signoff
@@ -145,25 +149,25 @@ CROSSINGS := ff_hot_low_supply,ss_cold_crossing,ss_low_passives,ff_high_passives
 
 crossings: all
 	status=0; \
-	signoff sim benches/crossings.toml decide --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/decide || status=1; \
-	signoff sim benches/crossings.toml idle --corner $(CROSSINGS) --at vl=0.60 -j 3 --out build/crossings/idle || status=1; \
-	signoff sim benches/crossings.toml link --corner $(CROSSINGS) --at vl=0.35,0.60 -j 3 --out build/crossings/link || status=1; \
+	signoff sim benches/crossings.toml decide --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/decide || status=1; \
+	signoff sim benches/crossings.toml idle --corner $(CROSSINGS) --at vl=0.60 -j $(JOBS) --out build/crossings/idle || status=1; \
+	signoff sim benches/crossings.toml link --corner $(CROSSINGS) --at vl=0.35,0.60 -j $(JOBS) --out build/crossings/link || status=1; \
 	exit $$status
 
 # the clk_rx phase sweep on the extracted core, outside CI; the link deck's max_step and bypass
 # parameters set the step of each stage
 phase-sweep: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/phase_sweep.py
+	$(PYTHON) scripts/phase_sweep.py --jobs $(JOBS)
 
 # the self-test on transistors with test_rst_n released at the earliest time the tester
 # procedure allows, at tt and ss_cold and at both tester VL values, outside CI
 test-mode: all
-	signoff sim benches/test_mode.toml test_mode --corner tt,ss_cold --at vl=0.35,0.60 -j 4 --out build/test_mode
+	signoff sim benches/test_mode.toml test_mode --corner tt,ss_cold --at vl=0.35,0.60 -j $(JOBS) --out build/test_mode
 
 # long PRBS7 record of the link model against VL at every corner, outside CI (doc/model_record.md)
 model-record: all
-	$(PYTHON) scripts/model_record.py
+	$(PYTHON) scripts/model_record.py --jobs $(JOBS)
 
 # The datasheet's plots from recorded runs, outside CI. ENERGY_RUN is an energy run at tt over VL
 # (make energy-corners), OFFSET_RUN any run that holds the offset bench's samples, a whole sign-off
@@ -179,7 +183,7 @@ datasheet-plots:
 
 # input-referred noise of the StrongARM from .noise at every corner, outside CI
 noise: netlists
-	signoff sim benches/noise.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/noise
+	signoff sim benches/noise.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/noise
 
 # Energy per bit of each part of the macro at tt and VL 0.40 V, outside CI, at the energy bench's
 # 20 ns largest step.
@@ -191,4 +195,4 @@ energy-split: all
 # bench's 20 ns largest step (doc/design_notes.md).
 energy-corners: all
 	signoff sim signoff/ellsi.toml energy --corner tt,ss_cold,ss_hot,ff_hot --at vl=0.35,0.40,0.60 \
-		--at max_step=20n -j 3 --out build/energy_corners
+		--at max_step=20n -j $(JOBS) --out build/energy_corners

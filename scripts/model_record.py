@@ -165,11 +165,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "model_record"))
     parser.add_argument("--doc", default=os.path.join(ROOT, "doc", "model_record.md"))
+    parser.add_argument("--jobs", type=int, default=JOBS, help="model runs at once")
     options = parser.parse_args()
     os.makedirs(options.out, exist_ok=True)
 
     try:
-        with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
             runs = dict(zip(CORNERS, pool.map(lambda corner: corner_run(corner, options.out), CORNERS)))
             points = [(corner, vl) for corner in CORNERS for vl in VL_VALUES]
             rows = list(pool.map(lambda point: record_point(*point, runs[point[0]], options.out), points))
