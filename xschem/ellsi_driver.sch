@@ -302,21 +302,3 @@ C {devices/lab_pin.sym} 2140 -520 0 1 {name=l_M12_vss_-520 lab=vss}
 T {pull-down to ground: full VDD drive,
 so half the pull-up's width settles
 the falling line about as fast} 2250 -540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 -340 0 0 {name=C1
-m=1
-value=1f}
-C {devices/lab_pin.sym} 2100 -370 0 0 {name=l_C1_p lab=db}
-C {devices/lab_pin.sym} 2100 -310 0 0 {name=l_C1_m lab=vss}
-T {estimated wire load on db} 2130 -350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 -340 0 0 {name=C2
-m=1
-value=1f}
-C {devices/lab_pin.sym} 2400 -370 0 0 {name=l_C2_p lab=pu}
-C {devices/lab_pin.sym} 2400 -310 0 0 {name=l_C2_m lab=vss}
-T {estimated wire load on pu} 2430 -350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 -340 0 0 {name=C3
-m=1
-value=1f}
-C {devices/lab_pin.sym} 2700 -370 0 0 {name=l_C3_p lab=pd}
-C {devices/lab_pin.sym} 2700 -310 0 0 {name=l_C3_m lab=vss}
-T {estimated wire load on pd} 2730 -350 0 0 0.2 0.2 {}
