@@ -15,15 +15,15 @@ namespace eval driver {
         vss  {bidirectional ground}
     }
 
-    # Predriver columns, P above N with one gate line each: the d inverter, then NOR A
-    # (gates db and pd) and NOR B (gates pu and d) side by side, so that the cross-coupled
-    # pair shares its junctions in the rows and its gate wires stay inside the channel
+    # Predriver columns, P above N on one gate line each, named by NOR and gate: the d
+    # inverter, then NOR A and NOR B side by side, so that the cross-coupled pair shares its
+    # junctions in the rows and its gate wires stay inside the channel
     variable columns {
-        inverter {x 1.0 gate d  p {M1 0.84} n {M2 0.42}}
-        nor_a_db {x 2.0 gate db p {M3 2}    n {M5 0.5}}
-        nor_a_pd {x 3.0 gate pd p {M4 2}    n {M6 0.5}}
-        nor_b_pu {x 4.0 gate pu p {M8 1}    n {M10 0.5}}
-        nor_b_d  {x 5.0 gate d  p {M7 1}    n {M9 0.5}}
+        inverter {x 1.0 p {M1 0.84} n {M2 0.42}}
+        nor_a_db {x 2.0 p {M3 2}    n {M5 0.5}}
+        nor_a_pd {x 3.0 p {M4 2}    n {M6 0.5}}
+        nor_b_pu {x 4.0 p {M8 1}    n {M10 0.5}}
+        nor_b_d  {x 5.0 p {M7 1}    n {M9 0.5}}
     }
 
     # rows: N diffusion tops and P diffusion bottoms in line, so every gate contact of a row
@@ -82,7 +82,7 @@ proc driver::pad {type y w} {
     return [expr {$y + $w / 2.0 + 0.275}]
 }
 
-# li and met1 strip over a row of substrate or n-well contacts along y, from x1 to x2
+# Row of substrate or n-well contacts at height y from x1 to x2, with li and met1 over it
 proc driver::tap_row {kind y x1 x2} {
     if {$kind eq "n"} {
         set diffusion nsd
@@ -255,7 +255,7 @@ proc driver::draw {} {
     }
 
     # Rails: vss on met1 over the substrate contacts, vdd on met1 over the n-well contacts,
-    # vl on met2 above it
+    # and vl on met2 over the vdd rail
     rect m1 0 $vss_bottom $width $vss_top
     tap_row p [expr {($vss_bottom + $vss_top) / 2.0}] 0.6 [expr {$width - 0.6}]
     rect m1 0 $vdd_bottom $width $vdd_top
