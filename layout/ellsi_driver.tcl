@@ -45,7 +45,7 @@ namespace eval driver {
     # rails, and the cell's size
     variable vss_rail {0 0.8}
     variable vdd_rail {8.2 9.0}
-    variable width 8.2
+    variable width 7.7
     variable height 9.2
 }
 
@@ -224,19 +224,22 @@ proc driver::draw {} {
     hwire m3 $track_pd [expr {$pd_gate - 0.15}] $pd_drop 0.3
     stack $pd_drop $track_pd
 
-    # M11 is two fingers, and the kit contacts them at alternate ends, so the two gate
-    # contacts are looped round its right side
-    set loop [expr {$out_x + 0.9}]
+    # M11 is two fingers, and the kit contacts them at alternate ends. The lower gate contact
+    # takes pu, and a poly bridge under the diffusion joins the upper finger to it, which
+    # keeps pu off a wire round the device. The upper contact's met1 is grown to its least area.
     set lower [expr {$pullup_y - 1.275}]
     set upper [expr {$pullup_y + 1.275}]
-    hwire m1 $upper [expr {$out_x + 0.24}] [expr {$loop + 0.115}] 0.23
+    rect poly [expr {$out_x - 0.24}] [expr {$lower - 0.125}] [expr {$out_x + 0.315}] [expr {$pullup_y - 1.1}]
+    hwire m1 $upper [expr {$out_x + 0.24}] [expr {$out_x + 0.7}] 0.23
+    set loop [expr {$out_x + 0.45}]
     hwire m1 $lower [expr {$out_x - 0.24}] [expr {$loop + 0.115}] 0.23
-    vwire m1 $loop $track_pu $upper 0.23
+    vwire m1 $loop $track_pu $lower 0.23
 
-    # pu on met3 from NOR B's gate to the loop
+    # pu on met3 from NOR B's gate down to the pull-up's lower gate contact
     hwire m3 $track_pu $gate_x(nor_b_pu) $loop 0.3
     via2 $gate_x(nor_b_pu) $track_pu
-    stack $loop $track_pu
+    via1 $loop $track_pu v
+    via2 $loop $track_pu v
 
     # line: pull-down drain to the pull-up's middle terminal on met2, then up on met3
     set upper_via [expr {$pullup_y + 0.5}]
