@@ -70,7 +70,7 @@ build/logic/%_mission.spice: build/logic/%.json scripts/netlist_spice.py
 		--mission $(MISSION_PORTS) --hold $(MISSION_STATE) \
 		--models $(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v
 
-layout: build/layout/ellsi_rx_core.gds build/layout/ellsi_lane.gds
+layout: build/layout/ellsi_rx_core.gds build/layout/ellsi_lane.gds build/layout/ellsi_driver.gds
 
 # Magic writes the device subcells beside the top cell, so it runs in build/layout. The folder
 # starts empty, because Magic would load an old .mag of the same name and draw over it.
@@ -90,9 +90,19 @@ build/layout/ellsi_lane.gds: build/layout/ellsi_rx_core.gds layout/ellsi_cells.t
 	@test -s $@
 	@test -s build/layout/ellsi_ref.gds
 
-# the README's picture of the core; $(PYTHON_EXE) has KLayout's module
+# The driver runs in the same folder after the core's rule, which empties it, and leaves the core's
+# .mag files alone. Its own old .mag goes first, for the reason above.
+build/layout/ellsi_driver.gds: layout/ellsi_driver.tcl layout/ellsi_draw.tcl build/layout/ellsi_rx_core.gds
+	rm -f build/layout/ellsi_driver.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ellsi_driver.tcl > driver.log 2>&1 \
+		|| { tail -20 driver.log; exit 1; }
+	@test -s $@
+	@test -s build/layout/ellsi_driver.lef
+
+# the README's pictures of the core and the driver; $(PYTHON_EXE) has KLayout's module
 layout-picture: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ellsi_rx_core.gds doc/ellsi_rx_core.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ellsi_driver.gds doc/ellsi_driver.png
 
 link: all
 	signoff sim signoff/ellsi.toml link --corner tt --at vl=0.35
