@@ -1,7 +1,8 @@
 # Design notes
 
-Short records of what went wrong on the way and how it was mended, and of the one-off design
-runs that sit outside CI. Figures are from the schematic unless a note says otherwise.
+Short records of what went wrong on the way and how it was mended, of the one-off design runs
+that sit outside CI, of the drawn cells and of CI's runs. Figures are from the schematic unless a
+note says otherwise.
 
 ## Failures met
 
@@ -460,8 +461,10 @@ minimum pitch. That was not tried.
 The goal for the redrawn core was 400 fJ a bit or less for the whole macro at tt and VL 0.40 V.
 After the four attempts on the core above and the single-gate clock gates of the test logic
 (the next section), the whole macro takes 451.21 fJ (`make energy-corners`, 20 ns largest step,
-circuits of commit 0066c47), so the goal is missed by about 51 fJ. The CI run of the final
-commit gives the energy bench's own figure at its 50 ps step in the README. What is left is
+circuits of commit 0066c47), so the goal is missed by about 51 fJ. The energy bench itself, at
+its 20 ns step, gave 451.21 fJ in the CI runs of 16d1cfe and 9b76986, against 586.1 fJ on the
+first drawn core, and `make energy-corners` gives 342 to 622 fJ over every corner and VL 0.35
+to 0.60 V, the most at ff_hot and VL 0.60 V (doc/datasheet.md). What is left is
 mostly the receiver core, 334.81 fJ a bit (the split below): the offset rows hold the input and latch pairs at
 their present area, clock_to_output (3.18 ns at ss_cold, against the 4 ns we keep as margin)
 holds the tail and clock buffer, and about 57 fF of extracted wiring on the nets that switch
@@ -598,6 +601,13 @@ signoff/ellsi.toml model --corner tt`) to see which of its figures move:
 
 The model follows the faulted transistors, as it should, so model_energy stays met; the fault
 shows in the parameters (the line now charges from VDD, to about 1 V) and fails energy_per_bit.
+
+When the driver was drawn, the fault moved to spice/ellsi_tx.spice. signoff now simulates the
+extracted driver, so a patch on its schematic would move no figure. The energy fault is now
+driver_vl_on_vdd (tests/faults/driver_vl_on_vdd.patch), which ties the driver's vl pin to VDD in
+the transmitter, so the pull-up again lifts the line towards VDD less its threshold. It fails
+energy_per_bit at {{fault_driver_vl_on_vdd_fj}} in the CI run of {{ci_commit}}. The figures
+above, and every earlier CI run's, are those of pullup_drain_on_vdd.
 
 ### Phase sweep trial on the extracted core
 The rewritten scripts/phase_sweep.py was tried at ss_cold on the extracted core, with the test
@@ -1321,3 +1331,396 @@ equivalence's whole-logic deck (about 10 minutes a point), and the link decks' 5
 Not tried: a bus offset deck without lane 3, a cheaper setting for the bus equivalence decks
 (validating it needs 50 ps runs of the whole bus logic, an estimated hour each), and windows in the
 idle decks.
+
+### Four-lane bus: figures that no row judges
+The bus's rows are in the README. The offset row's deck ramps lane 1 through its route while
+lanes 0 and 2 decide a steady 60 mV above VL/2 and lane 3 60 mV below. The decision rows' deck
+puts 60 mV on every lane, each lane against both neighbours, at VL 0.35 V, the rows' VL, and not
+at 0.60 V. The equivalence bench takes the single link's setting (20 ns, bypass, reltol 1e-4).
+It was not validated again against a 50 ps reference on the bus, because that needs 50 ps runs
+of the whole bus logic (section "CI time with the four-lane bus"), and its differences in the CI
+run of 9b76986, 9.42 and 9.93 ps, are larger than the single link's 1.42 and 2.21 ps in the
+same run.
+
+The bus benches also print figures that no row judges. In the CI run of 9b76986 (extracted lanes
+and reference, the driver's schematic) they were as below. The link bench's windows moved the
+coupled figure by up to 0.50 mV and vref's error by up to 0.10 mV from the run of 72812a0.
+
+| Figure | Bench | Value | Where |
+|---|---|---|---|
+| vref kick of the four lanes at a sampling edge | link | 2.18 to 7.08 mV | 7.08 mV at ff_hot, VL 0.35 V |
+| vref's error from VL/2 at the sampling edges | link | -1.54 to -3.55 mV | against the 10 mV reference budget |
+| coupled disturbance on a quiet lane between samples | link | -14.69 to +47.46 mV | +47.46 mV at ss_hot, +30.60 mV at ss_cold, both VL 0.60 V; -1.72 mV at tt, VL 0.35 V |
+| skew between the lanes' clock edges at the StrongARM tails | link | 0.06 to 0.22 ps | against 0.1 ns |
+| line kick, nominal sample | clock | 8.60 to 15.51 mV | 15.51 mV at ss_hot, VL 0.35 V |
+| vref kick, nominal sample | clock | 2.05 to 3.59 mV | |
+
+The coupled figure is the largest change of a line end that has held its level for three bits,
+from one sample to the next, while a neighbour switched. At the slow corners and VL 0.60 V it is
+above the plan's 15 mV residue budget. Part of it is the line still creeping to its level
+through the pull-up (14.0 mV on quiet bits with no switching neighbour at ss_hot, VL 0.60 V),
+and the route's coupling between lanes is the kit rules' upper bound (section "Four-lane bus:
+crossed lanes and lane coupling"). No run counted an error, and at VL 0.60 V the input is 300 mV
+either side of VL/2.
+
+The wiring between the four lanes and the reference is not extracted, because it is drawn only
+with the bus's own core. Until then the 9 pF added to the reference is twelve MIM squares of the
+reference's own size in hand SPICE, not drawn.
+
+### Sampling window on the redrawn core
+`make phase-sweep` (scripts/phase_sweep.py) finds the clk_rx phases at which the link passes, on
+the extracted core at every corner, through the link bench with the mission netlists. A phase
+passes when the link bench counts no error at both VL 0.35 and 0.60 V, and a run that gives no
+figure counts as a failure. The sweep has four stages:
+
+1. A coarse sweep over the whole 20 ns period in 1 ns steps (0.51 to 19.51 ns) plus the fixed
+   phase of 10.01 ns, at the link bench's old 20 ns largest step with bypass. Every point is at
+   least 10 ps off a clk_tx edge and off the half period. This stage only brackets each edge.
+2. Both ends of each bracket are run again at a 50 ps largest step without bypass. An end that
+   does not hold there sends every coarse point beyond it to the next round, and the first of
+   them to fail, counting from the fixed phase, becomes the failing end. Each edge is then
+   bisected to 0.1 ns at that step.
+3. The last passing and first failing point of each edge run again at a 25 ps largest step, and
+   the table says whether they agreed. At 20 ps ngspice stops at the first clk_tx edge of every
+   run (section "Confirmation runs stopped at the first clock edge at 20 ps").
+4. At tt and VL 0.35 V the last passing point of each edge runs over 20 fixed-seed mismatch
+   samples, and moves 0.1 ns inward, at most three times, until every sample passes.
+
+The fine steps are needed near the edges, where dout moves while the system register's clock is
+high or close to its rising edge. There a coarse step gives false errors: the coarse stage
+counted one or two errors at several phases between 2.51 and 6.51 ns at tt that the 50 ps runs
+did not count. Each margin is taken from the fixed phase to the last passing point. A corner
+with less than 3 ns either side, an edge that was not located or a confirmation that disagreed
+fails the target, and doc/phase_sweep.md says which.
+
+The sweep recorded in doc/phase_sweep.md ran on the extracted redrawn core with the mission
+netlists, at the commits that file names, all with the circuits of 2ad5399 and the driver's
+schematic. It has not been run again on the extracted driver. Each edge lies between its last
+passing and first failing point, 0.1 ns apart.
+
+| Corner | Window, last passing points | First failing points | Margin, early / late |
+|---|---|---|---|
+| tt | 1.01 to 18.51 ns | 0.91 and 18.61 ns | 9.00 / 8.50 ns |
+| ss_cold | 1.01 to 17.01 ns | 0.91 and 17.11 ns | 9.00 / 7.00 ns |
+| ss_hot | 1.51 to 17.81 ns | 1.41 and 17.91 ns | 8.50 / 7.80 ns |
+| ff_hot | 0.81 to 19.01 ns | 0.71 and 19.11 ns | 9.20 / 9.00 ns |
+
+Every last passing and first failing point ran again at 25 ps and agreed. The fixed phase of
+10.01 ns sits at least 7 ns inside every edge. The early edge is where the decision meets the
+new bit's line just as it crosses VL/2, which the line end does 1.1 to 1.3 ns after clk_tx (the
+model bench's line delays). clk_rx reaches the StrongARM through its own buffers, so the edge
+sits a little earlier. The first failing points count 32 errors, as many as the pattern has
+transitions of one direction. The late edge is where dout no longer reaches the system register
+before the next clk_tx edge. The case that the first sweep's window missed, ss_cold at 17.51 ns,
+fails here as well (64 errors at VL 0.35 V and 32 at 0.60 V at 50 ps), 0.4 ns beyond the last
+passing point.
+
+At tt and VL 0.35 V the last passing point of each edge ran again over 20 fixed-seed mismatch
+samples at 50 ps. At 18.51 ns every sample passed. At 1.01 ns two of the 20 counted 32 errors,
+and at 1.11 ns every sample passed, so the window that all 20 samples pass at tt is 1.11 to
+18.51 ns, with margins of 8.90 and 8.50 ns.
+
+### Make targets
+Every target builds what it needs first. `make link` and `make test` are described in the
+README, and the run times below are those of the recorded runs.
+
+| Target | What it does | In CI |
+|---|---|---|
+| make logic | synthesises each end's test logic, build/logic/*.v, the kit-cell subcircuits *.spice and the link bench's mission netlists *_mission.spice | yes |
+| make layout | draws the core, build/layout/ellsi_rx_core.mag, .gds and .lef, ellsi_lane and ellsi_ref as their own .mag and .gds, and the driver ellsi_driver with its LEF abstract | yes |
+| make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
+| make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (306 runs without the mismatch samples, 63 with them; about two and a half hours on 8 cores beside a CI run) | no |
+| make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
+| make test-mode | the self-test on transistors as the tester runs it, at tt and ss_cold, VL 0.35 and 0.60 V, at a 50 ps step (about 50 minutes a run, four at once) | no |
+| make model-record | errors against VL at every corner from the model, 100 x 127 bits with 12 mV sigma of offset, doc/model_record.md (about 50 minutes on 2 cores) | no |
+| make noise | the StrongARM's input noise, an estimate from .noise, at every corner | no |
+| make energy-split | the whole macro at tt and VL 0.40 V with each part on its own supply (benches/energy_split.sp) | no |
+| make energy-corners | the energy bench at every corner and at VL 0.35, 0.40 and 0.60 V, twelve runs | no |
+| make datasheet-plots | the datasheet's plots from named runs | no |
+
+## Cells and layout
+
+### Blocks and their sources
+The four leaf cells are xschem schematics and the blocks above them are hand SPICE. The receiver
+core's lane and reference and the driver are drawn in Magic by Tcl scripts, and every bench
+that holds them simulates their extracted layout. The self-test logic is SystemVerilog,
+synthesised on sky130_fd_sc_hd by `make logic`, and both ends include its gate netlist as kit
+cells. The link bench carries each end's mission netlist (the cells on din, d, clk_tx, clk_rx
+and dout, the rest tied at their mission-mode levels), the energy bench the whole logic, and
+the equivalence bench runs the two at one setting and compares every bit's line and dout delay.
+The real-number model takes its parameters from block simulations at the same corner.
+
+| Block | Source | Content |
+|---|---|---|
+| ellsi_driver | xschem/ellsi_driver.sch, layout from layout/ellsi_driver.tcl | break-before-make predriver on VDD, NMOS pull-up to VL, NMOS pull-down to ground |
+| ellsi_ref | xschem/ellsi_ref.sch, layout from layout/ellsi_ref.tcl | res_high_po divider from VL, vref at its midpoint, cap_mim_m3_1 decoupling |
+| ellsi_sa | xschem/ellsi_sa.sch | clock buffer and PMOS-input StrongARM, outputs low in reset |
+| ellsi_srlatch | xschem/ellsi_srlatch.sch | inverters, NAND SR latch and output buffer |
+| ellsi_tx | spice/ellsi_tx.spice | test logic, kit flop launching its output on the rising edge of clk_tx, then the driver |
+| ellsi_lane | spice/ellsi_lane.spice, layout from layout/ellsi_lane.tcl | StrongARM with its clock buffer, and SR latch |
+| ellsi_rx_core | spice/ellsi_rx_core.spice | reference, StrongARM and SR latch |
+| ellsi_rx | spice/ellsi_rx.spice | receiver core and test logic |
+| ellsi_tx_logic | rtl/ellsi_tx_logic.sv, rtl/ellsi_prbs7.sv | clock gate, PRBS7 generator and test mux |
+| ellsi_rx_logic | rtl/ellsi_rx_logic.sv, rtl/ellsi_checker.sv | clock gate on the inverted clk_rx and checker |
+| ellsi_test_logic | rtl/ellsi_test_logic.sv | both ends in one top, for the stock flow (flow/) |
+| ellsi_link | model/ellsi_link.sv | real-number model from the launch flop's D input to dout |
+| ellsi_route | spice/ellsi_route.spice | 20 RC sections of met3 for the benches, values from scripts/route_caps.py |
+| ellsi_rx_core layout | layout/ellsi_rx_core.tcl | the drawn core, placing the lane cell of layout/ellsi_lane.tcl (from layout/ellsi_sa.tcl and layout/ellsi_srlatch.tcl) and the reference cell of layout/ellsi_ref.tcl, which share the drawing helpers of layout/ellsi_draw.tcl |
+
+The receiver samples on the rising edge of clk_rx, the inverted 50 MHz clock, so the sample
+falls 10 ns after launch. dout holds through the StrongARM's reset, and the system registers it
+on the falling edge of clk_rx.
+
+### Drawn receiver core: floorplan and extraction
+`make layout` draws two Magic cells with the kit's own device procedures and explicit wires, the
+lane (ellsi_lane: the StrongARM, its clock buffer and the SR latch) and the reference
+(ellsi_ref), and a top cell ellsi_rx_core that places them and draws the wires between them.
+Each cell is written as its own GDS into build/layout, with the .mag files and the core's LEF
+abstract (ellsi_rx_core.lef). The lane keeps line, vref, clk_rx, dout, vdd and vss on its edges,
+so that a receiver of several lanes can place it again. The picture in the README is made from
+build/layout/ellsi_rx_core.gds by scripts/layout_png.py (`make layout-picture`).
+
+The lane sits beside the MIM array, north of it in the drawing, and right of the resistor
+column. Between the column and the MIM array runs a channel that carries vss up from the
+bottom edge, vref up from the MIM top plates and the divider's midpoint, and the line down from
+the top edge to the lane.
+
+| Region | Content | Matching |
+|---|---|---|
+| reference (left and bottom) | ten res_high_po_0p35 bars of 55 um in one column inside a substrate ring, four 19.4 um cap_mim_m3_1 squares right of it, their bottom plates on vss | bars in the order dummy, U L L U U L L U, dummy, so both halves share one centroid; dummies on vss |
+| lane, StrongARM (left half of the lane) | input pair, latch pairs, tail, resets and clock buffer in one n-well with an n-tap ring, and a substrate ring round the lane | input pair as a common-centroid quad of four fingers each (A B B A / B A A B) with a dummy at each row end; latch PMOS pair A B B A; latch NMOS pair A B B A; line and vref enter the quad on equal met2 tracks; the StrongARM is mirror-symmetric about its axis |
+| lane, SR latch | set and reset inverters on either side of the StrongARM's outputs, NAND latch and output buffer beside the clock buffer | none |
+
+| Figure | Value | Run |
+|---|---|---|
+| size | 59.86 x 70.10 um (4200.7 um²) | `signoff run signoff/ellsi_core.toml` on e75e3b1, and the CI runs of 2ad5399, 7e6774d, 16d1cfe and 9b76986 |
+| wiring capacitance, extracted (C only) | 280.3 fF in all | the same runs |
+| wiring capacitance by net | 147.5 fF vref to vss, mostly around the MIM squares, 55.6 fF vdd to vss, 10.1 and 10.0 fF on outp and outn, 9.0 fF on each of xn and xp, 8.8 fF on clkb | summed from build/extracted/ellsi_rx_core.spice of `signoff extract signoff/ellsi_core.toml ellsi_rx_core` on the GDS of e75e3b1 |
+| DRC (KLayout deck and Magic's full rules) | no error | the same runs |
+| LVS | 43 devices and 6 ports match | the same runs |
+| LEF abstract | pins on their own metal, the rest as obstructions, passes signoff's lef check | the same runs |
+| clock to output, core configuration | 3.215 ns at ss_cold in the CI run of 2ad5399, 3.202 ns in those of 16d1cfe and 9b76986 | |
+| planted fault (outputs crossed into the SR latch) | caught by LVS | the same runs |
+
+The lane measures 31.4 by 25.3 um, and the MIM array with its top-plate bar 44.6 um in height,
+so the core is 70.1 um high. Right of the lane, above the MIM array, about 13 by 25 um is still
+empty. The clock buffer, the tail, the latch PMOS pair and the SR latch's inverters were made
+smaller for energy after the redraw, in four recorded attempts (section "Energy attempts on the
+redrawn core"), and the figures above are those of the kept attempt. In the LEF abstract line
+and clk_rx are inputs (clk_rx of use clock), dout an output, and vdd, vl and vss inout pins of
+use power and ground.
+
+### Drawn driver: line settling
+layout/ellsi_driver.tcl draws ellsi_driver, the break-before-make predriver and the NMOS output
+stage, in the manner of the lane: the kit's device procedures and explicit wires, no router. The
+line pin sits on met3 at the edge that faces the route, and d, vdd, vl and vss on the cell's
+edges, so that the bus's transmitter can place the cell four times. The line's own wire is kept
+short because it is charged from VL together with the route's 1.15 pF, and pu and pd are kept
+short because each is charged from VDD on every edge of its own direction (32 of 127 bits). The
+vl and vss wires carry the line's charge, under 1 mA at the edge, and the predriver's
+cross-coupled pair is kept compact so that its break-before-make gap stays as simulated. No
+matching is needed.
+
+With its layout key set, every bench that carries ellsi_tx or ellsi_bus_tx simulates the
+extracted driver, and the driver's schematic carries no estimated wire load. Its own
+configuration, signoff/ellsi_driver.toml, judges DRC, LVS, extraction, the LEF abstract and one
+row on the driver alone. The row line_settle comes from the timing budget: the line end must be
+within 10% of its final level at most 5.0 ns after d switches (6.0 ns after launch less the
+launch flop's 1.0 ns), through the 20-section route at ss_cold and ss_hot, VL 0.35 and 0.60 V.
+The note in xschem/ellsi_driver.sch gives 4.4 ns at ss_hot and VL 0.60 V for the schematic, so
+the row has about 0.6 ns to lose, and any capacitance that the drawing adds to pu, pd or the
+line shows in it. The bench prints the line end's residue at the sampling instant, 9 ns after d,
+beside it. No row judges the residue, because a capacitance-only extraction cannot move it near
+the 15 mV residue budget (R27 in doc/design_review.rst).
+
+CI run of {{ci_commit}}, extracted driver:
+
+| Corner | VL | Line end within 10% of its final level, after d | Residue 9 ns after d |
+|---|---|---|---|
+| ss_cold | 0.35 V | {{driver_settle_ss_cold_035}} | {{driver_residue_ss_cold_035}} |
+| ss_cold | 0.60 V | {{driver_settle_ss_cold_060}} | {{driver_residue_ss_cold_060}} |
+| ss_hot | 0.35 V | {{driver_settle_ss_hot_035}} | {{driver_residue_ss_hot_035}} |
+| ss_hot | 0.60 V | {{driver_settle_ss_hot_060}} | {{driver_residue_ss_hot_060}} |
+
+The driver measures {{driver_size}}, with {{driver_wiring_ff}} of extracted wiring, and DRC,
+LVS and the LEF check give {{driver_layout_checks}} in the same run. The planted layout fault,
+the output pull-up's gate on pd in layout/ellsi_driver.tcl, changes pd's fan-out, and LVS
+catches it ({{fault_driver_layout_result}}). The energy fault moved out of the driver's
+schematic at the same time (section "Model bench with the pull-up drain on VDD (planted circuit
+fault)").
+
+## CI history
+
+### CI runs and their time
+.ci/run prints its wall time, its core-minutes (the user and system time of every process that
+it waited for, from the shell's `times`) and, from the run folders' file times, the run time of
+each bench and fault (scripts/ci_times.py). Each run below is the whole .ci/run on a clean clone
+with an empty HOME, on the 8-core machine, or held to two cores with `taskset -c 0,1`.
+
+| Run | Commit | Cores | Wall time | Core-minutes | SIGNOFF |
+|---|---|---|---|---|---|
+| review run of the plan (its section "Simulation cost"), not repeated here | f5b32f0 | 8 | 2822 s | 162 | PASS |
+| the same review run, held to two cores, not repeated here | f5b32f0 | 2 | 4983 s | 155 | PASS |
+| equivalence, decide and first offset setting | 2aeefce | 8 | 1746 s | 117.0 | PASS |
+| offset ramp narrowed, with other runs on the six other cores | fb9ea73 | 2 | 3527 s | 113.4 | PASS |
+| offset ramp narrowed, nothing else running | 7e6774d | 8 | 1586 s | 111.5 | PASS |
+| the same CI content, nothing else running on the machine | 25fc863 | 2 | 3021 s | 98.2 | PASS |
+| settling wait at large steps, KLU, offset trip search, nothing else running | 16d1cfe | 8 | 1083 s | 79.5 | PASS |
+| the same CI content, nothing else running on the machine | 9431f02 | 2 | 2603 s | 83.0 | PASS |
+| the same CI content again, nothing else running | 3481bfa | 8 | 960 s | 73.8 | PASS |
+| the four-lane bus added (signoff/ellsi_bus.toml), nothing else on cores 0 and 1, a short code scan on others near its start | 72812a0 | 2 | 7652 s | 244.8 | PASS |
+| link decks at 50 ps only in windows at the clock edges, bus decide rows split, equivalence decks one after the other, the bus's sign-off beside the others, nothing else running | 9b76986 | 8 | 1714 s | 185.5 | PASS |
+| the driver drawn and simulated extracted in every bench that carries it, signoff/ellsi_driver.toml added, nothing else running | {{ci_commit}} | 8 | {{ci_wall_8}} | {{ci_core_minutes_8}} | {{ci_signoff_8}} |
+| the same CI content, held to two cores, nothing else running | {{ci_commit_two_cores}} | 2 | {{ci_wall_2}} | {{ci_core_minutes_2}} | {{ci_signoff_2}} |
+
+fb9ea73, 7e6774d and 25fc863 run the same CI (7e6774d changed only the test-mode deck, which CI
+does not run), as do 16d1cfe, 9431f02 and 3481bfa (9431f02 changed only documents, 3481bfa
+documents and a comment in benches/link.sp). The run of 3481bfa gave every figure and fault of
+the run of 16d1cfe, in 960 s and 73.8 core-minutes, so two runs of the same content on this
+machine differed by about 6 core-minutes.
+
+The single link's budget was 20 minutes and 60 core-minutes on 8 cores, with 90 core-minutes
+and the two-core hour held. The 8-core wall time (18.0 and 16.0 minutes), the 90 core-minute
+bound and the two-core hour were met by the runs of 16d1cfe, 3481bfa and 9431f02. The 60
+core-minute aim was missed after four recorded attempts (section "CI time against the budget"),
+with 73.8 core-minutes on eight cores and 83.0 on two the best figures. With the bus the budget
+is 30 minutes and 120 core-minutes on 8 cores and 100 minutes on two (section "CI time with the
+four-lane bus").
+
+### Time by bench in the CI runs of 7e6774d and 16d1cfe
+The time from each run's start to its log's end, with up to eight runs at once, so the times add
+up to about the core-minutes. Both runs on 8 cores.
+
+| Bench or fault | Runs | Time each, s (mean, least to most) | Total, minutes | Total in CI 7e6774d, minutes |
+|---|---|---|---|---|
+| link | 10 | 82 (77 to 86) | 13.6 | 20.2 |
+| offset | 100 | 8 (6 to 12) | 14.0 | 24.2 |
+| decide | 102 | 6 (5 to 9) | 10.8 | 11.3 |
+| energy | 1 | 239 | 4.0 | 5.6 |
+| idle | 4 | 38 (37 to 40) | 2.6 | 2.9 |
+| model (block decks and its whole-logic link, side by side) | 1 | 245 | 4.1 | 5.2 |
+| logic | 1 | 1 | 0.0 | 0.0 |
+| flow | 1 | 112 | 1.9 | 1.8 |
+| equivalence (two decks side by side at each point) | 2 | 374 (368 to 380) | 12.5 | 16.9 |
+| fault launch_flop_pins_swapped (link at tt) | 1 | 81 | 1.3 | 2.0 |
+| fault pullup_drain_on_vdd (energy) | 1 | 219 | 3.6 | 5.8 |
+| fault mission_pins_reversed (equivalence at ss_cold) | 1 | 359 | 6.0 | 10.1 |
+| fault checker_latency_short (logic) | 1 | 1 | 0.0 | 0.0 |
+| core configuration (decide on the core alone, and its LVS fault) | 3 | | 0.2 | 0.2 |
+
+signoff starts the spec runs in the order of the specification's rows, so the equivalence
+bench's whole-logic decks come last, and the faults run after the spec check: 694 s of spec and
+360 s of faults in the run of 16d1cfe. Three changes made the difference from 7e6774d (section
+"Settling wait, solver and trip search"). The link deck lets the step grow in the 2 us of
+power-up and settling before the first clock edge, which held 42009 of a run's 103503 time
+points at 50 ps, and keeps every bit within 2.4 ps of the 50 ps reference at all ten points. The
+link and energy decks take the KLU solver at the same time points, with the energy and
+equivalence figures unchanged. The offset bench stops its ramp 20 decisions past each sample's
+rising trip point and 4.5 past its falling one, every trip point within one 1 mV step of the
+ramp over the whole span. The whole-logic decks also ran faster than KLU alone explains, with
+fewer memory-heavy runs beside them.
+
+The same CI content held to two cores (9431f02) took 2603 s (43.4 minutes) and 83.0
+core-minutes, spec 2144 s and faults 425 s. There the energy and model benches' whole-logic
+decks took 418 and 386 s, against 239 and 245 s on eight cores (side by side in both runs), so
+two cores counted more core-minutes than eight this time, where the runs of 7e6774d and 25fc863
+had it the other way round. The cause was not looked into. What is left of the single link's
+time is mostly work that no setting tried here removes: six runs of the whole test logic on
+transistors (the energy and model benches, both equivalence points and two faults), 4 to 6
+minutes each, of which about 40 s is ngspice's subcircuit expansion of the kit cells, the link
+bench's 50 ps step over the 127 bits, and 202 sampled offset and decide runs.
+
+### Time by bench in the CI run of 9b76986
+The CI run of 72812a0, held to two cores, added the bus configuration: 244.8 core-minutes and
+7652 s, the bus 159.6 core-minutes of it (link 45.6, offset 37.3, equivalence 31.6, decide
+25.7), past the plan's bounds and past the two hours in which a CI run must finish to land. Five
+changes followed (section "CI time with the four-lane bus", attempts 4 to 8), and the CI run of
+9b76986 on 8 cores measured them. Time by bench, from each run's start to its log's end, with up
+to eight runs at once:
+
+| Bench or fault | Link configuration: runs, time each (s), total (min) | Bus configuration: runs, time each (s), total (min) |
+|---|---|---|
+| link | 10, 45 (42 to 49), 7.5 | 9, 227 (195 to 256), 34.0 |
+| offset | 100, 8 (5 to 12), 12.5 | 100, 20 (13 to 24), 32.8 |
+| equivalence (two decks one after the other at each point) | 2, 329 (317 to 340), 11.0 | 2, 876 (826 to 925), 29.2 |
+| decide | 102, 5 (4 to 8), 8.7 | 100, 6 (5 to 11), 10.7 |
+| clock (bus only) | | 4, 9 (9 to 10), 0.6 |
+| energy | 1, 245, 4.1 | 1, 416, 6.9 |
+| model | 1, 247, 4.1 | |
+| idle | 4, 30 (28 to 33), 2.0 | 4, 76 (70 to 78), 5.0 |
+| flow | 1, 113, 1.9 | 1, 76, 1.3 |
+| logic | 1, 2, 0.0 | 1, 1, 0.0 |
+| faults | 4: mission_pins_reversed 337 s, pullup_drain_on_vdd 162 s, launch_flop_pins_swapped 40 s, checker_latency_short 2 s; 9.0 | 2: bus_lanes_crossed 180 s, bus_lanes_tapped_wrong 7 s; 3.1 |
+| all | 226 runs, 60.8 | 224 runs, 123.7 |
+
+The link configuration took 1140 s of spec and 338 s of faults on three cores and the drawn core
+9 s after it. The bus took 1508 s of spec and 180 s of faults on five, and set the wall time of
+1714 s (28.6 minutes), within the 30 minutes on 8 cores. The 185.5 core-minutes are over 120,
+and the bus's 123.7 alone exceed the 40 or so that the plan left it. The two-core wall time of
+this content was not measured, since only one whole CI run was made, on 8 cores.
+
+The CI run of {{ci_commit}} added the drawn driver (signoff/ellsi_driver.toml, and the extracted
+driver in every bench that carries it) and took {{ci_wall_8}} and {{ci_core_minutes_8}}
+core-minutes on 8 cores, the bus {{ci_bus_core_minutes_8}} of them. Held to two cores, the run
+of {{ci_commit_two_cores}} took {{ci_wall_2}} and {{ci_core_minutes_2}} core-minutes. The
+README's "CI time" gives each bus bench's share.
+
+### Link figures from 2ad5399 to 9b76986
+The table gives every row of the link configuration in the CI run of 2ad5399, the first on the
+redrawn core with the sizes of the fourth energy attempt and single-gate clock gates, and in the
+CI run of 16d1cfe on 8 cores, on the same circuits after the equivalence, offset and decide benches took cheaper
+settings, the link deck's settling wait ran at large steps, the link and energy decks took the
+KLU solver and the offset bench became a trip search. Both simulate the extracted core and the
+driver's schematic, with the synthesised test logic on transistors in mission mode. The margin
+is that of 16d1cfe. The CI run of 72812a0, held to two cores with the bus added, and the CI run
+of 9b76986 on 8 cores, with the link deck's 50 ps step held only in windows at the clock edges,
+gave every figure of the later column and the same caught faults again.
+
+| Row | Limit | CI 2ad5399 | CI 16d1cfe | Margin | Where | Status |
+|---|---|---|---|---|---|---|
+| errors_typical | at most 0 bits | 0 | 0 | | tt, VL 0.35 V | met |
+| errors | at most 0 bits | 0 | 0 | | every corner, VL 0.35 and 0.60 V | met |
+| errors_vl030 | at most 0 bits | 0 | 0 | | tt, VL 0.30 V | met |
+| errors_vl025 (stretch) | at most 0 bits | 0 | 0 | | tt, VL 0.25 V | met |
+| offset_sigma | at most 12 mV | 10.18 mV | 9.73 mV | 2.27 mV | tt, 100 samples | met |
+| offset_sigma_stretch (stretch) | at most 8 mV | 10.18 mV | 9.73 mV | -1.73 mV | tt, 100 samples | missed, listed in signoff/pending |
+| decision | at most 0 decisions | 0 | 0 | | ss_cold, 100 samples | met |
+| clock_to_output (link configuration) | at most 5 ns | 3.181 ns | 3.168 ns | 1.83 ns | ss_cold | met |
+| clock_to_output (core configuration) | at most 5 ns | 3.215 ns | 3.202 ns | 1.80 ns | ss_cold | met |
+| energy_per_bit | at most 750 fJ | 450.93 fJ | 451.21 fJ | 299 fJ | tt, VL 0.40 V, energy bench, 20 ns step | met |
+| reference_current | at most 2 uA | 1.478 uA | 1.478 uA | 0.52 uA | ff_hot, VL 0.60 V | met |
+| idle_vdd_current | at most 1 uA | 0.112 uA | 0.112 uA | 0.89 uA | ff_hot, VL 0.60 V | met |
+| model_energy | at most 15 % | 0.059 % | 0.005 % | 15.0 % | tt, VL 0.40 V, the model against the whole macro | met |
+| logic_bench | at most 0 checks | 0 | 0 | | RTL around the model and gate netlists in Icarus, no corner | met |
+| flow_violations | at most 0 violations | 0 | 0 | | stock flow, no corner | met |
+| flow_slack | at least 0 ns | 0.135 ns | 0.135 ns | 0.135 ns | hold at fast_cold | met |
+| energy_errors (ours) | at most 0 bits | 0 | 0 | | tt, VL 0.40 V, whole macro | met |
+| equivalence_delay_ss_cold (ours) | at most 20 ps | 0.27 ps | 1.42 ps | 18.6 ps | ss_cold, VL 0.35 V | met |
+| equivalence_errors_ss_cold (ours) | at most 0 bits | 0 | 0 | | ss_cold, VL 0.35 V, both decks 0 | met |
+| equivalence_delay_ss_hot (ours) | at most 20 ps | 0.13 ps | 2.21 ps | 17.8 ps | ss_hot, VL 0.60 V | met |
+| equivalence_errors_ss_hot (ours) | at most 0 bits | 0 | 0 | | ss_hot, VL 0.60 V, both decks 0 | met |
+| drawn core: DRC, LVS, LEF | clean, match, pass | clean, 43 devices and 6 ports match, pass | clean, 43 devices and 6 ports match, pass | | signoff/ellsi_core.toml | met |
+
+Between the two runs no circuit changed, and the figures moved with the benches' settings. The
+offset deck runs at a 5 ns largest step with reltol 1e-4 over a narrower ramp, where the old
+deck's default tolerance let single decisions go against the ramp and read sigma about 0.4 mV
+high, and now as a trip search, every trip point within one 1 mV step of the ramp over the whole
+span (section "Settling wait, solver and trip search"). The decide deck runs at a 2 ns step with
+reltol 1e-5, within 1% of the old deck's delays. The energy bench is back at its 20 ns step,
+0.084% above a 50 ps run. The equivalence bench's own setting (20 ns, bypass, reltol 1e-4) puts
+the decks 1.4 and 2.2 ps apart against 0.01 and 0.02 ps at 50 ps without bypass, within 5 ps of
+that reference with and without 5 fF on dout (section "Time step of the equivalence bench").
+
+The model bench's parameters in the run of 16d1cfe were an offset of -9.01 mV, a line of
+1.198 pF settling in 2.27 ns rising and 2.76 ns falling, 77.4 and 78.6 fJ per line rise and
+fall, 17.3 fJ per clk_tx cycle and 317.8 fJ per clk_rx cycle. The StrongARM's kick on the line
+end, which the decide bench prints, was 9.27 mV at ss_cold and 13.86 mV at ss_hot.
+
+The five planted faults of that time were caught in the CI run of 16d1cfe: the launch flop's CLK
+and D swapped in spice/ellsi_tx.spice failed errors_typical (64 errors), the driver's pull-up
+drain moved from VL to VDD in xschem/ellsi_driver.sch (pullup_drain_on_vdd) failed
+energy_per_bit (954.10 fJ), the checker's warm-up one register short failed logic_bench (15
+failed checks), the kept cells' first two pins written in reverse by scripts/netlist_spice.py
+failed equivalence_errors_ss_cold (64 errors on the mission deck against 0 on the whole logic),
+and the StrongARM outputs sent to the wrong SR latch inputs in layout/ellsi_sa.tcl failed LVS.
+The CI run of 9b76986 caught the same five with the same figures.
