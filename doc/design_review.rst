@@ -7,8 +7,10 @@ of the plan and the specification added three cases (R8 to R10), and a review of
 test mode, crossings and drawn core added three more (R11 to R13). A review of the plan's
 sections on the drawn core's energy, the mission path, the window and the bus added five
 (R14 to R18), and a review of the plan's sections on CI's cost, the drawn driver, the views for
-the integrator's flow and the 100 Mb/s mode added six (R19 to R24). The table keeps each finding
-that held, how the plan changed, and the run or test that now covers it.
+the integrator's flow and the 100 Mb/s mode added six (R19 to R24). A fifth review, of the drawn
+driver, the lane's wire and the bus's cost, added R25 to R27. Its findings on the lane's redraw
+wait for that step. The table keeps each finding that held, how the plan changed, and the run or
+test that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +129,8 @@ that held, how the plan changed, and the run or test that now covers it.
        configuration (the layout fault). The circuit faults sit where schematics are still
        simulated (ellsi_tx or ellsi_driver), and the one that comes with the model moves the
        energy.
-     - The [[fault]] entries of signoff/ellsi_core.toml and signoff/ellsi.toml, run in CI.
+     - The [[fault]] entries of signoff/ellsi_core.toml and signoff/ellsi.toml, run in CI. Since
+       the driver is drawn, both circuit faults sit in spice/ellsi_tx.spice (R20).
    * - R12
      - The logic-bench cases first written for R1 expected pass = 1 with the checker released
        one edge early or late. Against the fixed-latency checker of R9 that compares bit k with
@@ -156,8 +159,8 @@ that held, how the plan changed, and the run or test that now covers it.
      - serious
      - The energy bench holds the whole macro with each end's whole gate netlist, and the
        locked row reads energy.energy_fj. The model bench's transistor link is the whole macro.
-     - energy_per_bit on the energy bench in CI, and the planted fault pullup_drain_on_vdd,
-       which fails it.
+     - energy_per_bit on the energy bench in CI, and the planted fault driver_vl_on_vdd, which
+       fails it.
    * - R15
      - A mission-path deck built from its own kit cells, ellsi_driver and ellsi_rx_core misses
        every slip in the shipped ellsi_tx or ellsi_rx. With the launch flop's D taken from the
@@ -219,15 +222,18 @@ that held, how the plan changed, and the run or test that now covers it.
      - Not built yet. The hardened receiver end is a later step, and its link runs at tt and
        ss_cold will cover this.
    * - R20
-     - Drawing ellsi_driver voids pullup_drain_on_vdd. Once the driver has its layout key,
-       signoff simulates the extracted layout, the patched schematic moves nothing, the energy
-       stays near 451 fJ, the fault is missed and CI fails on every landing.
+     - Drawing ellsi_driver voids the energy fault planted in its schematic (the pull-up's drain
+       on VDD). Once the driver has its layout key, signoff simulates the extracted layout, the
+       patched schematic moves nothing, the energy stays near 451 fJ, the fault is missed and CI
+       fails on every landing.
      - serious
-     - Before the driver gets its layout key, the energy fault moves into hand SPICE that is
-       still simulated (the driver's vl pin tied to vdd in spice/ellsi_tx.spice), and the
-       driver's drawn slips go to LVS in its own analog configuration.
-     - Not built yet. The driver is still simulated from its schematic, where
-       pullup_drain_on_vdd fails energy_per_bit in CI; the drawn driver is a later step.
+     - Before the driver got its layout key, the energy fault moved into hand SPICE that is
+       still simulated: driver_vl_on_vdd, the driver's vl pin tied to vdd in
+       spice/ellsi_tx.spice. The driver's drawn slips go to LVS in its own analog
+       configuration, signoff/ellsi_driver.toml.
+     - The faults of both configurations in the CI run of {{ci_commit}}: driver_vl_on_vdd fails
+       energy_per_bit at {{fault_driver_vl_on_vdd_fj}}, and the output pull-up's gate on pd in
+       layout/ellsi_driver.tcl is caught by LVS.
    * - R21
      - A cheaper offset deck checked with each trip point within 0.1 mV. Trip points lie on the
        ramp's 1 mV grid, so a 10 uV shift of one threshold moves a trip point by 1 mV and the
@@ -265,7 +271,10 @@ that held, how the plan changed, and the run or test that now covers it.
        at a tolerance that keeps every decision while clock to output comes from four runs at
        the kept one. The CI run of 9b76986 took 28.6 minutes on 8 cores, within 30, and 185.5
        core-minutes, over 120 after eight recorded attempts (signoff/pending,
-       ci_time_with_bus); the two-core wall time of that content was not measured.
+       ci_time_with_bus); the two-core wall time of that content was not measured. With the
+       drawn driver, the CI run of {{ci_commit}} took {{ci_wall_8}} and
+       {{ci_core_minutes_8}} core-minutes on 8 cores, and the run of
+       {{ci_commit_two_cores}} {{ci_wall_2}} held to two cores (README, "CI time").
    * - R24
      - The equivalence bench's planted fault "the mission netlist leaves out the checker's cell
        on dout" removes about 1.8 fF from a weak output buffer and moves dout by about 16 to
@@ -276,3 +285,42 @@ that held, how the plan changed, and the run or test that now covers it.
        fault in CI is a slip in the mission netlist's generator, caught by an equivalence row.
      - The one-off 5 fF runs in doc/design_notes.md ("Time step of the equivalence bench"), and
        the planted fault mission_pins_reversed, caught by equivalence_errors_ss_cold in CI.
+   * - R25
+     - The bus built from ellsi_sa and ellsi_srlatch as schematics. Those carry no wire loads
+       since the core was drawn, so each bus lane misses about 53 fF of switching wire (about
+       170 fJ at 1.8 V if all of it swung). The bus's energy row and clock to output would pass
+       on unwired lanes, and a redrawn lane could move no bus figure.
+     - serious
+     - The bus lists ellsi_lane and ellsi_ref as drawn cells, each with its GDS, a hand SPICE
+       netlist and capacitance extraction, so it simulates drawn lanes from the start, and now
+       the drawn ellsi_driver as well. The README says that the wires between the lanes and the
+       reference are not extracted until the bus core is drawn.
+     - scripts/check_extracted.py in `make signoff`, which reads every bus run's netlist and
+       fails unless it simulated the extracted ellsi_lane and ellsi_ref (every bus run since
+       the CI run of 72812a0) and ellsi_driver (since the CI run of {{ci_commit}}).
+   * - R26
+     - The bus inside 120 core-minutes. The single link takes 74 to 81, leaving about 40, while
+       the bus's ten link runs (nine error rows and a fault) at four times a 2.2-minute run
+       would take about 88 before its 202 sampled runs. The budget cannot be seen to hold or
+       fail until the bus's decks are timed.
+     - serious
+     - The bus times one link run, one offset sample and one decide sample before its rows are
+       written, states its share from those timings, records a miss of 120 core-minutes as an
+       attempt, and keeps the two wall-time bounds.
+     - The README's CI-time table with the bus: the wall time on 8 cores and held to two, the
+       core-minutes and each bus bench's time, in the CI runs of 9b76986 and {{ci_commit}}. The
+       timings before the rows were written and the attempts are in doc/design_notes.md ("CI
+       time with the four-lane bus"). The 120 core-minutes are missed (signoff/pending,
+       ci_time_with_bus).
+   * - R27
+     - The driver's row read the residue 9 ns after d, at most 15 mV. The schematic's note gives
+       10% of 0.60 V left 4.4 ns after d at ss_hot, about 3 to 5 mV at 9 ns, so a
+       capacitance-only extraction of the drawing cannot move it near 15 mV, and the row cannot
+       fail on anything the drawing changes.
+     - serious
+     - The row reads the timing budget: the line end within 10% of its final level at most
+       5.0 ns after d, at ss_cold and ss_hot, VL 0.35 and 0.60 V (about 0.6 ns to lose). The
+       residue at 9 ns is printed beside it.
+     - The row line_settle of signoff/ellsi_driver.toml on the extracted driver,
+       {{driver_settle_worst_ns}} in the CI run of {{ci_commit}}, and the driver's layout fault
+       (the output pull-up's gate on pd in layout/ellsi_driver.tcl), caught by LVS.
