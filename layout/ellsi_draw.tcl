@@ -2,7 +2,7 @@
 
 namespace eval ellsi_draw {
     variable origin {0 0}
-    namespace export grid rect hwire vwire via1 via2 place
+    namespace export grid rect hwire vwire via1 via2 place tap_layers
 }
 
 proc ellsi_draw::grid {value} {
@@ -28,6 +28,14 @@ proc ellsi_draw::hwire {layer y x1 x2 {width 0.26}} {
 proc ellsi_draw::vwire {layer x y1 y2 {width 0.26}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# diffusion and contact layers of a tap: n (nsd in the n-well) or p (psd in the substrate)
+proc ellsi_draw::tap_layers {kind} {
+    if {$kind eq "n"} {
+        return {nsd nsc}
+    }
+    return {psd psc}
 }
 
 # m1 landing stretched vertically; m2 landing stretched along m2dir (h or v)

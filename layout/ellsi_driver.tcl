@@ -84,13 +84,7 @@ proc driver::pad {type y w} {
 
 # Row of substrate or n-well contacts at height y from x1 to x2, with li and met1 over it
 proc driver::tap_row {kind y x1 x2} {
-    if {$kind eq "n"} {
-        set diffusion nsd
-        set contact nsc
-    } else {
-        set diffusion psd
-        set contact psc
-    }
+    lassign [tap_layers $kind] diffusion contact
     rect $diffusion [expr {$x1 - 0.205}] [expr {$y - 0.205}] [expr {$x2 + 0.205}] [expr {$y + 0.205}]
     rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
     rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]

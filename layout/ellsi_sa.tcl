@@ -30,13 +30,7 @@ proc ellsi_sa::tap_stack {x y} {
 
 # Tap ring on a centre-line rectangle; kind n (nsd in n-well) or p (psd in substrate)
 proc ellsi_sa::tap_ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set diffusion nsd
-        set contact nsc
-    } else {
-        set diffusion psd
-        set contact psc
-    }
+    lassign [tap_layers $kind] diffusion contact
     foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
         rect $diffusion [expr {$a1 - 0.205}] [expr {$b1 - 0.205}] [expr {$a2 + 0.205}] [expr {$b2 + 0.205}]
         rect $contact [expr {$a1 + 0.3}] [expr {$b1 - 0.085}] [expr {$a2 - 0.3}] [expr {$b2 + 0.085}]

@@ -223,6 +223,36 @@ extraction found no res_high_po. The cells are now written by layout/ellsi_cells
 Magic session (Makefile target layout), and `signoff extract signoff/ellsi_bus.toml ellsi_lane
 ellsi_ref` matches both cells.
 
+### Driver's first drawing against Magic's DRC
+The first drawing of layout/ellsi_driver.tcl had 19 errors in Magic's own DRC, in three places.
+Via landings on the thin met1 bridges between the 0.5 um NMOS drains left notches in met1, so
+each of those junctions is now one solid met1 block. The via that takes pd down to the
+pull-down's gate sat 0.1 um from the pull-down's source strip and moved 0.22 um to the left. A
+met3 corner at pd's jog lacked its outer square, so wire ends now run half a width past a corner.
+
+### Driver pins on a shared rail
+vdd (met1) and vl (met2) share the width of the driver's top rail. With both labels under one
+box, Magic's `port make` stopped with "Exactly one label may be present under the cursor box".
+Each label now sits on its own half of the rail.
+
+### Driver drawn over its old layout
+The driver's rule runs in build/layout after the core's rule has emptied the folder, but a
+rebuild of the driver alone found its old ellsi_driver.mag there, and Magic loaded it and drew
+over it. The rule now deletes the driver's own .mag first.
+
+### Pull-up's two gate fingers joined round the device
+At L 0.15 um the kit contacts the two gates of the pull-up (W 4 um, nf 2) at alternate ends,
+and nothing joins them. The first drawing looped met1 round the device's right side, as the
+StrongARM's tail does, which cost pu 0.4 fF and ran it beside the vl terminal. The fingers are
+now joined by a poly bridge below the diffusion and pu enters at the lower contact: pu fell from
+5.20 to 4.82 fF, the cell narrowed from 8.2 to 7.7 um, and the worst line_settle went from 4.303
+to 4.298 ns (`signoff run signoff/ellsi_driver.toml`, before and after).
+
+### Driver tests that read the script's own band
+The first tests of benches/measure/driver.py computed their expected settle times from the
+script's own 10% band, so a band halved in the script failed only 2 of 18 tests. The expected
+values are now written out (ln 10 time constants, and 9 ns), and the same change fails 8.
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
@@ -1331,6 +1361,87 @@ equivalence's whole-logic deck (about 10 minutes a point), and the link decks' 5
 Not tried: a bus offset deck without lane 3, a cheaper setting for the bus equivalence decks
 (validating it needs 50 ps runs of the whole bus logic, an estimated hour each), and windows in the
 idle decks.
+
+### Offset trip search: the falling trip point and vref's memory
+While the StrongARM evaluates, its input pair lifts vref by about 4.3 mV, and reset takes the
+lift back. During the 10 ns of evaluation the divider pulls vref down by about 0.1 mV, so every
+decision leaves vref a little lower than it found it. While the clock runs, vref settles about
+half the lift below its quiet value at each sampling edge. This is the effect met on the bus
+(section "Bus reference short by its whole budget at 3 pF").
+
+The offset bench starts from the operating point with vref quiet. During the trip search vref
+walks down towards its clocked level, keeping 0.956 of its remaining distance at each decision,
+a time constant of 22 decisions (443 ns). The StrongARM compares the line with vref, so each
+trip point is read low by vref's drop at that decision. The falling trip point comes 42
+decisions after the rising one, so it is read lower still.
+
+The value of each decision matters little. A decision of 1 lifts vref by 4.42 mV and a decision
+of 0 by 4.27 mV (run without mismatch), so a run of 1s settles vref only about 0.08 mV lower
+than a run of 0s. The dependence on the turn recorded in "Settling wait, solver and trip search"
+therefore comes mostly from how many decisions of either value came before the falling trip
+point.
+
+We ran the offset bench at tt on the extracted core of d2a05a9. Each run used a copy of the tree
+outside the project that carries only the deck change named below, without mismatch and over its
+100 fixed-seed samples, with `signoff sim signoff/ellsi.toml offset --corner tt --samples 0 -j 1
+--out DIR` and `signoff sim signoff/ellsi.toml offset --corner tt --samples 100 -j 2 --out DIR`.
+A one-off script outside the project read vref 0.5 ns before each rising clk_rx edge, less its
+operating point, and took the trip points through benches/measure/offset.py.
+
+| Run | Change to benches/offset.sp |
+|---|---|
+| probe | also saves v(xrx.vref) and writes it with the bench's columns to probe.txt |
+| clamp | probe, plus a behavioural current of 10 mS times (v(xrx.vref) - v(quiet)), on for 2 ns ending 1 ns before each rising clk_rx edge, where quiet holds vref's operating point on 1 uF |
+| settled | probe, with tstart 200 decisions later, so the clock runs 200 decisions at the start level before the ramp |
+
+The clamp removes vref's memory from one decision to the next and leaves each decision's own
+lift as it was. With it, vref sits within 5 uV of its operating point at every edge.
+
+Without mismatch (probe run), vref falls by 0.115 mV at the second decision and by less as it
+nears its clocked level. It reaches -0.83 mV after 10 decisions, -1.36 mV after 20 and -1.76 mV
+at the rising trip point (decision 36), and falls on to -2.13 mV at the falling trip point. With
+the clamp, both trip points move up by exactly two ramp steps. The line end moves by 1 mV within
+2 uV from each decision to the next on every sample, so the line carries no memory of its own.
+The samples that trip first and last show how vref's drop follows the number of decisions before
+the trip:
+
+| Sample | Decisions before the rising trip | vref at the rising / falling trip | Trip points, rising / falling | Same with the clamp |
+|---|---|---|---|---|
+| no mismatch | 35 | -1.76 / -2.13 mV | -8.55 / -9.46 mV | -6.55 / -7.46 mV |
+| 56 (first to trip) | 15 | -1.13 / -2.08 mV | -28.55 / -30.46 mV | -27.55 / -28.46 mV |
+| 3 (last to trip) | 56 | -1.98 / -2.15 mV | 12.45 / 11.54 mV | 14.45 / 13.54 mV |
+
+Over the 100 samples (CPU time of the whole run, two samples at once):
+
+| Run | Mean | Sigma | Rising trip, mean | Falling trip, mean | vref at the rising / falling trip | CPU |
+|---|---|---|---|---|---|---|
+| probe (the bench as it stands) | -8.066 mV | 9.733 mV | -7.400 mV | -8.732 mV | -1.73 (-1.13 to -1.98) / -2.13 mV | 10.8 min |
+| clamp (no memory) | -6.126 mV | 9.800 mV | -5.660 mV | -6.592 mV | 0.00 / 0.00 mV | 13.0 min |
+| settled | -8.296 mV | 9.858 mV | -7.760 mV | -8.832 mV | -2.08 / -2.16 mV | 38.9 min |
+
+The probe run gives the bench's own figures (9.733 and -8.066 mV, as in "Settling wait, solver
+and trip search").
+
+So offset_mv is biased by vref's memory. Against the StrongARM with a quiet vref (clamp), it
+reads 1.94 mV low on average, with a standard error of 0.03 mV over the 100 samples, and each
+sample moves by 1.0 to 2.5 mV on the 1 mV grid. vref's drop at the two trip decisions predicts
+1.93 mV (0.11 mV spread across samples), so the memory accounts for the whole shift. Against
+vref at the level it keeps while the clock runs (settled), the bench reads 0.23 mV high
+(standard error 0.03 mV), because the rising trip point comes before vref has settled. In the
+macro the clock runs, so the settled case is the one a part sees; the bench's mean sits between
+the two.
+
+Sigma is affected much less. A sample that trips early is read with less of vref's drop than one
+that trips late, which narrows the spread by about 1%. The bench gives 9.733 mV, against 9.800 mV
+with the clamp (95% bootstrap interval of the difference, fixed seed, -0.01 to 0.13 mV) and
+9.858 mV settled (0.06 to 0.18 mV). With any of the three, offset_sigma (12 mV) is met and the
+stretch row (8 mV) is missed.
+
+The earlier turns fit the same picture. Turned one decision after the trip, the falling trip
+point comes about 40 decisions earlier, with vref about 0.34 mV higher. That would raise the
+mean by about 0.17 mV, and the recorded runs moved it by 0.135 mV (-7.931 against -8.066 mV). A
+0.34 mV shift on the 1 mV grid moves about a third of the falling trip points, as was seen. The
+bench was left as it is.
 
 ### Four-lane bus: figures that no row judges
 The bus's rows are in the README. The offset row's deck ramps lane 1 through its route while
