@@ -231,8 +231,8 @@ test that now covers it.
        still simulated: driver_vl_on_vdd, the driver's vl pin tied to vdd in
        spice/ellsi_tx.spice. The driver's drawn slips go to LVS in its own analog
        configuration, signoff/ellsi_driver.toml.
-     - The faults of both configurations in the CI run of {{ci_commit}}: driver_vl_on_vdd fails
-       energy_per_bit at {{fault_driver_vl_on_vdd_fj}}, and the output pull-up's gate on pd in
+     - The faults of both configurations in the CI run of 829a1d6: driver_vl_on_vdd fails
+       energy_per_bit at 967.3 fJ, and the output pull-up's gate on pd in
        layout/ellsi_driver.tcl is caught by LVS.
    * - R21
      - A cheaper offset deck checked with each trip point within 0.1 mV. Trip points lie on the
@@ -272,9 +272,8 @@ test that now covers it.
        the kept one. The CI run of 9b76986 took 28.6 minutes on 8 cores, within 30, and 185.5
        core-minutes, over 120 after eight recorded attempts (signoff/pending,
        ci_time_with_bus); the two-core wall time of that content was not measured. With the
-       drawn driver, the CI run of {{ci_commit}} took {{ci_wall_8}} and
-       {{ci_core_minutes_8}} core-minutes on 8 cores, and the run of
-       {{ci_commit_two_cores}} {{ci_wall_2}} held to two cores (README, "CI time").
+       drawn driver, the CI run of 829a1d6 held to two cores took 7806 s (130.1 min) and
+       249.1 core-minutes (README, "CI time").
    * - R24
      - The equivalence bench's planted fault "the mission netlist leaves out the checker's cell
        on dout" removes about 1.8 fF from a weak output buffer and moves dout by about 16 to
@@ -297,7 +296,7 @@ test that now covers it.
        reference are not extracted until the bus core is drawn.
      - scripts/check_extracted.py in `make signoff`, which reads every bus run's netlist and
        fails unless it simulated the extracted ellsi_lane and ellsi_ref (every bus run since
-       the CI run of 72812a0) and ellsi_driver (since the CI run of {{ci_commit}}).
+       the CI run of 72812a0) and ellsi_driver (since the CI run of 829a1d6).
    * - R26
      - The bus inside 120 core-minutes. The single link takes 74 to 81, leaving about 40, while
        the bus's ten link runs (nine error rows and a fault) at four times a 2.2-minute run
@@ -308,7 +307,7 @@ test that now covers it.
        written, states its share from those timings, records a miss of 120 core-minutes as an
        attempt, and keeps the two wall-time bounds.
      - The README's CI-time table with the bus: the wall time on 8 cores and held to two, the
-       core-minutes and each bus bench's time, in the CI runs of 9b76986 and {{ci_commit}}. The
+       core-minutes and each bus bench's time, in the CI runs of 9b76986 and 829a1d6. The
        timings before the rows were written and the attempts are in doc/design_notes.md ("CI
        time with the four-lane bus"). The 120 core-minutes are missed (signoff/pending,
        ci_time_with_bus).
@@ -322,5 +321,5 @@ test that now covers it.
        5.0 ns after d, at ss_cold and ss_hot, VL 0.35 and 0.60 V (about 0.6 ns to lose). The
        residue at 9 ns is printed beside it.
      - The row line_settle of signoff/ellsi_driver.toml on the extracted driver,
-       {{driver_settle_worst_ns}} in the CI run of {{ci_commit}}, and the driver's layout fault
+       4.298 ns in the CI run of 829a1d6, and the driver's layout fault
        (the output pull-up's gate on pd in layout/ellsi_driver.tcl), caught by LVS.

@@ -9,10 +9,12 @@ until the next one. Neither end draws bias current, so the divider is the macro'
 load. A PRBS7 generator at the transmitter and a checker at the receiver let a production tester
 prove the part through test_en.
 
-The receiver core (divider, StrongARM and SR latch) is drawn in Magic, and every figure below
-marked "extracted core" comes from a run that simulated its extracted layout beside the
-schematic driver, the kit flop, the kit cells of the test logic and the route model. The driver
-and the test logic have no drawn layout yet.
+The receiver core (divider, StrongARM and SR latch) and the driver are drawn in Magic. Every
+figure below marked "extracted core" comes from a run that simulated the core's extracted layout
+beside the kit flop, the kit cells of the test logic and the route model; the figures of CI
+16d1cfe and 9b76986 had the driver's schematic beside it, and those marked "extracted core and
+driver" simulated the driver's extracted layout as well. The test logic has no drawn layout
+yet.
 
 ## Pins
 
@@ -108,26 +110,28 @@ and at 1.11 ns every sample passed, so the window that all 20 samples pass at tt
 The table gives every row of the specification with its figure over the corners where it is
 judged. Typ is the figure at tt (1.80 V, 27 C), and Min and Max span the row's corners, VL values
 and samples. A row that is one figure at tt alone (a sigma, or the energy) has only Typ. Every
-figure comes from CI 16d1cfe, `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in
-CI on a clean clone of commit 16d1cfe: the redrawn core, extracted, with the self-test logic of
-both ends synthesised on transistors in mission mode. The link bench there carries each end's
-mission netlist and the energy bench each end's whole logic.
+figure comes from CI 829a1d6, `signoff run` of signoff/ellsi.toml and signoff/ellsi_core.toml in
+CI on a clean clone of commit 829a1d6 held to two cores: the redrawn core and the driver,
+extracted, with the self-test logic of both ends synthesised on transistors in mission mode. The
+link bench there carries each end's mission netlist and the energy bench each end's whole logic.
+Every row but energy_per_bit and model_energy gave the figure of CI 16d1cfe, whose driver was
+its schematic.
 
 | Row | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
-| errors_typical, tt, VL 0.35 V | 0 | 0 | 0 | at most 0 bits | extracted core |
-| errors, every corner, VL 0.35 and 0.60 V | 0 | 0 | 0 | at most 0 bits | extracted core |
-| errors_vl030, tt, VL 0.30 V | 0 | 0 | 0 | at most 0 bits | extracted core |
-| errors_vl025 (stretch), tt, VL 0.25 V | 0 | 0 | 0 | at most 0 bits | extracted core |
+| errors_typical, tt, VL 0.35 V | 0 | 0 | 0 | at most 0 bits | extracted core and driver |
+| errors, every corner, VL 0.35 and 0.60 V | 0 | 0 | 0 | at most 0 bits | extracted core and driver |
+| errors_vl030, tt, VL 0.30 V | 0 | 0 | 0 | at most 0 bits | extracted core and driver |
+| errors_vl025 (stretch), tt, VL 0.25 V | 0 | 0 | 0 | at most 0 bits | extracted core and driver |
 | offset_sigma, tt, 100 samples | | 9.73 mV | | at most 12 mV | extracted core |
 | offset_sigma_stretch (stretch) | | 9.73 mV | | at most 8 mV, missed | extracted core |
 | decision, ss_cold, 100 samples, VL 0.35 and 0.60 V | 0 | not run at tt | 0 | at most 0 wrong decisions | extracted core |
 | clock_to_output, ss_cold and ss_hot (link configuration) | 2.19 ns | not run at tt | 3.17 ns | at most 5 ns | extracted core |
 | clock_to_output, ss_cold and ss_hot (core configuration) | 2.21 ns | not run at tt | 3.20 ns | at most 5 ns | extracted core |
-| energy_per_bit, tt, VL 0.40 V, test logic in mission mode | | 451.21 fJ | | at most 750 fJ | extracted core |
-| reference_current, VL 0.60 V | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | extracted core |
-| idle_vdd_current, VL 0.60 V, test logic in mission mode | 0.005 uA | 0.006 uA | 0.112 uA | at most 1 uA | extracted core |
-| model_energy, tt, VL 0.40 V | | 0.005 % | | at most 15 % | model against the whole macro with the extracted core |
+| energy_per_bit, tt, VL 0.40 V, test logic in mission mode | | 464.19 fJ | | at most 750 fJ | extracted core and driver |
+| reference_current, VL 0.60 V | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | extracted core and driver |
+| idle_vdd_current, VL 0.60 V, test logic in mission mode | 0.005 uA | 0.006 uA | 0.112 uA | at most 1 uA | extracted core and driver |
+| model_energy, tt, VL 0.40 V | | 0.37 % | | at most 15 % | model against the whole macro with the extracted core and driver |
 | logic_bench | | 0 | | at most 0 failed checks | logic simulation (Icarus) of the RTL around the model, reset test on RTL and gates |
 | flow_violations | | 0 | | at most 0 violations | stock flow on sky130_fd_sc_hd |
 | flow_slack, slow and fast corners, 5% derate | | 0.135 ns | | at least 0 ns | stock flow on sky130_fd_sc_hd, hold at ff_n40C_1v95 |
@@ -181,7 +185,10 @@ the system register on dout, which the benches supply from a separate bench supp
 
 The energy bench (benches/energy.sp) runs the whole macro, each end's whole test logic
 included, in mission mode. At tt and VL 0.40 V, where the specification judges it, it gave
-451.21 fJ per bit in CI 16d1cfe, at its 20 ns largest step, against 750 fJ.
+464.19 fJ per bit in CI 829a1d6 with the extracted driver, at its 20 ns largest step, against
+750 fJ. With the driver's schematic it gave 451.21 fJ (CI 16d1cfe and 9b76986), and the corner
+table, plot and split below were run with that schematic and have not been run again on the
+drawn driver, which adds about 13 fJ at tt.
 
 `make energy-corners` runs the same bench at every corner and at VL 0.35, 0.40 and 0.60 V, at a
 20 ns largest step, the bench's own, which reads 0.084% above a 50 ps run without bypass at tt
@@ -346,8 +353,13 @@ in signoff/ellsi_core.toml (CI 16d1cfe).
 
 ![drawn receiver core](ellsi_rx_core.png)
 
-The driver, the launch flop and the self-test logic of both ends are not drawn, so the
-macro's total area is not known yet.
+The driver (ellsi_driver, layout/ellsi_driver.tcl) is drawn as its own cell of 7.70 x 9.20 um,
+with line on met3 at its top edge, d on met2 at its bottom edge, and vdd and vss on met1 rails
+along its top and bottom edges with vl on met2 over the top rail. The supply pins sit at the
+rails' left ends, so four cells placed side by side join their rails. The launch flop and the self-test logic of both ends are
+not drawn, so the macro's total area is not known yet.
+
+![drawn driver](ellsi_driver.png)
 
 ## Production test
 
@@ -380,9 +392,9 @@ with one clk_tx, one clk_rx, one VL and one reference for all lanes. Each lane i
 link's: the kit launch flop and ellsi_driver at the transmitter, and the drawn lane cell
 (ellsi_lane: StrongARM with its own clock buffer and SR latch) at the receiver. The receiver
 places one drawn ellsi_ref and adds 9 pF of MIM to its 3 pF. The figures below come from the
-bus configuration (signoff/ellsi_bus.toml), which simulates the extracted lane and reference
-cells; the wires between the four lanes and the reference, and the 9 pF added to the reference,
-are not drawn or extracted yet, and the driver and launch flop are schematics.
+bus configuration (signoff/ellsi_bus.toml), which simulates the extracted lane, reference and
+driver cells. The wires between the four lanes and the reference, and the 9 pF added to the
+reference, are not drawn or extracted yet, and the launch flops are the kit's schematics.
 
 ### Pins
 
@@ -435,10 +447,11 @@ operating point, where vref has settled.
 
 ### Figures
 
-From `signoff run signoff/ellsi_bus.toml` in the CI run of 9b76986 (clean clone, 8 cores; every
-row gave the figure of the CI run of 72812a0 again): the extracted lane and reference cells, the
-driver and kit cells as schematics, the test logic synthesised on transistors. Each figure is the
-worst over the four lanes.
+From `signoff run signoff/ellsi_bus.toml` in the CI run of 829a1d6 (clean clone, held to two
+cores): the extracted lane, reference and driver cells, the kit cells as schematics, the test
+logic synthesised on transistors. Every figure but the energy per lane and vref's error gave the
+figure of the CI run of 9b76986, whose driver was its schematic. Each figure is the worst over
+the four lanes.
 
 | Figure | Min | Typ | Max | Limit | Where |
 |---|---|---|---|---|---|
@@ -446,16 +459,16 @@ worst over the four lanes.
 | offset sigma of inner lane 1, neighbours deciding | | 9.30 mV | | at most 12 mV | tt, 100 samples; mean -10.14 mV |
 | wrong decisions, 60 mV on every lane against both neighbours | 0 | not run at tt | 0 | 0 | ss_cold, VL 0.35 V, 100 samples |
 | clock to output per lane | 2.14 ns | not run at tt | 3.15 ns | at most 5 ns | ss_cold and ss_hot, VL 0.35 and 0.60 V |
-| energy per bit per lane | | 462.15 fJ | | at most 750 fJ | tt, VL 0.40 V, whole bus, test logic in mission mode; single link 451.21 fJ in the same run |
+| energy per bit per lane | | 475.56 fJ | | at most 750 fJ | tt, VL 0.40 V, whole bus, test logic in mission mode; single link 464.19 fJ in the same run |
 | reference current, whole bus | 1.19 uA | 1.35 uA | 1.48 uA | at most 2 uA | VL 0.60 V, every corner |
 | VDD current with the clocks stopped, per lane | 0.0025 uA | 0.0027 uA | 0.104 uA | at most 1 uA | VL 0.60 V, every corner |
-| vref error from VL/2 at the sampling edges | -3.55 mV | -2.35 mV | -1.54 mV | | link bench, every corner; typ at tt, VL 0.35 V |
+| vref error from VL/2 at the sampling edges | -3.56 mV | -2.34 mV | -1.55 mV | | link bench, every corner; typ at tt, VL 0.35 V |
 | skew between the lanes' clock edges | 0.06 ps | 0.10 ps | 0.22 ps | under 0.1 ns | link bench |
 
 Energy per lane is above the single link's because the route model carries the kit rules' upper
 bound for the coupling between lanes beyond a shield (above); a one-off run at 11% of that bound
-gave 444.35 fJ. A quiet lane's end moved by up to 47.5 mV between samples while a neighbour
-switched at ss_hot and VL 0.60 V (14.7 mV at VL 0.35 V, 1.7 mV at tt), with the same upper
+gave 444.35 fJ. A quiet lane's end moved by up to 47.4 mV between samples while a neighbour
+switched at ss_hot and VL 0.60 V (13.0 mV at VL 0.35 V, 1.1 mV at tt), with the same upper
 bound; no run counted an error.
 
 ### Production test of the bus

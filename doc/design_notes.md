@@ -502,6 +502,14 @@ every cycle is half of what the core charges. Shorter xp and xn routes inside th
 next step, and they were not tried. The line (48 fJ), the launch flop and predriver (52 fJ) and
 the reference (7 fJ) are within their budgets.
 
+The drawn driver added 12.98 fJ: the energy bench gave 464.19 fJ in the CI run of 829a1d6, the
+first with the extracted driver, against 451.21 fJ with its schematic, so the goal is now missed
+by about 64 fJ. The driver's extraction gives 18.77 fF of wiring (pu 4.82, pd 3.87, d 3.06, line
+2.51 and db 2.20 fF) where the schematic carried 3 fF of estimated loads on db, pu and pd. pu,
+pd and db each swing the full 1.8 V on 32 of 127 bits, so by arithmetic their 7.9 fF more cost
+about 6 fJ, and d, which the launch flop drives, about 2.5 fJ; the rest was not split out (the
+energy-split bench was not run on the drawn driver).
+
 ### Time step of the energy bench on the redrawn core
 The energy bench first ran at a 50 ps largest step with bypass, because on the first drawn core
 with the latch-based clock gates the 20 ns step read 0.2% above 50 ps. Each of its runs then
@@ -636,7 +644,7 @@ When the driver was drawn, the fault moved to spice/ellsi_tx.spice. signoff now 
 extracted driver, so a patch on its schematic would move no figure. The energy fault is now
 driver_vl_on_vdd (tests/faults/driver_vl_on_vdd.patch), which ties the driver's vl pin to VDD in
 the transmitter, so the pull-up again lifts the line towards VDD less its threshold. It fails
-energy_per_bit at {{fault_driver_vl_on_vdd_fj}} in the CI run of {{ci_commit}}. The figures
+energy_per_bit at 967.3 fJ in the CI run of 829a1d6. The figures
 above, and every earlier CI run's, are those of pullup_drain_on_vdd.
 
 ### Phase sweep trial on the extracted core
@@ -1362,6 +1370,56 @@ Not tried: a bus offset deck without lane 3, a cheaper setting for the bus equiv
 (validating it needs 50 ps runs of the whole bus logic, an estimated hour each), and windows in the
 idle decks.
 
+The estimate did not hold. The CI run of 829a1d6, which adds the drawn driver and its own
+configuration (1.6 minutes of runs), was held to two cores and took 7806 s (130.1 minutes) and
+249.1 core-minutes, SIGNOFF PASS on all four configurations: past the plan's 100 minutes and past
+the 120 within which a CI run must finish to land. The bus took 164.3 of the core-minutes and the
+link configuration 81.7. Each run took 1.0 to 1.8 times its time in 9b76986 on the same decks
+(bus link 310 s against 227 s, bus offset 27 s against 20 s a sample, the single link's energy
+and model decks 413 and 404 s against 245 and 247 s), with two ngspice runs at once in place of
+up to eight. Two bus offset samples run by hand on core 5 during the run took 26.5 s of CPU each
+against 22 and 19 s in 9b76986, so the machine ran slower that day than in the earlier runs, but
+the two-core run of 9431f02 (the CI content of 16d1cfe) had already shown its energy and model
+decks at 1.75 and 1.6 times their 8-core time while its core-minutes grew only 4%. The two effects were not separated, and a two-core run
+of the same content at another time was not made. The two-core bound stays with the core-minutes
+in signoff/pending (ci_time_with_bus).
+
+### Link and equivalence settings with the extracted driver
+Once the driver had its layout key, the link deck's setting (50 ps windows at the clock edges,
+bypass) and the equivalence bench's (20 ns largest step, bypass, reltol 1e-4) were checked once
+more against the 50 ps reference without bypass, at one point each: ss_cold and VL 0.35 V,
+where the sampling window closes late. The runs were on the tree of 6f860af, the first with the
+drawn driver, with up to four ngspice runs on the 8-core machine:
+
+```
+signoff sim signoff/ellsi.toml link --corner ss_cold --at vl=0.35 --at max_step=50p --at bypass=0 --at coarse_wait=0 -j 1 --out REFERENCE
+signoff sim signoff/ellsi.toml link --corner ss_cold --at vl=0.35 -j 1 --out RUN
+python3 benches/measure/delays.py REFERENCE/spec/link/POINT RUN/spec/link/POINT
+signoff sim signoff/ellsi.toml equivalence --corner ss_cold --at vl=0.35 --at max_step=50p --at bypass=0 --at reltol=1e-3 -j 1 --out REFERENCE
+signoff sim signoff/ellsi.toml equivalence --corner ss_cold --at vl=0.35 -j 1 --out RUN
+```
+
+| Deck | Figure | Reference | Bench's setting | Rule |
+|---|---|---|---|---|
+| link | largest line / dout delay difference from the reference over 127 bits | | 0.06 / 1.07 ps, no error in either | within 10 ps |
+| equivalence | dout delay difference, mission against whole logic | 0.01 ps | 1.41 ps (line 0.04 ps), no error difference | within 5 ps of the reference's |
+
+Both settings hold with the extracted driver. The equivalence bench's figure is the one it gave
+with the schematic driver (1.42 ps, CI 9b76986). The 5 fF load on dout and the ss_hot point
+were not run again. The link runs took 106 s at the reference and 60 s at the bench's setting
+(41491 output rows against 63188), the equivalence runs 31.4 and 6.4 minutes of wall time.
+
+The driver's own bench (benches/driver.sp) runs at a 20 ps largest step, under the 50 ps of the
+reference. A copy with `.options bypass=0` added gave the same settle_ns and residue_mv to the
+last printed digit at all four points of line_settle (`signoff sim signoff/ellsi_driver.toml
+driver --corner ss_cold,ss_hot --at vl=0.35,0.60`).
+
+The energy fault in its new place, driver_vl_on_vdd, was applied by hand to a copy of the tree
+of d2a05a9, whose driver was still its schematic, and the energy bench gave 954.1 fJ at tt and
+VL 0.40 V (`signoff sim signoff/ellsi.toml energy --corner tt --at vl=0.40`), the figure that
+pullup_drain_on_vdd gave in the driver's schematic. The driver's vl pin feeds only the pull-up's
+drain, so the two slips are the same circuit. CI runs it on the extracted driver.
+
 ### Offset trip search: the falling trip point and vref's memory
 While the StrongARM evaluates, its input pair lifts vref by about 4.3 mV, and reset takes the
 lift back. During the 10 ns of evaluation the divider pulls vref down by about 0.1 mV, so every
@@ -1453,15 +1511,17 @@ of the whole bus logic (section "CI time with the four-lane bus"), and its diffe
 run of 9b76986, 9.42 and 9.93 ps, are larger than the single link's 1.42 and 2.21 ps in the
 same run.
 
-The bus benches also print figures that no row judges. In the CI run of 9b76986 (extracted lanes
-and reference, the driver's schematic) they were as below. The link bench's windows moved the
-coupled figure by up to 0.50 mV and vref's error by up to 0.10 mV from the run of 72812a0.
+The bus benches also print figures that no row judges. In the CI run of 829a1d6 (extracted lanes,
+reference and driver) they were as below. Against the run of 9b76986, with the driver's
+schematic, the drawn driver moved the coupled figure by up to 1.68 mV (-13.01 against -14.69 mV
+at ss_hot, VL 0.35 V) and vref's error by 0.01 mV; the link bench's windows had moved them by up
+to 0.50 and 0.10 mV from the run of 72812a0.
 
 | Figure | Bench | Value | Where |
 |---|---|---|---|
 | vref kick of the four lanes at a sampling edge | link | 2.18 to 7.08 mV | 7.08 mV at ff_hot, VL 0.35 V |
-| vref's error from VL/2 at the sampling edges | link | -1.54 to -3.55 mV | against the 10 mV reference budget |
-| coupled disturbance on a quiet lane between samples | link | -14.69 to +47.46 mV | +47.46 mV at ss_hot, +30.60 mV at ss_cold, both VL 0.60 V; -1.72 mV at tt, VL 0.35 V |
+| vref's error from VL/2 at the sampling edges | link | -1.55 to -3.56 mV | against the 10 mV reference budget |
+| coupled disturbance on a quiet lane between samples | link | -13.01 to +47.37 mV | +47.37 mV at ss_hot, +31.53 mV at ss_cold, both VL 0.60 V; -1.06 mV at tt, VL 0.35 V |
 | skew between the lanes' clock edges at the StrongARM tails | link | 0.06 to 0.22 ps | against 0.1 ns |
 | line kick, nominal sample | clock | 8.60 to 15.51 mV | 15.51 mV at ss_hot, VL 0.35 V |
 | vref kick, nominal sample | clock | 2.05 to 3.59 mV | |
@@ -1477,6 +1537,22 @@ either side of VL/2.
 The wiring between the four lanes and the reference is not extracted, because it is drawn only
 with the bus's own core. Until then the 9 pF added to the reference is twelve MIM squares of the
 reference's own size in hand SPICE, not drawn.
+
+### Four-lane bus: equivalence with the extracted driver
+With the extracted driver, the bus's equivalence_delay_ss_cold read 18.02 ps in the CI run of
+829a1d6, against 9.42 ps with the driver's schematic (CI 9b76986), 2 ps from its 20 ps row. The
+figure is now a line delay, not a dout delay. Read bit by bit from that run's two decks (a
+one-off script over benches/measure/delays.py's bit_delays, not in the project), the line delays
+of the two decks differ by a median of 0.02 ps on every lane, and by more than 5 ps only on
+three bits: 18.02 and 11.53 ps on lane 1 (bits 16 and 114) and 6.41 ps on lane 3 (bit 114). Against the same run's bus link bench at ss_cold and VL 0.35 V, whose setting
+sits within 2.35 ps of the 50 ps reference, both decks' line delays are off by a median of 1.4
+to 3.0 ps and by up to 15.2 ps on a lane, and their dout delays by up to 39.1 ps. So the two
+decks agree with each other far better than either agrees with the fine run, and the 18 ps is
+the setting placing single line crossings differently in the two decks, not a difference of the
+netlists. The setting (20 ns largest step, bypass, reltol 1e-4) still has not been judged against
+a 50 ps reference on the bus, and it now leaves the row 2 ps of room. A tighter setting for the
+bus's decks, checked against that reference, is the next step; it was not run, since the bus's
+whole-logic deck at 50 ps takes well over an hour.
 
 ### Sampling window on the redrawn core
 `make phase-sweep` (scripts/phase_sweep.py) finds the clk_rx phases at which the link passes, on
@@ -1533,13 +1609,15 @@ and at 1.11 ns every sample passed, so the window that all 20 samples pass at tt
 
 ### Make targets
 Every target builds what it needs first. `make link` and `make test` are described in the
-README, and the run times below are those of the recorded runs.
+README, and the run times below are those of the recorded runs. Every target that starts
+several ngspice runs takes their number from JOBS, the machine's core count unless it is given
+(`make crossings JOBS=3`).
 
 | Target | What it does | In CI |
 |---|---|---|
 | make logic | synthesises each end's test logic, build/logic/*.v, the kit-cell subcircuits *.spice and the link bench's mission netlists *_mission.spice | yes |
 | make layout | draws the core, build/layout/ellsi_rx_core.mag, .gds and .lef, ellsi_lane and ellsi_ref as their own .mag and .gds, and the driver ellsi_driver with its LEF abstract | yes |
-| make layout-picture | doc/ellsi_rx_core.png from the GDS | no |
+| make layout-picture | doc/ellsi_rx_core.png and doc/ellsi_driver.png from their GDS | no |
 | make phase-sweep | the clk_rx phase sweep on the extracted core, doc/phase_sweep.md and its plots (306 runs without the mismatch samples, 63 with them; about two and a half hours on 8 cores beside a CI run) | no |
 | make crossings | each block's shortest bench at the crossings of benches/crossings.toml | no |
 | make test-mode | the self-test on transistors as the tester runs it, at tt and ss_cold, VL 0.35 and 0.60 V, at a 50 ps step (about 50 minutes a run, four at once) | no |
@@ -1644,19 +1722,19 @@ line shows in it. The bench prints the line end's residue at the sampling instan
 beside it. No row judges the residue, because a capacitance-only extraction cannot move it near
 the 15 mV residue budget (R27 in doc/design_review.rst).
 
-CI run of {{ci_commit}}, extracted driver:
+CI run of 829a1d6, extracted driver:
 
 | Corner | VL | Line end within 10% of its final level, after d | Residue 9 ns after d |
 |---|---|---|---|
-| ss_cold | 0.35 V | {{driver_settle_ss_cold_035}} | {{driver_residue_ss_cold_035}} |
-| ss_cold | 0.60 V | {{driver_settle_ss_cold_060}} | {{driver_residue_ss_cold_060}} |
-| ss_hot | 0.35 V | {{driver_settle_ss_hot_035}} | {{driver_residue_ss_hot_035}} |
-| ss_hot | 0.60 V | {{driver_settle_ss_hot_060}} | {{driver_residue_ss_hot_060}} |
+| ss_cold | 0.35 V | 2.935 ns | 0.03 mV |
+| ss_cold | 0.60 V | 3.420 ns | 1.70 mV |
+| ss_hot | 0.35 V | 3.970 ns | 0.69 mV |
+| ss_hot | 0.60 V | 4.298 ns | 4.34 mV |
 
-The driver measures {{driver_size}}, with {{driver_wiring_ff}} of extracted wiring, and DRC,
-LVS and the LEF check give {{driver_layout_checks}} in the same run. The planted layout fault,
+The driver measures 7.70 x 9.20 um (70.84 um²), with 18.77 fF of extracted wiring, and DRC,
+LVS and the LEF check give no DRC error, 12 devices and 5 ports match, 18.77 fF of wiring, LEF pass in the same run. The planted layout fault,
 the output pull-up's gate on pd in layout/ellsi_driver.tcl, changes pd's fan-out, and LVS
-catches it ({{fault_driver_layout_result}}). The energy fault moved out of the driver's
+catches it (caught, pd carries three NMOS gates in the layout). The energy fault moved out of the driver's
 schematic at the same time (section "Model bench with the pull-up drain on VDD (planted circuit
 fault)").
 
@@ -1681,8 +1759,7 @@ with an empty HOME, on the 8-core machine, or held to two cores with `taskset -c
 | the same CI content again, nothing else running | 3481bfa | 8 | 960 s | 73.8 | PASS |
 | the four-lane bus added (signoff/ellsi_bus.toml), nothing else on cores 0 and 1, a short code scan on others near its start | 72812a0 | 2 | 7652 s | 244.8 | PASS |
 | link decks at 50 ps only in windows at the clock edges, bus decide rows split, equivalence decks one after the other, the bus's sign-off beside the others, nothing else running | 9b76986 | 8 | 1714 s | 185.5 | PASS |
-| the driver drawn and simulated extracted in every bench that carries it, signoff/ellsi_driver.toml added, nothing else running | {{ci_commit}} | 8 | {{ci_wall_8}} | {{ci_core_minutes_8}} | {{ci_signoff_8}} |
-| the same CI content, held to two cores, nothing else running | {{ci_commit_two_cores}} | 2 | {{ci_wall_2}} | {{ci_core_minutes_2}} | {{ci_signoff_2}} |
+| the driver drawn and simulated extracted in every bench that carries it, signoff/ellsi_driver.toml added, held to two cores, a one-minute run of two bus offset samples on core 5 and an equivalence reference on core 7 in its last 19 minutes | 829a1d6 | 2 | 7806 s (130.1 min) | 249.1 | SIGNOFF PASS on all four configurations |
 
 fb9ea73, 7e6774d and 25fc863 run the same CI (7e6774d changed only the test-mode deck, which CI
 does not run), as do 16d1cfe, 9431f02 and 3481bfa (9431f02 changed only documents, 3481bfa
@@ -1770,11 +1847,10 @@ The link configuration took 1140 s of spec and 338 s of faults on three cores an
 and the bus's 123.7 alone exceed the 40 or so that the plan left it. The two-core wall time of
 this content was not measured, since only one whole CI run was made, on 8 cores.
 
-The CI run of {{ci_commit}} added the drawn driver (signoff/ellsi_driver.toml, and the extracted
-driver in every bench that carries it) and took {{ci_wall_8}} and {{ci_core_minutes_8}}
-core-minutes on 8 cores, the bus {{ci_bus_core_minutes_8}} of them. Held to two cores, the run
-of {{ci_commit_two_cores}} took {{ci_wall_2}} and {{ci_core_minutes_2}} core-minutes. The
-README's "CI time" gives each bus bench's share.
+The CI run of 829a1d6 added the drawn driver (signoff/ellsi_driver.toml, and the extracted
+driver in every bench that carries it). It adds runs, so it was timed held to two cores and not
+on 8: 7806 s (130.1 min) and 249.1 core-minutes, the bus 164.3 of
+them. The README's "CI time" gives each bus bench's share.
 
 ### Link figures from 2ad5399 to 9b76986
 The table gives every row of the link configuration in the CI run of 2ad5399, the first on the
