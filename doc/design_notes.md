@@ -1405,8 +1405,14 @@ signoff sim signoff/ellsi.toml equivalence --corner ss_cold --at vl=0.35 -j 1 --
 | equivalence | dout delay difference, mission against whole logic | 0.01 ps | 1.41 ps (line 0.04 ps), no error difference | within 5 ps of the reference's |
 
 Both settings hold with the extracted driver. The equivalence bench's figure is the one it gave
-with the schematic driver (1.42 ps, CI 9b76986). The 5 fF load on dout and the ss_hot point
-were not run again. The link runs took 106 s at the reference and 60 s at the bench's setting
+with the schematic driver (1.42 ps, CI 9b76986).
+
+At the bench's other point, ss_hot and VL 0.60 V, the CI run of 829a1d6 then read 4.29 ps (dout;
+line 0.21 ps), against 2.21 ps with the schematic driver. Its reference (`--corner ss_hot --at
+vl=0.60` and the reference's settings above, started on core 7 during that CI run, 32 minutes) gave
+0.02 ps (line 0.01 ps) and no error difference. The change of 4.27 ps is within the 5 ps rule, with
+0.73 ps to spare, so the setting holds at both points but is near its bound at ss_hot. The 5 fF
+load on dout was not run again. The link runs took 106 s at the reference and 60 s at the bench's setting
 (41491 output rows against 63188), the equivalence runs 31.4 and 6.4 minutes of wall time.
 
 The driver's own bench (benches/driver.sp) runs at a 20 ps largest step, under the 50 ps of the
