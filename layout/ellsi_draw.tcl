@@ -2,7 +2,7 @@
 
 namespace eval ellsi_draw {
     variable origin {0 0}
-    namespace export grid rect hwire vwire via1 via2 place tap_layers
+    namespace export grid rect hwire vwire via1 via2 place tap_layers pin_label
 }
 
 proc ellsi_draw::grid {value} {
@@ -59,12 +59,13 @@ proc ellsi_draw::via2 {x y {m2dir h}} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# The kit places a new device by its bounding box, so it is put back with its origin at (x, y)
-proc ellsi_draw::place {name type x y w l nf} {
+# The kit places a new device by its bounding box, so it is put back with its origin at (x, y).
+# Further arguments go to the kit's procedure as parameter and value pairs.
+proc ellsi_draw::place {name type x y w l nf args} {
     variable origin
     lassign $origin ox oy
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf guard 0 {*}$args
     set cell [instance list celldef $name]
     select cell $name
     delete
@@ -72,4 +73,13 @@ proc ellsi_draw::place {name type x y w l nf} {
     select cell $instance
     identify $name
     select clear
+}
+
+# Pin label on a rectangle in um, made a port with its class and use for the LEF abstract
+proc ellsi_draw::pin_label {name layer x1 y1 x2 y2 class use} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make
+    port class $class
+    port use $use
 }

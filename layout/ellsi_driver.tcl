@@ -53,7 +53,6 @@ namespace eval driver {
 # source can run straight out to its rail on met1. The device is put back with its
 # diffusion centred on (x, y).
 proc driver::device {name type x y w nf} {
-    box 0um 0um 0um 0um
     if {$nf > 1} {
         set contacts {}
         set shift 0
@@ -64,14 +63,7 @@ proc driver::device {name type x y w nf} {
         set contacts {topc 1 botc 0}
         set shift 0.155
     }
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l 0.15 nf $nf guard 0 {*}$contacts
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    set instance [getcell $cell child 0 0 parent [grid $x]um [grid [expr {$y + $shift}]]um]
-    select cell $instance
-    identify $name
-    select clear
+    place $name $type $x [expr {$y + $shift}] $w 0.15 $nf {*}$contacts
 }
 
 # Gate contact centre of a single-finger device on its channel side
@@ -99,12 +91,7 @@ proc driver::stack {x y} {
 
 proc driver::pin {name layer x1 y1 x2 y2} {
     variable pins
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
-    lassign [dict get $pins $name] class use
-    port class $class
-    port use $use
+    pin_label $name $layer $x1 $y1 $x2 $y2 {*}[dict get $pins $name]
 }
 
 proc driver::draw {} {

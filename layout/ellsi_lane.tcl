@@ -19,13 +19,8 @@ namespace eval lane {
 
 proc lane::pin {name layer x y} {
     variable pins
-    box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
-        [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
-    label $name c $layer
-    port make
-    lassign [dict get $pins $name] class use
-    port class $class
-    port use $use
+    ellsi_draw::pin_label $name $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] \
+        {*}[dict get $pins $name]
 }
 
 # Draws ellsi_lane in its own cell with its lower-left corner at the origin. Returns the pin

@@ -48,12 +48,8 @@ proc core::via2 {x y} {
 
 proc core::pin {name layer x y} {
     variable pins
-    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port make
-    lassign [dict get $pins $name] class use
-    port class $class
-    port use $use
+    ellsi_draw::pin_label $name $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] \
+        {*}[dict get $pins $name]
 }
 
 proc core::ref_label {name layer x y} {
