@@ -253,6 +253,14 @@ The first tests of benches/measure/driver.py computed their expected settle time
 script's own 10% band, so a band halved in the script failed only 2 of 18 tests. The expected
 values are now written out (ln 10 time constants, and 9 ns), and the same change fails 8.
 
+### Magic's port command under its qualified name
+When the three pin procedures of the core, lane and driver scripts became one,
+ellsi_draw::pin_label, a first version named ellsi_draw::port called Magic's command as
+`::port make` to get past its own name. Magic then failed with an empty message, and a small
+script showed that `::port make` fails even outside any namespace while `port make` works. The
+procedure now has a name of its own and calls `port` plainly. The four GDS files and both LEF
+abstracts came out unchanged.
+
 ## Design runs outside CI
 
 These runs answer findings R4, R5 and R7 of doc/design_review.rst. The lumped-source and
