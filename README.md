@@ -109,7 +109,7 @@ reason. `make test` prints it, and SIGNOFF OPEN means that everything that faile
 | bus_energy_below_single | 475.56 fJ a bit per lane against the single link's 464.19 fJ (CI 829a1d6), where the plan expects less. The route carries the upper bound of the coupling between lanes ([notes](doc/design_notes.md#four-lane-bus-energy-per-lane-and-the-lane-coupling)). |
 | ci_time_with_bus | 185.5 core-minutes on 8 cores in CI 9b76986 against 120, and 7806 s held to two cores in CI 829a1d6 against 100 minutes, past the 120 minutes within which a two-core CI run must finish (section "CI time"). |
 | no row | the whole macro's 464.19 fJ a bit against the design goal of 400 fJ ([notes](doc/design_notes.md#energy-per-bit-against-the-400-fj-goal)). |
-| no row | the sampling window (doc/phase_sweep.md, at least 7.00 ns either side of the fixed phase) was measured with the driver's schematic and has not been run again on the extracted driver ([notes](doc/design_notes.md#sampling-window-on-the-redrawn-core)). |
+| no row | the sampling window (doc/phase_sweep.md, at least 7.00 ns either side of the fixed phase) was measured with the driver's schematic and has not been run again on the extracted driver ([notes](doc/design_notes.md#sampling-window-on-the-redrawn-core)). With the drawn driver the early edge comes later: at ss_cold and VL 0.35 V a clk_rx edge 1.01 ns after clk_tx fails. |
 | no row | the bus's coupled disturbance on a quiet lane reaches +47.37 mV at ss_hot and VL 0.60 V (CI 829a1d6), above the plan's 15 mV residue budget, with no error counted. The bus's equivalence setting was not validated against a 50 ps reference on the bus, and with the extracted driver its ss_cold figure rose from 9.42 to 18.02 ps, 2 ps from the row, on single bits whose line crossing the setting resolves differently in the two decks ([notes](doc/design_notes.md#four-lane-bus-equivalence-with-the-extracted-driver)). The wires between its lanes and reference are not extracted until the bus core is drawn ([notes](doc/design_notes.md#four-lane-bus-figures-that-no-row-judges)). |
 
 ## Running it

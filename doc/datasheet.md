@@ -39,7 +39,7 @@ Receiver end, ellsi_rx:
 | clk_rx | in | clk_tx inverted, the StrongARM decides on its rising edge |
 | test_en | in | 1 clocks the checker |
 | test_rst_n | in | low clears the checker, err, done and pass (asynchronous) |
-| dout | out | received bit, full swing, held from one decision to the next |
+| dout | out | received bit, full swing, held from one decision to the next, drives a nearby flop |
 | err[7:0] | out | bits that differed from the sequence since reset, saturating at 255 |
 | done | out | 1 once the checker has compared 127 bits |
 | pass | out | done and err = 0 |
@@ -79,7 +79,8 @@ holds its value through the StrongARM's reset, so the system register sees a sta
 the rest of the period.
 
 Clock to output runs from clk_rx at 50% of VDD to dout at 90% of VDD rising or 10% falling,
-with 60 mV of input either side of VL/2.
+with 60 mV of input either side of VL/2 and one kit flop (sky130_fd_sc_hd__dfxtp_1) on dout with
+no wire. A wire on dout adds to it, so the system register should sit beside the receiver.
 
 ### Sampling window
 
@@ -95,6 +96,9 @@ clk_tx, and each margin runs from there to the last passing point.
 | ss_cold | 1.01 to 17.01 ns | 9.00 / 7.00 ns |
 | ss_hot | 1.51 to 17.81 ns | 8.50 / 7.80 ns |
 | ff_hot | 0.81 to 19.01 ns | 9.20 / 9.00 ns |
+
+The sweep ran with the driver's schematic. With the drawn driver the early edge comes later: at
+ss_cold and VL 0.35 V a clk_rx edge 1.01 ns after clk_tx fails.
 
 ![sampling window at ss_cold](phase_window_ss_cold.png)
 
@@ -373,9 +377,10 @@ VL 0.60 V (doc/self_test.md gives the logic's timing):
 
 A part is good only when both runs end with done and pass high and err at 0. One VL alone is
 not enough, because a receiver offset of 200 mV is hidden by the 300 mV input at VL 0.60 V, and
-a weak pull-up is hidden by the extra gate drive at VL 0.35 V. The count in err also tells
-the failure apart. A dout one bit late reads 63, a line stuck at 0 or 1 reads 64 or 63, and an
-inverted line reads 127.
+a weak pull-up is hidden by the extra gate drive at VL 0.35 V. On the edge where done rises,
+err tells the failure apart: a dout one bit late gives 63, a line stuck at 0 or 1 gives 64 or
+63, and an inverted line gives 127. err keeps counting after done, so the read of step 4 is
+larger and tells only pass from fail.
 
 ## Start-up and stability
 
